@@ -51,7 +51,7 @@
 * N1/N3 still switches them at the slow corner; MN3/MN4 and MN7 wide, MP5
 * narrow, so that the multiplexer node, which only rises to about VDD minus
 * an NMOS threshold, still switches the output inverter. MN3, MN4 and MN7
-* are drawn as two fingers of 1.0 um each.
+* are drawn as two fingers of 0.85 um each.
 * L = 0.13 um for every device (the specification, section 1.2).
 ************************************************************************
 
@@ -59,18 +59,18 @@
 *.PININFO D:I CLK:I CLKB:I Q:O VDD:B VSS:B
 * upper path: transparent while CLK is low
 MN1 N1 CLKB D VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN5 N2 N1 VSS VSS sg13_lv_nmos m=1 w=1.00u l=0.13u ng=1
+MN5 N2 N1 VSS VSS sg13_lv_nmos m=1 w=0.85u l=0.13u ng=1
 MP3 N2 N1 VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MP1 N1 N2 VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MN3 X CLK N2 VSS sg13_lv_nmos m=1 w=2.00u l=0.13u ng=2
+MN3 X CLK N2 VSS sg13_lv_nmos m=1 w=1.70u l=0.13u ng=2
 * lower path: transparent while CLK is high
 MN2 N3 CLK D VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN6 N4 N3 VSS VSS sg13_lv_nmos m=1 w=1.00u l=0.13u ng=1
+MN6 N4 N3 VSS VSS sg13_lv_nmos m=1 w=0.85u l=0.13u ng=1
 MP4 N4 N3 VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MP2 N3 N4 VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MN4 X CLKB N4 VSS sg13_lv_nmos m=1 w=2.00u l=0.13u ng=2
+MN4 X CLKB N4 VSS sg13_lv_nmos m=1 w=1.70u l=0.13u ng=2
 * output inverter
-MN7 Q X VSS VSS sg13_lv_nmos m=1 w=2.00u l=0.13u ng=2
+MN7 Q X VSS VSS sg13_lv_nmos m=1 w=1.70u l=0.13u ng=2
 MP5 Q X VDD VDD sg13_lv_pmos m=1 w=0.40u l=0.13u ng=1
 .ENDS
 
@@ -79,5 +79,5 @@ MP5 Q X VDD VDD sg13_lv_pmos m=1 w=0.40u l=0.13u ng=1
 XCORE D CLK CLKB Q VDD VSS yo_detff_yu12_core
 * local clock inverter (added, outside the paper's core)
 MN8 CLKB CLK VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MP6 CLKB CLK VDD VDD sg13_lv_pmos m=1 w=0.80u l=0.13u ng=1
+MP6 CLKB CLK VDD VDD sg13_lv_pmos m=1 w=0.70u l=0.13u ng=1
 .ENDS
