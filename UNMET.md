@@ -1,0 +1,34 @@
+# The list of what is unmet
+
+The specification, section 10.3: every cell, corner, view, figure and fault of the
+specification that is not yet built or not met. No release is cut while it holds
+a row. CI prints it at the end of every run; tests/test_unmet.py fails CI when a
+cell of the specification, section 4, or a corner of section 1.3 is neither built
+nor listed here.
+
+| item | section | status | reason |
+|---|---|---|---|
+| yo_setff_1 | 4 | not built | the spine of the library was built on yo_detff_yu12_1 first; this cell needs its schematic and layout script |
+| yo_detff_hossain16_1 | 4 | not built | as above |
+| yo_detff_kuo14_1 | 4 | not built | as above |
+| yo_detff_pedram16_1 | 4 | not built | as above |
+| yo_celem_dyn_1 | 4 | not built | rival cell, after the central cells |
+| yo_celem_wfb_1 | 4 | not built | rival cell, after the central cells |
+| yo_detff_ctc20_1 | 4 | not built | rival cell, after the central cells |
+| yo_detff_lm26_1 | 4 | not built | rival cell, after the central cells |
+| yo_detff_lmdyn_1 | 4 | not built | rival cell, after the central cells |
+| yo_dand2_1, yo_dor2_1, yo_dand4_1 | 4 | not built | domino cells, after the central cells |
+| yo_dand2_2, yo_dor2_2, yo_dand4_2 | 4 | not built | drive-2 domino cells; decided from the drive-1 Liberty, which does not exist yet |
+| yo_detff_ctc20_ds_1 | 4, 4.2 | not built | phase 2 |
+| corner fast | 1.3 | not run | `make corners` is not built yet: no bench, Liberty or figure at this corner |
+| corner sf | 1.3 | not run | as above |
+| corner fs | 1.3 | not run | as above |
+| corner slowcold | 1.3 | not run | as above; a schematic probe of yo_detff_yu12_1 at slowcold (mos_ss, 1.08 V, -40 C) captured no bit correctly at 1 Gb/s, so this corner is expected to fail for this cell |
+| bench figures of section 5.3 | 5.3 | not built | D-Q delay, CLK-Q per edge, power parts, PDP, energy per captured bit and maximum data rate: the next issue |
+| 128-cycle runs at activities 0, 0.5, 1 | 5.1 | not built | belong to the bench of section 5.3 |
+| domino noise margin | 5.5 | not built | no domino cell yet |
+| datasheets | 6 | not built | one page per cell, after the bench figures |
+| ranking report | 10.1 | not built | needs the bench figures of every topology |
+| target: four of five central cells capture on both edges at slow, 1 Gb/s | 10.2 | not met | only one central cell is built |
+| phase-2 leakage comparison | 4.2 | not built | phase 2 |
+| CI wall time within 60 minutes | 7.8 | reported | printed by .ci/run at the end of each run; the figure of the last run is in the CI output |
