@@ -1,0 +1,41 @@
+// yokededge cell yo_detff_yu12_1: functional model of Yu's double-edge-
+// triggered flip-flop (the specification, sections 4 and 6).
+// Q takes D on every rising and every falling edge of CLK. No power pins, as
+// in the kit's own cell models.
+//
+// The specparam values between the two "specify from Liberty" marker lines
+// are rewritten from the cell's Liberty file (the specification, section
+// 7.5); the values written here before that are placeholders of the right
+// structure (ns), not measured figures.
+`timescale 1ns/1ps
+`celldefine
+module yo_detff_yu12_1 (Q, CLK, D);
+	output Q;
+	input CLK, D;
+	reg q_r;
+
+	// Function: capture on both clock edges.
+	always @(posedge CLK or negedge CLK) q_r <= D;
+	buf (Q, q_r);
+
+	// Timing
+	specify
+		// specify from Liberty: begin
+		specparam tCLKQ_rise_r = 0.100;  // CLK rising edge to Q rise
+		specparam tCLKQ_rise_f = 0.100;  // CLK rising edge to Q fall
+		specparam tCLKQ_fall_r = 0.100;  // CLK falling edge to Q rise
+		specparam tCLKQ_fall_f = 0.100;  // CLK falling edge to Q fall
+		specparam tSETUP_rise = 0.050;   // D setup to CLK rising edge
+		specparam tHOLD_rise = 0.050;    // D hold after CLK rising edge
+		specparam tSETUP_fall = 0.050;   // D setup to CLK falling edge
+		specparam tHOLD_fall = 0.050;    // D hold after CLK falling edge
+		(posedge CLK => (Q : D)) = (tCLKQ_rise_r, tCLKQ_rise_f);
+		(negedge CLK => (Q : D)) = (tCLKQ_fall_r, tCLKQ_fall_f);
+		$setup(D, posedge CLK, tSETUP_rise);
+		$hold(posedge CLK, D, tHOLD_rise);
+		$setup(D, negedge CLK, tSETUP_fall);
+		$hold(negedge CLK, D, tHOLD_fall);
+		// specify from Liberty: end
+	endspecify
+endmodule
+`endcelldefine
