@@ -1,0 +1,197 @@
+"""LEF gate (the specification, sections 2.4, 7.4 and 9.1): the committed
+LEF equals the one regenerated from the layout; every LEF pin lies on a
+drawn Metal1 pin shape of its name; signal pins reach the Metal2 tracks;
+a moved pin, a truncated LEF and a missing file fail."""
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from yokededge import kit, lef, template
+from test_drc import CELL, build_clean, fault_file, run_edit_script
+
+COMMITTED = kit.CELLS / CELL / f"{CELL}.lef"
+
+
+@pytest.fixture(scope="module")
+def gds():
+    return build_clean("test_lef")
+
+
+@pytest.fixture(scope="module")
+def regenerated(gds):
+    out = kit.build_dir("signoff", "test_lef", "lef")
+    return lef.write_lef(gds, CELL, out / f"{CELL}.lef")
+
+
+@pytest.fixture
+def scratch(request):
+    name = "".join(ch if ch.isalnum() or ch in "-_." else "_" for ch in request.node.name)
+    path = kit.BUILD / "signoff" / "scratch_lef" / name
+    if path.exists():
+        shutil.rmtree(path)
+    path.mkdir(parents=True)
+    return path
+
+
+def committed():
+    if not COMMITTED.is_file():
+        raise AssertionError(f"committed LEF missing: {COMMITTED} "
+                             f"(write it with python -m yokededge.lef {CELL})")
+    return COMMITTED
+
+
+def test_committed_lef_equals_regenerated(regenerated):
+    diff = lef.compare_lef(committed(), regenerated)
+    assert diff == [], "\n".join(diff[:40])
+
+
+def test_committed_site_lef_equals_regenerated(scratch):
+    if not lef.SITE_LEF.is_file():
+        raise AssertionError(f"committed site LEF missing: {lef.SITE_LEF}")
+    fresh = scratch / lef.SITE_LEF.name
+    fresh.write_text(lef.site_text())
+    assert lef.compare_lef(lef.SITE_LEF, fresh) == []
+    site = lef.read_lef(fresh)["sites"]
+    assert site == {template.SITE: (480, 7560)}
+
+
+def test_macro_header_and_pins(regenerated):
+    m = lef.read_lef(regenerated)["macros"][CELL]
+    w, h = m["size"]
+    assert h == 7560 and w % 480 == 0 and w > 0
+    assert m["site"] == template.SITE and m["class"] == "CORE"
+    text = regenerated.read_text()
+    for line in ("ORIGIN 0 0 ;", f"FOREIGN {CELL} 0 0 ;", "SYMMETRY X Y ;"):
+        assert line in text
+    pins = m["pins"]
+    assert sorted(pins) == ["CLK", "D", "Q", "VDD", "VSS"]
+    assert (pins["CLK"]["direction"], pins["D"]["direction"], pins["Q"]["direction"]) == \
+        ("INPUT", "INPUT", "OUTPUT")
+    assert (pins["VDD"]["use"], pins["VSS"]["use"]) == ("POWER", "GROUND")
+    # the rails: VSS at y = 0 and 7.56, VDD at 3.78, each 0.44 wide, full width
+    rails = {p: sorted(r[2:5:2] for r in pins[p]["rects"] if r[1] == 0 and r[3] == w)
+             for p in ("VDD", "VSS")}
+    assert rails == {"VDD": [(3560, 4000)], "VSS": [(-220, 220), (7340, 7780)]}, rails
+    assert m["obs"], "no OBS: every Metal1 shape outside the pins must be an obstruction"
+
+
+def test_lef_pins_lie_on_drawn_shapes(gds):
+    assert lef.pins_off_shapes(committed(), gds, CELL) == []
+
+
+def test_moved_pin_fails(gds, scratch):
+    copy = scratch / f"{CELL}.lef"
+    shutil.copy(committed(), copy)
+    run_edit_script(fault_file("lef_pin_moved.py"), copy)
+    bad = lef.pins_off_shapes(copy, gds, CELL)
+    assert bad and all(b.startswith("D:") for b in bad), bad
+    assert lef.compare_lef(committed(), copy) != []
+
+
+@pytest.mark.parametrize("grow,ok", [(0, True), (5, False)])
+def test_pin_edge_limit(gds, scratch, grow, ok):
+    """A pin rectangle exactly on its shape passes; 5 nm (one grid step) past fails."""
+    copy = scratch / f"{CELL}.lef"
+    lines = committed().read_text().split("\n")
+    inside = False
+    for i, ln in enumerate(lines):
+        f = ln.split()
+        if f[:2] == ["PIN", "Q"]:
+            inside = True
+        elif inside and f[:1] == ["RECT"]:
+            x2 = float(f[3]) + grow / 1000
+            lines[i] = f"        RECT {f[1]} {f[2]} {x2:.3f} {f[4]} ;"
+            break
+    copy.write_text("\n".join(lines))
+    assert (lef.pins_off_shapes(copy, gds, CELL) == []) == ok
+
+
+def test_truncated_lef_fails(scratch):
+    text = committed().read_text()
+    for cut in (len(text) // 2, text.rindex("END LIBRARY")):
+        bad = scratch / "cut.lef"
+        bad.write_text(text[:cut])
+        with pytest.raises(lef.LefError):
+            lef.read_lef(bad)
+        with pytest.raises(lef.LefError):
+            lef.compare_lef(committed(), bad)
+
+
+def test_missing_lef_fails(scratch):
+    with pytest.raises(lef.LefError):
+        lef.compare_lef(committed(), scratch / "none.lef")
+
+
+def test_missing_gds_fails(scratch):
+    with pytest.raises(lef.LefError):
+        lef.write_lef(scratch / "none.gds", CELL, scratch / "x.lef")
+
+
+def test_signal_pins_reach_metal2_tracks(regenerated):
+    """The template's rule (yokededge/template.py): each signal pin covers at
+    least one x = 0.48 i, a Metal2 track of the kit's technology LEF."""
+    assert lef.track_pitches() == (template.M2_PITCH, template.M1_PITCH)
+    m = lef.read_lef(regenerated)["macros"][CELL]
+    for p in ("CLK", "D", "Q"):
+        xs = [x for _, *r in m["pins"][p]["rects"] for x in lef.m2_tracks(r)]
+        assert xs, f"pin {p} covers no Metal2 track"
+
+
+@pytest.mark.parametrize("x1,x2,xs", [
+    (480, 720, [480]),     # left edge on the track
+    (240, 480, [480]),     # right edge on the track
+    (485, 955, []),        # 5 nm right of one track, 5 nm left of the next
+    (0, 200, [0]),
+])
+def test_m2_track_limits(x1, x2, xs):
+    assert lef.m2_tracks((x1, 0, x2, 100), 480) == xs
+
+
+@pytest.mark.parametrize("rect,n", [
+    ((480, 420, 480, 420), 1),          # a point exactly on a crossing
+    ((485, 420, 955, 840), 0),          # 5 nm right of x = 0.48: misses both x tracks
+    ((475, 425, 955, 835), 0),          # 5 nm inside both y tracks
+    ((475, 415, 960, 845), 4),
+])
+def test_track_points_limits(rect, n):
+    assert len(lef.track_points(rect, (480, 420))) == n
+
+
+def test_kit_pins_cover_track_crossings():
+    """The track check agrees with the kit: every signal pin of sg13g2_inv_1 and
+    sg13g2_dfrbpq_1 in the kit's LEF covers a point (0.48 i, 0.42 j)."""
+    kit_lef = lef.read_lef(kit.kit_file(kit.STD_LEF))
+    for name in ("sg13g2_inv_1", "sg13g2_dfrbpq_1"):
+        for p, pin in kit_lef["macros"][name]["pins"].items():
+            if pin["use"] in ("POWER", "GROUND"):
+                continue
+            assert any(lef.track_points(r) for _, *r in pin["rects"]), (name, p)
+
+
+def test_openroad_reads_the_lefs(regenerated, scratch):
+    """OpenROAD reads the kit's tech LEF, the site LEF and the cell LEF, and
+    the macro sits on the project's site."""
+    site = scratch / "site.lef"
+    site.write_text(lef.site_text())
+    tcl = scratch / "read.tcl"
+    tcl.write_text(
+        f"read_lef {kit.kit_file(kit.TECH_LEF)}\nread_lef {site}\nread_lef {regenerated}\n"
+        f"set m [[ord::get_db] findMaster {CELL}]\n"
+        "puts \"MASTER [$m getName] [[$m getSite] getName] [$m getWidth] [$m getHeight]\"\n")
+    proc = subprocess.run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)],
+                          capture_output=True, text=True, cwd=scratch)
+    out = proc.stdout + proc.stderr
+    assert proc.returncode == 0, out
+    assert "[ERROR" not in out and "[WARNING" not in out, out
+    line = [ln for ln in out.splitlines() if ln.startswith("MASTER ")]
+    assert line and line[0].split()[1:4] == [CELL, template.SITE, line[0].split()[3]], out
+    assert line[0].split()[4] == "7560", out
+
+
+def test_cli_without_a_cell_is_an_error():
+    """`python -m yokededge.lef` with no cell is a usage error, not a silent pass."""
+    proc = subprocess.run([sys.executable, "-m", "yokededge.lef"], cwd=kit.ROOT,
+                          capture_output=True, text=True)
+    assert proc.returncode == 2
