@@ -47,30 +47,34 @@
 *    yo_detff_yu12_core holds the paper's 12 devices; the cell has 14.
 *
 * Sizing (our choice for SG13G2 at 1.2 V; the paper's sizes are not in the
-* text): latch inverters with a weak PMOS so that the degraded high level on
-* N1/N3 still switches them at the slow corner; MN3/MN4 and MN7 wide, MP5
-* narrow, so that the multiplexer node, which only rises to about VDD minus
-* an NMOS threshold, still switches the output inverter. MN3, MN4 and MN7
-* are drawn as two fingers of 0.85 um each.
+* text), chosen at the slow corner on the extracted netlist: N1/N3 only rise
+* to about VDD minus an NMOS threshold through MN1/MN2, so the latch
+* inverters MN5/MP3 and MN6/MP4 have strong NMOS (two fingers) to switch at
+* that level; MP3/MP4 stay strong enough that the multiplexer node, charged
+* from N2/N4 when the multiplexer turns, does not pull the held node low and
+* flip the latch through MP1/MP2 (read disturb). MN3/MN4 and MN7 are wide,
+* MP5 narrow, so that the multiplexer node, which only rises to about VDD
+* minus an NMOS threshold, still switches the output inverter. MN3, MN4, MN5
+* and MN6 are drawn as two fingers of 0.85 um each, MN7 as two of 0.96 um.
 * L = 0.13 um for every device (the specification, section 1.2).
 ************************************************************************
 
 .SUBCKT yo_detff_yu12_core D CLK CLKB Q VDD VSS
 *.PININFO D:I CLK:I CLKB:I Q:O VDD:B VSS:B
 * upper path: transparent while CLK is low
-MN1 N1 CLKB D VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN5 N2 N1 VSS VSS sg13_lv_nmos m=1 w=0.85u l=0.13u ng=1
-MP3 N2 N1 VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
-MP1 N1 N2 VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MN1 N1 CLKB D VSS sg13_lv_nmos m=1 w=0.70u l=0.13u ng=1
+MN5 N2 N1 VSS VSS sg13_lv_nmos m=1 w=1.70u l=0.13u ng=2
+MP3 N2 N1 VDD VDD sg13_lv_pmos m=1 w=0.65u l=0.13u ng=1
+MP1 N1 N2 VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MN3 X CLK N2 VSS sg13_lv_nmos m=1 w=1.70u l=0.13u ng=2
 * lower path: transparent while CLK is high
-MN2 N3 CLK D VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN6 N4 N3 VSS VSS sg13_lv_nmos m=1 w=0.85u l=0.13u ng=1
-MP4 N4 N3 VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
-MP2 N3 N4 VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MN2 N3 CLK D VSS sg13_lv_nmos m=1 w=0.70u l=0.13u ng=1
+MN6 N4 N3 VSS VSS sg13_lv_nmos m=1 w=1.70u l=0.13u ng=2
+MP4 N4 N3 VDD VDD sg13_lv_pmos m=1 w=0.65u l=0.13u ng=1
+MP2 N3 N4 VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MN4 X CLKB N4 VSS sg13_lv_nmos m=1 w=1.70u l=0.13u ng=2
 * output inverter
-MN7 Q X VSS VSS sg13_lv_nmos m=1 w=1.70u l=0.13u ng=2
+MN7 Q X VSS VSS sg13_lv_nmos m=1 w=1.92u l=0.13u ng=2
 MP5 Q X VDD VDD sg13_lv_pmos m=1 w=0.40u l=0.13u ng=1
 .ENDS
 
