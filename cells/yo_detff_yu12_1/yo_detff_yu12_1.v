@@ -21,20 +21,21 @@ module yo_detff_yu12_1 (Q, CLK, D);
 	// Timing
 	specify
 		// specify from Liberty: begin
-		specparam tCLKQ_rise_r = 0.100;  // CLK rising edge to Q rise
-		specparam tCLKQ_rise_f = 0.100;  // CLK rising edge to Q fall
-		specparam tCLKQ_fall_r = 0.100;  // CLK falling edge to Q rise
-		specparam tCLKQ_fall_f = 0.100;  // CLK falling edge to Q fall
-		specparam tSETUP_rise = 0.050;   // D setup to CLK rising edge
-		specparam tHOLD_rise = 0.050;    // D hold after CLK rising edge
-		specparam tSETUP_fall = 0.050;   // D setup to CLK falling edge
-		specparam tHOLD_fall = 0.050;    // D hold after CLK falling edge
+		// Written by yokededge.liberty from yo_detff_yu12_1_typ.lib; times in ns.
+		// CLK-Q at CLK slew 0.15 ns, Q load 0.0115 pF; setup and hold at the
+		// table point nearest 0.15 ns for D and CLK slews, the larger of D rising/falling.
+		specparam tCLKQ_rise_r = 0.1892;  // CLK rising edge to Q rise
+		specparam tCLKQ_rise_f = 0.3160;  // CLK rising edge to Q fall
+		specparam tCLKQ_fall_r = 0.2678;  // CLK falling edge to Q rise
+		specparam tCLKQ_fall_f = 0.3442;  // CLK falling edge to Q fall
+		specparam tSETUP_rise = 0.3013;  // D setup to CLK rising edge
+		specparam tSETUP_fall = 0.2859;  // D setup to CLK falling edge
+		specparam tHOLD_rise = 0.0415;  // D hold after CLK rising edge
+		specparam tHOLD_fall = -0.0645;  // D hold after CLK falling edge
 		(posedge CLK => (Q : D)) = (tCLKQ_rise_r, tCLKQ_rise_f);
 		(negedge CLK => (Q : D)) = (tCLKQ_fall_r, tCLKQ_fall_f);
-		$setup(D, posedge CLK, tSETUP_rise);
-		$hold(posedge CLK, D, tHOLD_rise);
-		$setup(D, negedge CLK, tSETUP_fall);
-		$hold(negedge CLK, D, tHOLD_fall);
+		$setuphold(posedge CLK, D, tSETUP_rise, tHOLD_rise);
+		$setuphold(negedge CLK, D, tSETUP_fall, tHOLD_fall);
 		// specify from Liberty: end
 	endspecify
 endmodule

@@ -43,5 +43,5 @@ from the rule table, which a test compares with the kit's DRC decks.
 ## Limits written down
 
 - The kit ships one interconnect RC set (typical); every corner pairs with it
-  (the specification, section 1.3). This is a limit of the kit, not a waiver.
+  (the specification, section 1.3). This is a limit of the kit, written down here.
 - What is not yet built or met is in `UNMET.md`, with its reason.
