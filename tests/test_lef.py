@@ -95,15 +95,23 @@ def test_pin_edge_limit(gds, scratch, grow, ok):
     """A pin rectangle exactly on its shape passes; 5 nm (one grid step) past fails."""
     copy = scratch / f"{CELL}.lef"
     lines = committed().read_text().split("\n")
-    inside = False
+    # the Metal1 rectangle of pin Q that reaches furthest right: its right edge
+    # is an edge of the drawn metal
+    inside, layer, best = False, None, None
     for i, ln in enumerate(lines):
         f = ln.split()
         if f[:2] == ["PIN", "Q"]:
             inside = True
-        elif inside and f[:1] == ["RECT"]:
-            x2 = float(f[3]) + grow / 1000
-            lines[i] = f"        RECT {f[1]} {f[2]} {x2:.3f} {f[4]} ;"
-            break
+        elif f[:2] == ["END", "Q"]:
+            inside = False
+        elif inside and f[:1] == ["LAYER"]:
+            layer = f[1]
+        elif inside and layer == "Metal1" and f[:1] == ["RECT"]:
+            if best is None or float(f[3]) > float(lines[best].split()[3]):
+                best = i
+    f = lines[best].split()
+    x2 = float(f[3]) + grow / 1000
+    lines[best] = f"        RECT {f[1]} {f[2]} {x2:.3f} {f[4]} ;"
     copy.write_text("\n".join(lines))
     assert (lef.pins_off_shapes(copy, gds, CELL) == []) == ok
 

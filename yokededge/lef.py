@@ -4,6 +4,10 @@ A cell LEF is written from the drawn layout alone: SIZE from the prBoundary
 (189/4), PINs from the Metal1 pin shapes (8/2) and the labels on them
 (8/25), pin DIRECTION from the `*.PININFO` line of the cell's hand-written
 CDL, and OBS for every other Metal1 (and Metal2/Via1, where drawn) shape.
+A signal PIN holds, besides its Metal1 pin shape, all the Metal1, Via1 and
+Metal2 that the drawing connects to it through Via1 (as the kit's LEFs give
+a pin its whole net's metal), so that the router may reach the net where it
+is free; power PINs are the rails.
 The project's double-height site is written to its own LEF
 (cells/yo_dh_site.lef), read before the cell LEFs.
 
@@ -130,21 +134,44 @@ def pins(ly, c) -> dict[str, list[tuple[int, int, int, int]]]:
     return out
 
 
-def obstructions(ly, c, pin_rects) -> dict[str, list]:
-    """Every drawn Metal1 shape outside the pin shapes; Via1 and Metal2 whole."""
+def _layer_region(ly, c, name):
+    import klayout.db as kdb
+    li = ly.find_layer(*dict(OBS_LAYERS)[name])
+    return kdb.Region() if li is None else kdb.Region(c.begin_shapes_rec(li)).merged()
+
+
+def net_regions(ly, c, pin_rects) -> dict[str, dict]:
+    """{pin: {layer: Region}}: for a signal pin, the Metal1, Via1 and Metal2 that
+    Via1 connects to its Metal1 pin shapes; for a power pin, its pin shapes."""
+    import klayout.db as kdb
+    m1, v1, m2 = (_layer_region(ly, c, n) for n in ("Metal1", "Via1", "Metal2"))
+    out = {}
+    for p, rects in pin_rects.items():
+        seed = kdb.Region([kdb.Box(*r) for r in rects])
+        if p in POWER_USE:
+            out[p] = {"Metal1": seed}
+            continue
+        net1 = m1.interacting(seed)
+        while True:
+            vias = v1.interacting(net1)
+            net2 = m2.interacting(vias)
+            vias = v1.interacting(net2) + vias
+            grown = m1.interacting(vias) + net1
+            if grown.merged().count() == net1.merged().count() and (grown - net1).is_empty():
+                break
+            net1 = grown.merged()
+        out[p] = {"Metal1": net1.merged(), "Via1": vias.merged(), "Metal2": net2.merged()}
+    return out
+
+
+def obstructions(ly, c, nets) -> dict[str, list]:
+    """Every drawn Metal1, Via1 and Metal2 shape outside the pins."""
     import klayout.db as kdb
     out = {}
-    pin_region = kdb.Region()
-    for rects in pin_rects.values():
-        for r in rects:
-            pin_region.insert(kdb.Box(*r))
-    for name, ld in OBS_LAYERS:
-        li = ly.find_layer(*ld)
-        if li is None:
-            continue
-        reg = kdb.Region(c.begin_shapes_rec(li))
-        if name == "Metal1":
-            reg = reg - pin_region
+    for name, _ in OBS_LAYERS:
+        reg = _layer_region(ly, c, name)
+        for layers in nets.values():
+            reg = reg - layers.get(name, kdb.Region())
         rects = _rects(reg)
         if rects:
             out[name] = rects
@@ -164,15 +191,21 @@ def lef_text(gds, cell: str, cdl=None) -> str:
              "# Regenerate with: python -m yokededge.lef " + cell, *HEADER,
              f"MACRO {cell}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell} 0 0 ;",
              f"  SIZE {um(w)} BY {um(h)} ;", "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
+    nets = net_regions(ly, c, prects)
     for p in order:
         lines += [f"  PIN {p}", f"    DIRECTION {DIRECTION[info[p]]} ;",
                   f"    USE {POWER_USE.get(p, 'SIGNAL')} ;"]
         if p in POWER_USE:
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", "      LAYER Metal1 ;"]
-        lines += [f"        RECT {um(a)} {um(b)} {um(x)} {um(y)} ;" for a, b, x, y in prects[p]]
+        lines.append("    PORT")
+        for layer, _ in OBS_LAYERS:
+            reg = nets[p].get(layer)
+            if reg is None or reg.is_empty():
+                continue
+            lines.append(f"      LAYER {layer} ;")
+            lines += [f"        RECT {um(a)} {um(b)} {um(x)} {um(y)} ;" for a, b, x, y in _rects(reg)]
         lines += ["    END", f"  END {p}"]
-    obs = obstructions(ly, c, prects)
+    obs = obstructions(ly, c, nets)
     if obs:
         lines.append("  OBS")
         for layer, rects in obs.items():
@@ -375,23 +408,30 @@ def compare_lef(committed, regenerated) -> list[str]:
 
 
 def pins_off_shapes(lef_path, gds, cell: str) -> list[str]:
-    """Every LEF pin rectangle must lie inside a drawn Metal1 pin shape of the
-    same name in the GDS; returns the ones that do not (empty = all on)."""
+    """Every LEF pin rectangle must lie inside the drawn metal of the same pin in
+    the GDS (its Metal1 pin shape, or for a signal pin the metal connected to it
+    through Via1, on the same layer); returns the ones that do not (empty = all
+    on). Each pin must keep at least one Metal1 rectangle on its pin shape."""
     import klayout.db as kdb
     lef = read_lef(lef_path)
     if cell not in lef["macros"]:
         raise LefError(f"{lef_path}: no MACRO {cell}")
     ly, c = read_cell(gds, cell)
     drawn = pins(ly, c)
+    nets = net_regions(ly, c, drawn)
     bad = []
     for pname, pin in lef["macros"][cell]["pins"].items():
         if not pin["rects"]:
             bad.append(f"{pname}: no rectangle")
-        shapes = kdb.Region([kdb.Box(*r) for r in drawn.get(pname, [])])
+        own = kdb.Region([kdb.Box(*r) for r in drawn.get(pname, [])])
+        if not any(l == "Metal1" and not (kdb.Region(kdb.Box(*r)) & own).is_empty()
+                   for l, *r in pin["rects"]):
+            bad.append(f"{pname}: no Metal1 rectangle on the drawn {pname} pin shape")
         for layer, *r in pin["rects"]:
+            shapes = nets.get(pname, {}).get(layer, kdb.Region())
             outside = kdb.Region(kdb.Box(*r)) - shapes
-            if layer != "Metal1" or not outside.is_empty():
-                bad.append(f"{pname}: {layer} {r} not on a drawn {pname} pin shape")
+            if not outside.is_empty():
+                bad.append(f"{pname}: {layer} {r} not on drawn {pname} metal")
     missing = sorted(set(drawn) - set(lef["macros"][cell]["pins"]))
     bad += [f"{p}: drawn pin absent from the LEF" for p in missing]
     return bad
