@@ -34,5 +34,5 @@ nor listed here.
 | block with every row cell and a domino chain | 7.7 | not met | the block holds yo_detff_yu12_1 (8 instances) and kit cells only; the other row cells and the domino cells are not built |
 | power grid stripes over the cells | 7.7 | not met | yo_detff_yu12_1 carries its D, CLK, X and CLKB nets across its middle VDD rail on Metal2; a via stack from that rail up to a TopMetal1 stripe meets that Metal2 (an M2.b marker and a short, seen with the platform's grid). The block's grid (block/pdn.tcl) therefore joins the Metal1 rails at the core ring only; the cell-level fix is to cross the middle in GatPoly through a gap in the NWell tie |
 | antenna areas in the LEF | 6 | not built | the cell LEF has no ANTENNAGATEAREA or ANTENNADIFFAREA, which the kit's LEF has |
-| margin of yo_detff_yu12_1 at slow, 1 Gb/s | 5.3, 10.2 | thin | on the extracted netlist the simulation gate passes at 1000 ps per bit at slow and fails at 950 ps (a sizing sweep on the extracted netlist, run before this commit's layout; the bench of section 5.3 will measure the maximum data rate) |
+| margin of yo_detff_yu12_1 at slow, 1 Gb/s | 5.3, 10.2 | thin | the gate_mix stimulus of the simulation gate, run on this layout's extracted netlist at slow with the bit period changed: all bits right at 1000 ps, 13 of 45 undecided at 950 ps (Q not within 10% of a rail at the sample time). The bench of section 5.3 will measure the maximum data rate |
 | CI wall time within 60 minutes | 7.8 | reported | printed by .ci/run at the end of each run; the figure of the last run is in the CI output |
