@@ -1,0 +1,386 @@
+"""Liberty gate (the specification, sections 6, 6.1, 6.2 and 7.5) for
+yo_detff_yu12_1: the committed Liberty files equal a fresh characterisation of
+the extracted netlist within 1% (or 0.5 ps), one arc re-simulated by an
+independent bench lies within 5% or 2 ps of its table entry, the Verilog
+specify values come from the Liberty, OpenSTA times both CLK edges, Yosys does
+not map a single-edge register onto the cell; and the planted faults fail."""
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from yokededge import charlib, extract, kit, liberty, spice
+
+CELL = "yo_detff_yu12_1"
+CASES = Path(__file__).parent / "cases"
+FAULTS = CASES / "liberty_faults"
+BENCH = CASES / f"{CELL}_clkq_bench.sp"
+CORNERS = kit.CI_CORNERS          # typ and slow
+
+
+def committed(corner: str) -> Path:
+    path = kit.cell_dir(CELL) / f"{CELL}_{corner}.lib"
+    assert path.is_file(), f"committed Liberty missing: {path}"
+    return path
+
+
+def kit_lib_text(corner: str) -> str:
+    return kit.std_lib(kit.CORNERS[corner]["kit_lib"]).read_text()
+
+
+def work(name: str) -> Path:
+    path = kit.build_dir("test_liberty", name)
+    for p in path.iterdir():
+        if p.is_file():
+            p.unlink()
+    return path
+
+
+def plant(script: str, src: Path, name: str) -> Path:
+    """Apply a fault edit script of tests/cases/liberty_faults to a copy of src."""
+    dst = work("faults") / name
+    shutil.copy(src, dst)
+    proc = subprocess.run([sys.executable, str(FAULTS / script), str(dst)],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert proc.returncode == 0, proc.stdout
+    assert dst.read_text() != src.read_text(), f"{script} changed nothing"
+    return dst
+
+
+@pytest.fixture(scope="session")
+def regenerated() -> dict:
+    """Characterise both CI corners afresh from the extracted netlist (build/)."""
+    out = kit.build_dir("test_liberty", "regen")
+    paths = {}
+    for corner in CORNERS:
+        t0 = time.time()
+        data = charlib.characterise(CELL, corner, "extracted")
+        path = out / f"{CELL}_{corner}.lib"
+        path.write_text(liberty.write(data))
+        print(f"characterised {corner} in {time.time() - t0:.0f} s with "
+              f"{charlib.workers()} workers")
+        paths[corner] = path
+    return paths
+
+
+# ---------------------------------------------------------------- 7.5: regeneration
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_equals_regenerated(regenerated, corner):
+    errs = liberty.compare(committed(corner).read_text(), regenerated[corner].read_text())
+    assert errs == [], "\n".join(errs[:20])
+
+
+def test_delay_halved_fails(regenerated):
+    bad = plant("delay_halved.py", committed("typ"), "halved.lib")
+    errs = liberty.compare(bad.read_text(), regenerated["typ"].read_text())
+    assert any("cell_rise" in e for e in errs), errs
+
+
+def test_falling_edge_turned_rising_fails(regenerated):
+    bad = plant("falling_to_rising.py", committed("typ"), "f2r.lib")
+    errs = liberty.compare(bad.read_text(), regenerated["typ"].read_text())
+    assert any("falling_edge" in e for e in errs), errs
+    assert any("falling_edge" in e for e in liberty.check_cell(bad.read_text(), CELL,
+                                                               kit_lib_text("typ")))
+
+
+def test_tolerance_limits():
+    # 0.1 ns: 1% (1 ps) is the larger allowance
+    for sign in (1, -1):
+        assert liberty.within(0.1 * (1 + sign * 0.0099), 0.1, True)
+        assert not liberty.within(0.1 * (1 + sign * 0.0101), 0.1, True)
+    # 0.01 ns: 0.5 ps is the larger allowance
+    for sign in (1, -1):
+        assert liberty.within(0.01 + sign * 0.00049, 0.01, True)
+        assert not liberty.within(0.01 + sign * 0.00051, 0.01, True)
+    # negative times (holds) take |r|
+    assert liberty.within(-0.1 * 1.0099, -0.1, True)
+    assert not liberty.within(-0.1 * 1.0101, -0.1, True)
+    # non-time figures (pF, pW): 1% alone, however small the absolute difference
+    assert liberty.within(0.002 * 1.0099, 0.002, False)
+    assert not liberty.within(0.002 * 1.0101, 0.002, False)
+    assert not liberty.within(300.0 * 0.9899, 300.0, False)
+
+
+def test_tolerance_is_the_larger_of_both():
+    # either condition passes: the allowance is max(1% of |r|, 0.5 ps), whichever order
+    assert liberty.tolerance(0.01, True) == pytest.approx(0.0005)
+    assert liberty.tolerance(0.2, True) == pytest.approx(0.002)
+    assert liberty.tolerance(-0.2, True) == pytest.approx(0.002)
+    assert liberty.tolerance(0.2, False) == pytest.approx(0.002)
+    assert liberty.tolerance(0.01, False) == pytest.approx(0.0001)
+
+
+def _time_entries(text: str) -> list[tuple[int, int, float]]:
+    """(start, end, value) of every number in the values of time tables."""
+    out = []
+    for m in re.finditer(r"(cell_rise|cell_fall|rise_transition|fall_transition|"
+                         r"rise_constraint|fall_constraint) \([^)]*\) \{.*?values \((.*?)\);",
+                         text, re.S):
+        for n in re.finditer(r"[-0-9.eE+]+", m.group(2)):
+            if re.fullmatch(r"[-+]?[0-9.]+(e[-+]?\d+)?", n.group(0)):
+                out.append((m.start(2) + n.start(), m.start(2) + n.end(), float(n.group(0))))
+    return out
+
+
+def _shift(text: str, start: int, end: int, value: float) -> str:
+    return text[:start] + repr(value) + text[end:]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_compare_on_file_copies_at_the_limits(sign):
+    """One table entry of a copy moved just inside and just past each allowance."""
+    text = committed("typ").read_text()
+    entries = _time_entries(text)
+    assert len(entries) > 40
+    s, e, big = max(entries, key=lambda x: abs(x[2]))
+    assert abs(big) * 0.01 > 0.0005
+    assert liberty.compare(_shift(text, s, e, big * (1 + sign * 0.0099)), text) == []
+    assert liberty.compare(_shift(text, s, e, big * (1 + sign * 0.0101)), text) != []
+    s, e, small = min(entries, key=lambda x: abs(x[2]))
+    assert abs(small) * 0.01 < 0.0005
+    assert liberty.compare(_shift(text, s, e, small + sign * 0.00049), text) == []
+    assert liberty.compare(_shift(text, s, e, small + sign * 0.00051), text) != []
+    # a capacitance: 1% alone
+    m = re.search(r"rise_capacitance : ([0-9.eE+-]+);", text)
+    c = float(m.group(1))
+    assert liberty.compare(text[:m.start(1)] + repr(c * 1.0099) + text[m.end(1):], text) == []
+    assert liberty.compare(text[:m.start(1)] + repr(c * 1.0101) + text[m.end(1):], text) != []
+    # a leakage figure
+    m = re.search(r"value : ([0-9.eE+-]+);", text)
+    v = float(m.group(1))
+    assert liberty.compare(text[:m.start(1)] + repr(v * (1 + sign * 0.0099)) + text[m.end(1):], text) == []
+    assert liberty.compare(text[:m.start(1)] + repr(v * (1 + sign * 0.0101)) + text[m.end(1):], text) != []
+
+
+def test_worst_and_mean_not_swapped():
+    assert liberty.worst([0.002, 0.003]) == 0.003
+    assert liberty.worst([0.003, 0.002]) == 0.003
+    assert liberty.worst([-0.2, -0.1]) == -0.1
+    assert liberty.worst([-0.1, -0.2]) == -0.1
+    assert liberty.mean([1.0, 3.0]) == 2.0
+    assert liberty.nearest([0.02, 0.6], 0.15) == 0.02
+    assert liberty.nearest([0.6, 0.02], 0.15) == 0.02
+    with pytest.raises(liberty.LibertyError):
+        liberty.worst([])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_pin_capacitance_is_the_larger(corner):
+    cg = liberty.cell_group(liberty.parse(committed(corner).read_text()), CELL)
+    for name in ("CLK", "D"):
+        p = liberty.pin(cg, name)
+        r, f = float(p.attr("rise_capacitance")), float(p.attr("fall_capacitance"))
+        assert r != f
+        assert float(p.attr("capacitance")) == max(r, f)
+
+
+def test_bisection_returns_the_passing_end():
+    edge = 0.123456
+    got = charlib.bisect(lambda x: x >= edge, -1.5, 2.0, 12)
+    assert edge <= got <= edge + 3.5 / 2 ** 12
+    with pytest.raises(charlib.CharError):
+        charlib.bisect(lambda x: True, -1.5, 2.0, 12)     # lower bracket passes: undecided
+    with pytest.raises(charlib.CharError):
+        charlib.bisect(lambda x: False, -1.5, 2.0, 12)    # upper bracket fails: undecided
+
+
+def test_worst_of_pulse_widths_not_swapped():
+    assert charlib.worst_of([0.2, 0.4]) == 0.4
+    assert charlib.worst_of([0.4, 0.2]) == 0.4
+    assert charlib.mean_of([0.2, 0.4]) == pytest.approx(0.3)
+
+
+def test_characterisation_without_layout_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(charlib, "gds_path", lambda cell: tmp_path / "nokit.gds")
+    with pytest.raises(charlib.CharError):
+        charlib.netlist(CELL, "extracted")
+    with pytest.raises(charlib.CharError):
+        charlib.cell_area(CELL)
+
+
+def test_netlist_with_a_port_missing_fails():
+    good = f".subckt {CELL} VSS VDD D Q CLK\n.ends\n"
+    assert charlib.subckt_ports(good, CELL) == ["VSS", "VDD", "D", "Q", "CLK"]
+    with pytest.raises(charlib.CharError):
+        charlib.subckt_ports(good.replace(" CLK", ""), CELL)
+    with pytest.raises(charlib.CharError):
+        charlib.subckt_ports(good.replace(" D ", " DX "), CELL)
+    with pytest.raises(charlib.CharError):
+        charlib.subckt_ports("* nothing\n", CELL)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_from_the_extracted_netlist(corner):
+    lib = liberty.parse(committed(corner).read_text())
+    assert lib.attr("comment").endswith("characterised on the extracted netlist")
+
+
+# ---------------------------------------------------------------- reading
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_structure(corner):
+    errs = liberty.check_cell(committed(corner).read_text(), CELL, kit_lib_text(corner))
+    assert errs == [], errs
+
+
+def test_truncated_or_garbled_liberty_fails_the_parser():
+    text = committed("typ").read_text()
+    for cut in (len(text) // 3, len(text) // 2, text.rstrip().rfind("}")):
+        with pytest.raises(liberty.LibertyError):
+            liberty.parse(text[:cut])
+    with pytest.raises(liberty.LibertyError):
+        liberty.parse(text.replace("time_unit : \"1ns\";", "time_unit : \"1ns\"", 1))
+    with pytest.raises(liberty.LibertyError):
+        liberty.parse(text.replace("cell (", "cell ((", 1))
+    with pytest.raises(liberty.LibertyError):
+        liberty.parse(text + "\nstray")
+    with pytest.raises(liberty.LibertyError):
+        liberty.compare(text[: len(text) // 2], text)
+
+
+def test_missing_committed_file_fails():
+    with pytest.raises(FileNotFoundError):
+        (kit.cell_dir(CELL) / f"{CELL}_nokit.lib").read_text()
+
+
+def test_header_checked_against_the_kit():
+    text = committed("typ").read_text()
+    bad = text.replace("slew_upper_threshold_pct_rise : 80;", "slew_upper_threshold_pct_rise : 90;")
+    assert any("slew_upper_threshold_pct_rise" in e
+               for e in liberty.check_cell(bad, CELL, kit_lib_text("typ")))
+    # the slow file against the typ kit header: nominal voltage and temperature differ
+    errs = liberty.check_cell(committed("slow").read_text(), CELL, kit_lib_text("typ"))
+    assert any("nom_voltage" in e for e in errs) and any("nom_temperature" in e for e in errs)
+
+
+# ---------------------------------------------------------------- 7.5: independent bench
+
+BENCH_ARC = ("falling_edge", "cell_rise", 0.15, 0.0115)
+
+
+def run_bench(corner: str, net_text: str, ports: list[str], run_dir: Path) -> float:
+    vdd = kit.CORNERS[corner]["vdd"]
+    names = {"CLK": "clk", "D": "d", "Q": "q", "VDD": "vdd", "VSS": "0"}
+    dut = "XCELL " + " ".join(names[p.upper()] for p in ports) + f" {CELL}"
+    deck = (BENCH.read_text().replace("{HEADER}", spice.header(corner, "independent bench"))
+            .replace("{NETLIST}", net_text).replace("{DUT}", dut)
+            .replace("{vdd/2}", f"{vdd / 2:g}").replace("{vdd}", f"{vdd:g}"))
+    log = spice.run(deck, run_dir, "bench")
+    m = spice.measures(log, ["tclkq", "qlow", "qhigh"])
+    if not (m["qlow"] < 0.1 * vdd and m["qhigh"] > 0.9 * vdd):
+        raise spice.SpiceError(f"bench: Q did not go from low to high: {m}")
+    return m["tclkq"] * 1e9
+
+
+def bench_netlist() -> tuple[str, list[str]]:
+    gds = kit.BUILD / CELL / f"{CELL}.gds"
+    assert gds.is_file(), f"no layout {gds}"
+    path = extract.extract(gds, CELL, kit.build_dir("test_liberty", "bench_extract"))
+    return path.read_text(), extract.port_order(path, CELL)
+
+
+def test_independent_bench_matches_table():
+    arc, table, slew, load = BENCH_ARC
+    text, ports = bench_netlist()
+    got = run_bench("typ", text, ports, work("bench"))
+    cg = liberty.cell_group(liberty.parse(committed("typ").read_text()), CELL)
+    want = liberty.table_value(liberty.timing(liberty.pin(cg, "Q"), arc), table, slew, load)
+    print(f"independent bench {arc} {table} at {slew} ns, {load} pF: {got:.5f} ns, "
+          f"table {want:.5f} ns ({100 * (got - want) / want:+.2f}%)")
+    assert liberty.bench_within(got, want), (got, want)
+
+
+def test_independent_bench_without_netlist_fails():
+    with pytest.raises(spice.SpiceError):
+        run_bench("typ", "* no netlist\n", list(charlib.PORTS), work("bench_empty"))
+
+
+def test_bench_tolerance_limits():
+    # 0.2 ns: 5% (10 ps) is the larger allowance
+    for sign in (1, -1):
+        assert liberty.bench_within(0.2 * (1 + sign * 0.0499), 0.2)
+        assert not liberty.bench_within(0.2 * (1 + sign * 0.0501), 0.2)
+    # 0.02 ns: 2 ps is the larger allowance
+    for sign in (1, -1):
+        assert liberty.bench_within(0.02 + sign * 0.00199, 0.02)
+        assert not liberty.bench_within(0.02 + sign * 0.00201, 0.02)
+
+
+# ---------------------------------------------------------------- 6: Verilog specify
+
+def test_specify_from_liberty():
+    v = kit.cell_dir(CELL) / f"{CELL}.v"
+    errs = liberty.specify_matches(v.read_text(), committed("typ").read_text(), CELL)
+    assert errs == [], errs
+    assert len(liberty.read_specify(v.read_text())) == 8
+
+
+def test_specify_changed_value_fails():
+    v = kit.cell_dir(CELL) / f"{CELL}.v"
+    bad = plant("specparam_changed.py", v, f"{CELL}.v")
+    errs = liberty.specify_matches(bad.read_text(), committed("typ").read_text(), CELL)
+    assert any("tCLKQ_fall_r" in e for e in errs), errs
+
+
+def test_specify_markers_missing_fails():
+    v = kit.cell_dir(CELL) / f"{CELL}.v"
+    with pytest.raises(liberty.LibertyError):
+        liberty.read_specify(v.read_text().replace(liberty.SPEC_BEGIN, "// gone"))
+
+
+def test_verilog_with_specify_compiles():
+    v = kit.cell_dir(CELL) / f"{CELL}.v"
+    out = work("iverilog") / "a.out"
+    proc = subprocess.run([kit.tool("iverilog"), "-gspecify", "-o", str(out), str(v)],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert proc.returncode == 0 and out.is_file(), proc.stdout
+
+
+# ---------------------------------------------------------------- 6.2: OpenSTA and Yosys
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_times_both_edges(corner):
+    errs, report = liberty.sta_both_edges(committed(corner), CELL, work(f"sta_{corner}"))
+    assert errs == [], "\n".join(errs) + "\n" + report
+
+
+def test_sta_falling_edge_turned_rising_fails():
+    bad = plant("falling_to_rising.py", committed("typ"), "f2r_sta.lib")
+    errs, _ = liberty.sta_both_edges(bad, CELL, work("sta_f2r"))
+    assert errs, "the STA check passed a Liberty without a falling_edge arc"
+
+
+def test_sta_truncated_liberty_fails():
+    text = committed("typ").read_text()
+    bad = work("sta_trunc") / "trunc.lib"
+    bad.write_text(text[: len(text) // 2])
+    errs, _ = liberty.sta_both_edges(bad, CELL, work("sta_trunc_run"))
+    assert errs
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_yosys_does_not_map_single_edge_register(corner):
+    kit_lib = kit.std_lib(kit.CORNERS[corner]["kit_lib"])
+    mapped = liberty.yosys_dff_mapping([kit_lib, committed(corner)], work(f"yosys_{corner}"))
+    assert CELL not in mapped, mapped
+    assert sum(mapped.values()) == 1 and all(c.startswith("sg13g2_") for c in mapped), mapped
+
+
+def test_yosys_check_catches_a_mappable_detff():
+    kit_lib = kit.std_lib(kit.CORNERS["typ"]["kit_lib"])
+    bad = plant("ff_clocked_on_also.py", committed("typ"), "ff.lib")
+    mapped = liberty.yosys_dff_mapping([kit_lib, bad], work("yosys_ff"))
+    assert mapped.get(CELL) == 1, mapped
+    assert any("ff group" in e for e in liberty.check_cell(bad.read_text(), CELL,
+                                                           kit_lib_text("typ")))
+
+
+def test_yosys_missing_liberty_fails():
+    with pytest.raises(liberty.LibertyError):
+        liberty.yosys_dff_mapping([kit.BUILD / "test_liberty" / "nokit.lib"], work("yosys_missing"))

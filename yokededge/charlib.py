@@ -1,0 +1,590 @@
+"""Characterisation of a double-edge-triggered flip-flop into Liberty
+(the specification, sections 6, 6.1 and 7.5).
+
+Each figure comes from ngspice runs of the cell's extracted netlist (the
+hand-written CDL only with `--netlist cdl`, for development) with CLK and D
+driven by ideal linear ramps whose 20-80% time is the table slew (the kit's
+Liberty files use 20/80% slew thresholds with slew_derate_from_library 1) and Q
+loaded by a capacitor. Delays run from the 50% point of CLK to the 50% point
+of Q; transitions are Q's 20-80% times. Times are in ns, capacitances in pF
+and leakage in pW, as in the kit's Liberty files.
+
+Usage: python -m yokededge.charlib CELL [--corner C]... [--netlist extracted|cdl]
+       [--out DIR | --write]
+writes DIR/CELL_<corner>.lib (default DIR: build/charlib/CELL/, corners typ and
+slow); --write writes cells/CELL/CELL_<corner>.lib and the specify block of
+cells/CELL/CELL.v (from the typ file) instead.
+
+Figures and how each is found:
+- CLK-Q delay and Q transition for both CLK edges and both Q directions, over
+  SLEWS x LOADS (one bench per point, D moving midway between CLK edges);
+- setup and hold for both CLK edges and both D directions over CON_SLEWS (D)
+  x CON_SLEWS (CLK): the D-to-CLK offset at which CLK-Q grows 10% above its
+  value at a long offset or capture fails (the specification, section 6.1);
+- minimum CLK pulse width high and low over SLEWS;
+- internal energy: Q rise/fall over SLEWS x LOADS, CLK edges that leave Q
+  unchanged over SLEWS, D moves at one D slew;
+- leakage per (CLK, D, Q) state, after a 1 us hold;
+- CLK and D capacitance, rise and fall, the larger over the other input's state.
+Setup, hold and pulse width use a fixed number of bisection steps
+(BISECT_STEPS) between brackets that are checked: an undecided bracket is an
+error, never a figure.
+
+One ngspice session per run, one thread each, at most YO_CHAR_WORKERS (default
+3) sessions at a time."""
+import argparse
+import os
+import re
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, spice
+
+# Table points (a subset of the specification, section 6.1; the full 5x5 and
+# 3x3 sizes are on the unmet list).
+SLEWS = (0.02, 0.15, 1.0)        # CLK slew for delay tables, ns (20-80%)
+LOADS = (0.001, 0.0115, 0.08)    # Q load, pF
+CON_SLEWS = (0.02, 0.6)          # setup/hold: D slew x CLK slew, ns (20-80%)
+CON_LOAD = 0.0115                # Q load while finding setup/hold, pF (section 5.2)
+CAP_SLEW = 0.15                  # input slew for pin capacitance, ns
+BISECT_STEPS = 12                # fixed bisection steps for setup and hold
+BISECT_LO, BISECT_HI = -1.5, 2.0  # offset bracket, ns: LO must fail, HI must pass
+LONG_OFFSET = 2.5                # "long" setup/hold offset for the reference CLK-Q, ns
+DELAY_GROWTH = 1.10              # setup/hold edge: CLK-Q 10% above the reference
+HALF = 4.0                       # half clock period in the setup/hold and pulse benches, ns
+DELAY_HALF = 7.0                 # half clock period in the delay bench, ns
+D_LEAD = 2.5                     # D moves this long before each CLK edge in the delay bench, ns
+# (at slow, 1.0 ns CLK slew and 80 fF, Q takes about 3.1 ns after the CLK edge to settle)
+MAXSTEP = "5p"                    # ngspice maximum time step
+SLEW_LO, SLEW_HI = 0.2, 0.8      # the kit's slew thresholds
+PORTS = ("CLK", "D", "Q", "VDD", "VSS")
+
+
+class CharError(RuntimeError):
+    """A characterisation run gave no figure that can be trusted."""
+
+
+def workers() -> int:
+    return int(os.environ.get("YO_CHAR_WORKERS", "3"))
+
+
+# ---------------------------------------------------------------- netlists
+
+def cdl_to_ngspice(text: str) -> str:
+    """CDL MOS lines (`M... d g s b model params`) to the kit's subcircuit calls."""
+    out = []
+    for line in text.splitlines():
+        s = line.strip()
+        if s.upper().startswith("M") and not s.startswith("*"):
+            f = s.split()
+            if len(f) < 6 or f[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                raise CharError(f"unexpected CDL device line: {s}")
+            line = "X" + " ".join(f)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def subckt_ports(text: str, cell: str) -> list[str]:
+    """Port names of `.subckt cell ...` (continuation lines joined)."""
+    joined = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", joined, re.I | re.M)
+    if not m:
+        raise CharError(f"no .subckt {cell} in the netlist")
+    ports = [p for p in m.group(1).split() if "=" not in p]
+    if sorted(p.upper() for p in ports) != sorted(PORTS):
+        raise CharError(f".subckt {cell} ports {ports}, expected {sorted(PORTS)}")
+    return ports
+
+
+def gds_path(cell: str) -> Path:
+    return kit.BUILD / cell / f"{cell}.gds"
+
+
+def netlist(cell: str, source: str) -> tuple[str, list[str]]:
+    """(ngspice text defining subckt `cell`, its port order)."""
+    if source == "cdl":
+        text = cdl_to_ngspice((kit.cell_dir(cell) / f"{cell}.cdl").read_text())
+    elif source == "extracted":
+        gds = gds_path(cell)
+        if not gds.exists():
+            raise CharError(f"no layout {gds}: run `python -m yokededge.layout {cell}` first")
+        from .extract import extract  # the extraction stage (Magic)
+        path = Path(extract(gds, cell, kit.build_dir("charlib", cell, f"extract{os.getpid()}")))
+        text = path.read_text()
+    else:
+        raise CharError(f"unknown netlist source {source}")
+    return text, subckt_ports(text, cell)
+
+
+def cell_area(cell: str) -> float:
+    """Width of the cell's prBoundary (189/4) in the GDS x 7.56 um (section 2.1)."""
+    import klayout.db as db
+    gds = gds_path(cell)
+    if not gds.exists():
+        raise CharError(f"no layout {gds} to take the cell area from")
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise CharError(f"{gds} has no cell {cell}")
+    li = ly.find_layer(189, 4)
+    if li is None:
+        raise CharError(f"{gds} has no prBoundary layer 189/4")
+    box = top.dbbox_per_layer(li)
+    if box.empty():
+        raise CharError(f"{cell} has no prBoundary shape")
+    if abs(box.height() - 7.56) > 1e-6:
+        raise CharError(f"{cell} prBoundary height {box.height()} is not 7.56 um")
+    return round(box.width() * 7.56, 6)
+
+
+# ---------------------------------------------------------------- stimuli
+
+def ramp_points(t50: float, v0: float, v1: float, slew: float) -> list[tuple[float, float]]:
+    """A linear ramp from v0 to v1 centred on t50 whose 20-80% time is `slew` (ns)."""
+    full = slew / (SLEW_HI - SLEW_LO)
+    return [(t50 - full / 2, v0), (t50 + full / 2, v1)]
+
+
+def pwl(start: float, events: list[tuple[float, int, float]], vdd: float) -> str:
+    """PWL text: start level (0/1) then events (t50 ns, new level 0/1, slew ns)."""
+    pts = [(0.0, start * vdd)]
+    level = start
+    for t50, new, slew in sorted(events):
+        if new == level:
+            continue
+        for t, v in ramp_points(t50, level * vdd, new * vdd, slew):
+            if t <= pts[-1][0]:
+                raise CharError(f"PWL events overlap at {t} ns")
+            pts.append((t, v))
+        level = new
+    return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in pts) + ")"
+
+
+def deck(corner: str, net: str, ports: list[str], cell: str, clk: str, d: str,
+         load: float, tstop: float, data: str, maxstep: str = MAXSTEP,
+         options: str = "") -> str:
+    bind = {"CLK": "clk", "D": "d", "Q": "q", "VDD": "vdd", "VSS": "0"}
+    dut = "XDUT " + " ".join(bind[p.upper()] for p in ports) + f" {cell}"
+    return "\n".join([
+        spice.header(corner, f"charlib {cell}"),
+        net,
+        dut,
+        "VDD vdd 0 {vdd}",
+        f"VCLK clk 0 {clk}",
+        f"VD d 0 {d}",
+        f"CLOAD q 0 {load:.6g}p",
+        options,
+        f".tran 1p {tstop:.6g}n 0 {maxstep}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"wrdata {data} v(clk) v(d) v(q) i(vdd) i(vclk) i(vd)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+class Wave:
+    """Waveforms of one run: t in ns; clk, d, q in V; currents in A."""
+
+    def __init__(self, path: Path, vdd: float):
+        t, cols = spice.read_wrdata(path, 6)
+        self.t = t * 1e9
+        self.clk, self.d, self.q, self.ivdd, self.iclk, self.id = cols
+        self.vdd = vdd
+
+    def at(self, v, t: float) -> float:
+        return float(np.interp(t, self.t, v))
+
+    def crossings(self, v, level: float, t0: float, t1: float, rising: bool) -> list[float]:
+        sel = (self.t >= t0) & (self.t <= t1)
+        idx = np.nonzero(sel)[0]
+        out = []
+        for i in idx[:-1]:
+            a, b = v[i] - level, v[i + 1] - level
+            if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+                out.append(float(self.t[i] + (self.t[i + 1] - self.t[i]) * a / (a - b)))
+        return out
+
+    def charge(self, i, t0: float, t1: float) -> float:
+        """Integral of a current over [t0, t1] ns, in coulomb."""
+        sel = (self.t >= t0) & (self.t <= t1)
+        return float(np.trapezoid(i[sel], self.t[sel] * 1e-9))
+
+
+def settled(w: Wave, t: float, high: bool) -> bool:
+    """Q within 10% of VDD of the expected rail at time t (section 5.3)."""
+    q = w.at(w.q, t)
+    return q >= 0.9 * w.vdd if high else q <= 0.1 * w.vdd
+
+
+def q_edge(w: Wave, t_clk: float, t0: float, t_end: float, rising: bool) -> tuple[float, float] | None:
+    """(delay, 20-80% transition) of Q for a CLK 50% point t_clk, looking in
+    [t0, t_end] (t0 before the CLK ramp starts), or None when Q
+    does not end on the right rail. The last 50% crossing counts, so a glitch
+    that turns back makes the delay longer, not shorter."""
+    if not settled(w, t_end, rising):
+        return None
+    mid = w.crossings(w.q, 0.5 * w.vdd, t0, t_end, rising)
+    if not mid:
+        return None
+    t50 = mid[-1]
+    lo = w.crossings(w.q, SLEW_LO * w.vdd, t0, t_end, rising)
+    hi = w.crossings(w.q, SLEW_HI * w.vdd, t0, t_end, rising)
+    first, second = (lo, hi) if rising else (hi, lo)
+    before = [t for t in first if t <= t50]
+    after = [t for t in second if t >= t50]
+    if not before or not after:
+        raise CharError("Q 20/80% crossings not found around its 50% crossing")
+    return t50 - t_clk, after[0] - before[-1]
+
+
+def simulate(corner: str, cell: str, net, job: str, clk: str, d: str, load: float,
+             tstop: float, maxstep: str = MAXSTEP, options: str = "") -> Wave:
+    text, ports, root = net
+    run_dir = Path(root) / job
+    run_dir.mkdir(parents=True, exist_ok=True)
+    spice.run(deck(corner, text, ports, cell, clk, d, load, tstop, "wave.txt", maxstep,
+                   options), run_dir)
+    return Wave(run_dir / "wave.txt", kit.CORNERS[corner]["vdd"])
+
+
+# ---------------------------------------------------------------- delay tables
+
+# Capturing edges of the delay bench: CLK rises on even edges, falls on odd
+# ones; D takes the listed value midway before each edge. Edges 0 and 1 settle
+# the cell; 2, 3, 5, 6 give every (edge, Q direction) pair once; 4 (rising)
+# and 7 (falling) leave Q low (their energy is CLK's internal power).
+_D_AT_EDGE = [0, 0, 1, 0, 0, 1, 0, 0]
+DELAY_ARCS = {  # (CLK rising, Q rising) -> edge number
+    (True, True): 2, (False, False): 3, (False, True): 5, (True, False): 6,
+}
+QUIET_EDGES = {True: 4, False: 7}   # CLK rising / falling, Q unchanged
+D_SLEW = 0.06                       # D slew in the delay bench, ns (20-80%)
+
+
+def delay_point(corner, cell, net, slew, load):
+    """At one (slew, load): CLK-Q delay and Q transition of the four arcs
+    {(clk_rise, q_rise): (delay, transition)}, and the VDD energy (pJ) of
+    every CLK edge and every D move of the bench {("clk", k) or ("d", k): E}.
+    D moves D_LEAD ns before each CLK edge (a long setup); Q must settle on
+    its rail before D's next move."""
+    vdd = kit.CORNERS[corner]["vdd"]
+    edges = [DELAY_HALF * (k + 1) for k in range(len(_D_AT_EDGE))]
+    clk_ev = [(t, 1 if k % 2 == 0 else 0, slew) for k, t in enumerate(edges)]
+    d_ev = [(t - D_LEAD, v, D_SLEW) for t, v in zip(edges, _D_AT_EDGE)]
+    tstop = edges[-1] + DELAY_HALF - D_LEAD
+    w = simulate(corner, cell, net, f"delay_s{slew}_l{load}", pwl(0, clk_ev, vdd),
+                 pwl(0, d_ev, vdd), load, tstop)
+    quiet_after = DELAY_HALF - D_LEAD - 0.05    # last instant before D moves again
+    out = {}
+    for (crise, qrise), k in DELAY_ARCS.items():
+        r = q_edge(w, edges[k], edges[k] - D_LEAD + 0.5, edges[k] + quiet_after, qrise)
+        if r is None:
+            raise CharError(f"{corner} slew {slew} load {load}: Q did not capture at edge {k}")
+        out[(crise, qrise)] = r
+    for k in QUIET_EDGES.values():
+        if not settled(w, edges[k] + quiet_after, False):
+            raise CharError(f"{corner} slew {slew} load {load}: Q changed at edge {k}, which holds it")
+    # energy drawn from VDD (pJ) in windows that hold one event each
+    energy = {}
+    for k, t in enumerate(edges):
+        energy[("clk", k)] = -w.charge(w.ivdd, t - D_LEAD + 0.5, t + quiet_after) * vdd * 1e12
+        energy[("d", k)] = -w.charge(w.ivdd, t - D_LEAD - 0.5, t - 0.05) * vdd * 1e12
+    return out, energy
+
+
+# ---------------------------------------------------------------- setup and hold
+
+def constraint_run(corner, cell, net, kind, clk_rise, d_rise, dslew, cslew, offset):
+    """CLK-Q delay (ns) for one D-to-CLK offset, or None if capture fails.
+
+    setup: D moves to the new value `offset` ns before the capturing edge
+    (the constrained transition is that move: rising if d_rise).
+    hold: D takes the captured value long before the edge and leaves it
+    `offset` ns after the edge (the constrained transition is the leaving
+    one: rising if d_rise, so the captured value is its opposite)."""
+    vdd = kit.CORNERS[corner]["vdd"]
+    t_pre, t_cap = 1.0, 1.0 + HALF
+    clk_start = 1 if clk_rise else 0          # the pre-edge goes the other way
+    clk_ev = [(t_pre, 1 - clk_start, cslew), (t_cap, clk_start, cslew)]
+    if kind == "setup":
+        new = 1 if d_rise else 0
+        d_start = 1 - new
+        d_ev = [(t_cap - offset, new, dslew)]
+    else:
+        new = 0 if d_rise else 1
+        d_start = 1 - new
+        d_ev = [(t_pre + 1.0, new, dslew), (t_cap + offset, 1 - new, dslew)]
+    job = f"{kind}_{'r' if clk_rise else 'f'}{'r' if d_rise else 'f'}_d{dslew}_c{cslew}"
+    tstop = t_cap + HALF - 1.5
+    w = simulate(corner, cell, net, job, pwl(clk_start, clk_ev, vdd),
+                 pwl(d_start, d_ev, vdd), CON_LOAD, tstop)
+    # the pre-edge must have left Q at the old value
+    if not settled(w, t_pre + 1.5, new == 0):
+        raise CharError(f"{job}: the pre-edge did not set Q")
+    # Q must reach the new value and still hold it at the end (a hold
+    # violation shows as Q turning back once D has left)
+    r = q_edge(w, t_cap, t_cap - 1.0, tstop, new == 1)
+    return None if r is None else r[0]
+
+
+def bisect(passes, lo: float, hi: float, steps: int) -> float:
+    """Smallest passing offset to within (hi-lo)/2**steps, by exactly `steps`
+    bisection steps; `lo` must fail and `hi` must pass (checked), so an
+    undecided bracket is an error, never a figure. Returns the passing end."""
+    if not passes(hi):
+        raise CharError(f"bisection: the upper bracket {hi} does not pass")
+    if passes(lo):
+        raise CharError(f"bisection: the lower bracket {lo} passes")
+    for _ in range(steps):
+        mid = 0.5 * (lo + hi)
+        if passes(mid):
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+def constraint(corner, cell, net, kind, clk_rise, d_rise, dslew, cslew) -> float:
+    """Setup or hold time (ns): the offset at which CLK-Q grows 10% above its
+    long-offset value or capture fails (the specification, section 6.1)."""
+    args = (corner, cell, net, kind, clk_rise, d_rise, dslew, cslew)
+    ref = constraint_run(*args, LONG_OFFSET)
+    if ref is None:
+        raise CharError(f"{kind} {args[4:]}: no capture at the long offset")
+
+    def passes(offset):
+        dly = constraint_run(*args, offset)
+        return dly is not None and dly <= DELAY_GROWTH * ref
+
+    return bisect(passes, BISECT_LO, BISECT_HI, BISECT_STEPS)
+
+
+# ---------------------------------------------------------------- minimum pulse width
+
+MPW_HI = 2.0                   # widest pulse tried, ns: it must pass
+
+
+def pulse_run(corner, cell, net, high: bool, new: int, slew: float, width: float) -> bool:
+    """Does a CLK pulse (high if `high`) of `width` ns (50% to 50%) leave Q at
+    `new`? The edge opening the pulse shows the latch that sampled D=new for a
+    long time; the latch made transparent by that edge held the old value and
+    must take `new` within the pulse, since it drives Q after the closing
+    edge. Pass: Q crosses 50% towards `new` once, never back, and ends within
+    10% of VDD of its rail."""
+    vdd = kit.CORNERS[corner]["vdd"]
+    t_pre, t_open = 1.0, 1.0 + HALF
+    c0 = 1 if high else 0            # CLK level before the pre-edge
+    clk_ev = [(t_pre, 1 - c0, slew), (t_open, c0, slew), (t_open + width, 1 - c0, slew)]
+    d_ev = [(t_pre + 1.0, new, D_SLEW)]
+    tstop = t_open + width + HALF / 2
+    job = f"mpw_{'h' if high else 'l'}{new}_s{slew}"
+    w = simulate(corner, cell, net, job, pwl(c0, clk_ev, vdd), pwl(1 - new, d_ev, vdd),
+                 CON_LOAD, tstop)
+    if not settled(w, t_pre + 1.5 * 1.0, new == 0):
+        raise CharError(f"{job}: the pre-edge did not set Q")
+    if not settled(w, tstop, new == 1):
+        return False
+    towards = w.crossings(w.q, 0.5 * vdd, t_pre + 1.5, tstop, new == 1)
+    back = w.crossings(w.q, 0.5 * vdd, t_pre + 1.5, tstop, new == 0)
+    return len(towards) == 1 and not back
+
+
+def min_pulse(corner, cell, net, high: bool, slew: float) -> float:
+    """Minimum CLK pulse width (ns, 50% to 50%), high or low, at one CLK slew:
+    the larger over D=0 and D=1, each by BISECT_STEPS bisection steps between
+    the narrowest pulse that still reaches both rails (its ramps meet; if that
+    pulse passes, it is the figure) and MPW_HI, which must pass."""
+    lo = slew / (SLEW_HI - SLEW_LO) + 0.001
+    out = []
+    for new in (0, 1):
+        def passes(wd, new=new):
+            return pulse_run(corner, cell, net, high, new, slew, wd)
+        out.append(lo if passes(lo) else bisect(passes, lo, MPW_HI, BISECT_STEPS))
+    return worst_of(out)
+
+
+def worst_of(xs) -> float:
+    xs = list(xs)
+    if not xs:
+        raise CharError("worst of nothing")
+    return float(max(xs))
+
+
+# ---------------------------------------------------------------- leakage and pin capacitance
+
+LEAK_STATES = [(c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
+
+
+LEAK_HOLD = 1000.0   # ns the state is held before leakage is read (see below)
+LEAK_WINDOW = 100.0  # ns at the end over which the VDD current is averaged
+
+
+def leakage_state(corner, cell, net, clk, d, q) -> float:
+    """VDD leakage power (pW) with CLK=clk, D=d held and Q=q stored: the mean
+    VDD current over the last LEAK_WINDOW ns of a LEAK_HOLD ns hold, with
+    Gear integration so that no trapezoidal ringing enters the current.
+    A low level kept on a node that only a pass device drives is not static:
+    its current drifts for microseconds, and on yo_detff_yu12_1's extracted
+    netlist with CLK held high, D=1 and Q=0, Q was seen to flip between 3 and
+    10 us at slow (between 30 and 100 us at typ). The 1 us hold keeps clear of
+    that; Q is checked to hold its state at the end."""
+    vdd = kit.CORNERS[corner]["vdd"]
+    # an edge into CLK=clk captures q, then D moves to d
+    clk_w = pwl(1 - clk, [(1.0, clk, 0.02)], vdd)
+    d_w = pwl(q, [(2.0, d, 0.02)], vdd)
+    w = simulate(corner, cell, net, f"leak_c{clk}d{d}q{q}", clk_w, d_w, CON_LOAD, LEAK_HOLD,
+                 maxstep="2n", options=".option method=gear")
+    if not settled(w, 10.0, q == 1) or not settled(w, LEAK_HOLD, q == 1):
+        raise CharError(f"leakage state CLK={clk} D={d} Q={q} not held")
+    i = -w.charge(w.ivdd, LEAK_HOLD - LEAK_WINDOW, LEAK_HOLD) / (LEAK_WINDOW * 1e-9)
+    if i <= 0:
+        raise CharError(f"leakage state CLK={clk} D={d} Q={q}: VDD current {i} A is not positive")
+    return i * vdd * 1e12
+
+
+def pin_caps(corner, cell, net) -> dict:
+    """Input capacitance (pF) of CLK and D, rise and fall, from the charge each
+    ideal source delivers over its ramp and 1 ns after, over VDD, for each
+    state of the other input. Returns {(pin, 'rise'|'fall'): [values...]}."""
+    vdd = kit.CORNERS[corner]["vdd"]
+    s = CAP_SLEW
+    # CLK toggles with D low, then with D high; D toggles with CLK low, then high
+    clk_ev = [(2.0, 1, s), (4.0, 0, s), (8.0, 1, s), (10.0, 0, s), (16.0, 1, s)]
+    d_ev = [(6.0, 1, s), (12.0, 0, s), (14.0, 1, s), (18.0, 0, s), (20.0, 1, s)]
+    w = simulate(corner, cell, net, "pincap", pwl(0, clk_ev, vdd), pwl(0, d_ev, vdd),
+                 CON_LOAD, 22.0)
+    half = s / (SLEW_HI - SLEW_LO) / 2
+    out = {}
+    for pin, cur, events in (("CLK", w.iclk, clk_ev), ("D", w.id, d_ev)):
+        for t50, new, _ in events:
+            # current into the pin = minus the source's branch current
+            qin = -w.charge(cur, t50 - half - 0.01, t50 + half + 1.0)
+            c = abs(qin) / vdd * 1e12
+            out.setdefault((pin, "rise" if new else "fall"), []).append(c)
+    return out
+
+
+# ---------------------------------------------------------------- all of it
+
+def characterise(cell: str, corner: str, source: str = "extracted") -> dict:
+    """Every figure of one corner, ready for liberty.write()."""
+    # one run folder per characterisation process, removed when it succeeds
+    root = kit.build_dir("charlib", cell, corner, f"run{os.getpid()}")
+    net = netlist(cell, source) + (root,)
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        for s in SLEWS:
+            for ld in LOADS:
+                jobs[("delay", s, ld)] = pool.submit(delay_point, corner, cell, net, s, ld)
+        for kind in ("setup", "hold"):
+            for cr in (True, False):
+                for dr in (True, False):
+                    for ds in CON_SLEWS:
+                        for cs in CON_SLEWS:
+                            jobs[(kind, cr, dr, ds, cs)] = pool.submit(
+                                constraint, corner, cell, net, kind, cr, dr, ds, cs)
+        for high in (True, False):
+            for s in SLEWS:
+                jobs[("mpw", high, s)] = pool.submit(min_pulse, corner, cell, net, high, s)
+        for st in LEAK_STATES:
+            jobs[("leak",) + st] = pool.submit(leakage_state, corner, cell, net, *st)
+        jobs[("caps",)] = pool.submit(pin_caps, corner, cell, net)
+        res = {k: f.result() for k, f in jobs.items()}
+    c = kit.CORNERS[corner]
+    data = dict(cell=cell, corner=corner, source=source, vdd=c["vdd"], temp=c["temp"],
+                area=cell_area(cell), slews=SLEWS, loads=LOADS, con_slews=CON_SLEWS,
+                delay={}, constraint={}, leakage={}, power={}, caps=res[("caps",)])
+    vdd = c["vdd"]
+    for (cr, qr) in DELAY_ARCS:
+        for i, s in enumerate(SLEWS):
+            for j, ld in enumerate(LOADS):
+                dly, tr = res[("delay", s, ld)][0][(cr, qr)]
+                data["delay"].setdefault((cr, qr), np.zeros((len(SLEWS), len(LOADS))))[i, j] = dly
+                data["delay"].setdefault((cr, qr, "tr"), np.zeros((len(SLEWS), len(LOADS))))[i, j] = tr
+    for kind in ("setup", "hold"):
+        for cr in (True, False):
+            for dr in (True, False):
+                t = np.zeros((len(CON_SLEWS), len(CON_SLEWS)))
+                for i, ds in enumerate(CON_SLEWS):
+                    for j, cs in enumerate(CON_SLEWS):
+                        t[i, j] = res[(kind, cr, dr, ds, cs)]
+                data["constraint"][(kind, cr, dr)] = t
+    for st in LEAK_STATES:
+        data["leakage"][st] = res[("leak",) + st]
+    # Internal energy (pJ). Q: VDD energy of a capturing edge less the energy
+    # VDD gives the load on a Q rise (C*VDD^2), the mean of the rising- and
+    # falling-edge arcs of that Q direction. CLK: VDD energy of the edges that
+    # leave Q unchanged, at the smallest load. D: VDD energy of D's moves in the
+    # bench at the smallest slew and load (D slew D_SLEW), mean of CLK low and high.
+    for qr in (True, False):
+        t = np.zeros((len(SLEWS), len(LOADS)))
+        for i, s in enumerate(SLEWS):
+            for j, ld in enumerate(LOADS):
+                e = res[("delay", s, ld)][1]
+                ks = [DELAY_ARCS[(cr, qr)] for cr in (True, False)]
+                t[i, j] = mean_of([e[("clk", k)] for k in ks]) - (ld * vdd * vdd if qr else 0.0)
+        data["power"][("Q", qr)] = t
+    for cr in (True, False):
+        data["power"][("CLK", cr)] = np.array(
+            [res[("delay", s, LOADS[0])][1][("clk", QUIET_EDGES[cr])] for s in SLEWS])
+    e0 = res[("delay", SLEWS[0], LOADS[0])][1]
+    d_moves = {}  # D value before -> after for each edge's D move
+    prev = _D_AT_EDGE[0]
+    for k, v in enumerate(_D_AT_EDGE):
+        if v != prev:
+            d_moves.setdefault(v == 1, []).append(e0[("d", k)])
+        prev = v
+    data["power"][("D", True)] = mean_of(d_moves[True])
+    data["power"][("D", False)] = mean_of(d_moves[False])
+    data["d_slew"] = D_SLEW
+    data["mpw"] = {high: np.array([res[("mpw", high, s)] for s in SLEWS]) for high in (True, False)}
+    shutil.rmtree(root)
+    return data
+
+
+def mean_of(xs) -> float:
+    xs = list(xs)
+    if not xs:
+        raise CharError("mean of nothing")
+    return float(sum(xs) / len(xs))
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("cell")
+    ap.add_argument("--corner", choices=list(kit.CORNERS), action="append",
+                    help="default: the CI corners (typ, slow)")
+    ap.add_argument("--netlist", choices=("extracted", "cdl"), default="extracted")
+    ap.add_argument("--out", type=Path, help="default: build/charlib/CELL/")
+    ap.add_argument("--write", action="store_true",
+                    help="write the committed views: cells/CELL/CELL_<corner>.lib and, "
+                         "with typ, the specify block of cells/CELL/CELL.v")
+    a = ap.parse_args(argv)
+    from . import liberty
+    if a.write and a.netlist != "extracted":
+        ap.error("--write takes the extracted netlist only (the specification, section 6)")
+    out = kit.cell_dir(a.cell) if a.write else (a.out or kit.build_dir("charlib", a.cell))
+    out.mkdir(parents=True, exist_ok=True)
+    corners = a.corner or kit.CI_CORNERS
+    for corner in corners:
+        data = characterise(a.cell, corner, a.netlist)
+        path = out / f"{a.cell}_{corner}.lib"
+        path.write_text(liberty.write(data))
+        print(f"wrote {path}")
+    if a.write and liberty.SPEC_CORNER in corners:
+        v = out / f"{a.cell}.v"
+        liberty.update_verilog(v, out / f"{a.cell}_{liberty.SPEC_CORNER}.lib", a.cell)
+        print(f"wrote the specify block of {v}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
