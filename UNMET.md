@@ -35,4 +35,9 @@ nor listed here.
 | power grid stripes over the cells | 7.7 | not met | yo_detff_yu12_1 carries its D, CLK, X and CLKB nets across its middle VDD rail on Metal2; a via stack from that rail up to a TopMetal1 stripe meets that Metal2 (an M2.b marker and a short, seen with the platform's grid). The block's grid (block/pdn.tcl) therefore joins the Metal1 rails at the core ring only; the cell-level fix is to cross the middle in GatPoly through a gap in the NWell tie |
 | antenna areas in the LEF | 6 | not built | the cell LEF has no ANTENNAGATEAREA or ANTENNADIFFAREA, which the kit's LEF has |
 | margin of yo_detff_yu12_1 at slow, 1 Gb/s | 5.3, 10.2 | thin | the gate_mix stimulus of the simulation gate, run on this layout's extracted netlist at slow with the bit period changed: all bits right at 1000 ps, 13 of 45 undecided at 950 ps (Q not within 10% of a rail at the sample time). The bench of section 5.3 will measure the maximum data rate |
+| full Liberty table sizes | 6.1 | not met | delay, transition and internal power are 3 x 3 (slews 0.02, 0.15, 1.0 ns by loads 0.001, 0.0115, 0.08 pF), setup and hold 2 x 2 (0.02, 0.6 ns), instead of 5 x 5 and 3 x 3 |
+| D internal power over slew | 6 | not built | one value at a D slew of 0.06 ns |
+| max_capacitance on Q | 6 | not built | no limit written; loads above 0.08 pF are extrapolated by the tools |
+| Liberty at the corners outside CI | 1.3, 6 | not built | no fast, sf, fs or slowcold Liberty (`make corners` is not built) |
+| stored 0 of yo_detff_yu12_1 with the clock stopped | 4.1, 6 | a property of the topology, written down | the low level on N1 (N3) is held only by charge while its pass device is off: on the extracted netlist with CLK held high, D = 1 and Q = 0, Q flipped to 1 after 3 to 10 us at slow and 30 to 100 us at typ (charlib runs). The cell needs a running clock; its leakage in the Q = 0 states is a snapshot after a 1 us hold, as the state drifts |
 | CI wall time within 60 minutes | 7.8 | reported | printed by .ci/run at the end of each run; the figure of the last run is in the CI output |
