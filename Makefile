@@ -17,8 +17,8 @@ TESTS := tests/test_rule_table.py tests/test_drc.py tests/test_lvs.py \
          tests/test_originality.py tests/test_constraints.py tests/test_block.py \
          tests/test_liberty.py tests/test_unmet.py
 
-.PHONY: all venv cells views block test corners clean
-all: cells views block
+.PHONY: all venv cells views block reports test corners clean
+all: cells views block reports
 
 $(PY):
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
@@ -35,6 +35,10 @@ views: cells
 
 block: views
 	$(PY) -m yokededge.block
+
+# The report of the specification, section 4.1 (storage nodes of the Yu cell).
+reports: cells
+	$(PY) -m yokededge.simgate yo_detff_yu12_1 --report reports/yo_detff_yu12_1_storage_nodes.md
 
 test: $(PY)
 	$(PY) -m pytest -v -p no:cacheprovider $(TESTS)

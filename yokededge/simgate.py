@@ -359,9 +359,33 @@ def gate_from_layout(cell: str, out_dir: Path, cell_dir: Path | None = None, **k
     return gate(cell, netlist, out_dir / "sim", **kw)
 
 
+def storage_report(res: GateResult) -> str:
+    """The report of the specification, section 4.1, in Markdown."""
+    lines = [f"# {res.cell}: storage nodes N1 and N3 holding a 1 (the specification, section 4.1)", "",
+             f"Made by `python -m yokededge.simgate {res.cell} --report <this file>`: the cell's GDS",
+             "rebuilt from its layout script, extracted with Magic, simulated with ngspice on the",
+             "stimulus `tests/cases/stimuli/gate_mix.stim` (1 Gb/s, CLK and D through sg13g2_buf_1,",
+             "Q loaded with 11.5 fF). N1 and N3 are found by connectivity in the extracted netlist.",
+             "'Through the pass device': the highest level while its path is transparent, before the",
+             "capturing edge. 'Held': the highest and lowest level while the node holds the 1.", "",
+             "| corner | VDD (V) | node | through the pass device (V) | held, max (V) | held, min (V) | gate |",
+             "|---|---|---|---|---|---|---|"]
+    for c in res.corners:
+        for node, lv in sorted(c.storage.items()):
+            lines.append(f"| {c.corner} | {kit.CORNERS[c.corner]['vdd']:.2f} | {node} | {lv['pass_max_v']:.3f} | "
+                         f"{lv['hold_max_v']:.3f} | {lv['hold_min_v']:.3f} | {'pass' if c.verdict.passed else 'FAIL'} |")
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
-    cell = sys.argv[1]
-    corners = sys.argv[2:] or kit.CI_CORNERS
+    args = sys.argv[1:]
+    report = None
+    if "--report" in args:
+        i = args.index("--report")
+        report = Path(args[i + 1])
+        del args[i:i + 2]
+    cell = args[0]
+    corners = args[1:] or kit.CI_CORNERS
     res = gate_from_layout(cell, kit.build_dir("simgate", cell), corners=corners)
     print(res.report())
     out = kit.build_dir("simgate", cell) / "result.json"
@@ -369,4 +393,7 @@ if __name__ == "__main__":
         {"corner": c.corner, "passed": c.verdict.passed, "seconds": round(c.seconds, 2),
          "compared": c.verdict.compared, "mismatches": c.verdict.mismatches, "storage": c.storage}
         for c in res.corners]}, indent=1))
+    if report:
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text(storage_report(res))
     sys.exit(0 if res.passed else 1)

@@ -1,0 +1,15 @@
+# yo_detff_yu12_1: storage nodes N1 and N3 holding a 1 (the specification, section 4.1)
+
+Made by `python -m yokededge.simgate yo_detff_yu12_1 --report <this file>`: the cell's GDS
+rebuilt from its layout script, extracted with Magic, simulated with ngspice on the
+stimulus `tests/cases/stimuli/gate_mix.stim` (1 Gb/s, CLK and D through sg13g2_buf_1,
+Q loaded with 11.5 fF). N1 and N3 are found by connectivity in the extracted netlist.
+'Through the pass device': the highest level while its path is transparent, before the
+capturing edge. 'Held': the highest and lowest level while the node holds the 1.
+
+| corner | VDD (V) | node | through the pass device (V) | held, max (V) | held, min (V) | gate |
+|---|---|---|---|---|---|---|
+| typ | 1.20 | N1 | 1.135 | 1.230 | 1.164 | pass |
+| typ | 1.20 | N3 | 1.126 | 1.207 | 1.151 | pass |
+| slow | 1.08 | N1 | 0.532 | 1.102 | 0.530 | pass |
+| slow | 1.08 | N3 | 0.524 | 1.084 | 0.498 | pass |
