@@ -40,8 +40,38 @@ halves. Signal pins are Metal1 shapes that each cover a point of the kit's
 Metal2 routing grid (x = 0.48 i). Every drawn width, space and enclosure comes
 from the rule table, which a test compares with the kit's DRC decks.
 
+## The cells
+
+| cell | what | size | status |
+|---|---|---|---|
+| yo_detff_yu12_1 | Yu's 12-transistor DETFF with one local clock inverter (14 devices) | 6.72 x 7.56 um (50.80 um2) | DRC and LVS clean, extracted netlist captures on both edges at 1 Gb/s at typ and slow, LEF, Liberty typ and slow, routed in the block |
+
+The other cells of the specification, section 4, are on the list of what is unmet.
+
+## How each view is made and checked
+
+| view or gate | made by | checked by |
+|---|---|---|
+| rule table | `yokededge/rules.csv` | `tests/test_rule_table.py`: every row against the kit's DRC deck files |
+| GDS | `python -m yokededge.layout <cell>` | `tests/test_drc.py` (kit `run_drc.py --no_density`, cell and abutment array), `tests/test_lvs.py` (kit `run_lvs.py`, the cell bound by position under a labelled top), `tests/test_originality.py` (XOR against every kit cell) |
+| extracted netlist | `yokededge/extract.py` (Magic with the kit's magicrc) | `tests/test_extraction.py`; `tests/test_simulation.py` runs it in ngspice at typ and slow against the Verilog model in Icarus |
+| LEF | `python -m yokededge.lef <cell>` | `tests/test_lef.py`: committed equals regenerated, pins on drawn metal |
+| Liberty, Verilog specify | `python -m yokededge.charlib <cell> --write` | `tests/test_liberty.py`: committed within 1% or 0.5 ps of a fresh run, one arc by an independent bench, OpenSTA and Yosys reads |
+| block | `python -m yokededge.block` (ORFS, `block/`) | `tests/test_block.py`, `tests/test_constraints.py`: row pairs, DRC, LVS, STA at typ and slow under the specification, section 8 |
+| report of section 4.1 | `make reports` | `reports/yo_detff_yu12_1_storage_nodes.md` |
+
+Extraction uses Magic: it is installed with the kit's set-up and extracts a cell
+in about a second. On two parallel Metal1 lines it gives about twice the coupling
+capacitance that klayout-pex gives (2.21 fF against 1.17 fF for 10 um at
+0.18 um, re-measured here; which is right is disputed upstream), and on this cell
+its per-net totals are 1.4 to 1.6 times klayout-pex's, so the figures err on the
+side of more capacitance.
+
 ## Limits written down
 
 - The kit ships one interconnect RC set (typical); every corner pairs with it
   (the specification, section 1.3). This is a limit of the kit, written down here.
+- The cells carry Metal2 across their middle VDD rail, so the block's power grid
+  (`block/pdn.tcl`) joins the Metal1 rails at the core ring and has no stripes
+  over the core; see `UNMET.md`.
 - What is not yet built or met is in `UNMET.md`, with its reason.
