@@ -101,17 +101,6 @@ def build_clean(tag: str) -> Path:
     return gds
 
 
-@pytest.fixture
-def scratch(request):
-    """An empty folder of this test under build/signoff/scratch/."""
-    name = "".join(ch if ch.isalnum() or ch in "-_." else "_" for ch in request.node.name)
-    path = kit.BUILD / "signoff" / "scratch" / name
-    if path.exists():
-        shutil.rmtree(path)
-    path.mkdir(parents=True)
-    return path
-
-
 # ---------------------------------------------------------------- clean cell
 
 @pytest.fixture(scope="module")

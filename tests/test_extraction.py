@@ -3,11 +3,11 @@ netlist of kit MOS subcircuit calls with parasitic capacitance, checked
 against the cell's schematic; garbled inputs and schematic differences just
 past each limit must fail."""
 import os
-import shutil
 from pathlib import Path
 
 import pytest
 
+from conftest import fresh_dir
 from yokededge import extract as ex
 from yokededge import kit, spice
 
@@ -16,11 +16,7 @@ CELL = "yo_detff_yu12_1"
 
 
 def _fresh(name: str) -> Path:
-    path = OUT / name
-    if path.exists():
-        shutil.rmtree(path)
-    path.mkdir(parents=True)
-    return path
+    return fresh_dir(OUT / name)
 
 
 def _kit_gds(cell: str, folder: Path, drop_label: str | None = None) -> Path:

@@ -25,16 +25,6 @@ def regenerated(gds):
     return lef.write_lef(gds, CELL, out / f"{CELL}.lef")
 
 
-@pytest.fixture
-def scratch(request):
-    name = "".join(ch if ch.isalnum() or ch in "-_." else "_" for ch in request.node.name)
-    path = kit.BUILD / "signoff" / "scratch_lef" / name
-    if path.exists():
-        shutil.rmtree(path)
-    path.mkdir(parents=True)
-    return path
-
-
 def committed():
     if not COMMITTED.is_file():
         raise AssertionError(f"committed LEF missing: {COMMITTED} "

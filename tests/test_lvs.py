@@ -21,16 +21,6 @@ def cdl() -> Path:
     return kit.cell_dir(CELL) / f"{CELL}.cdl"
 
 
-@pytest.fixture
-def scratch(request):
-    name = "".join(ch if ch.isalnum() or ch in "-_." else "_" for ch in request.node.name)
-    path = kit.BUILD / "signoff" / "scratch_lvs" / name
-    if path.exists():
-        shutil.rmtree(path)
-    path.mkdir(parents=True)
-    return path
-
-
 @pytest.fixture(scope="module")
 def clean_gds():
     return build_clean("test_lvs")

@@ -2,7 +2,6 @@
 Activ, GatPoly and Metal1 finds no project cell equal to any kit cell; the
 same check finds a kit cell equal to itself (as drawn, mirrored, or stacked
 into a double-height cell) and stops finding it once one shape moves."""
-import shutil
 
 import pytest
 
@@ -10,16 +9,6 @@ from yokededge import kit, originality
 from test_drc import CELL, build_clean
 
 KIT_CELL = "sg13g2_inv_1"
-
-
-@pytest.fixture
-def scratch(request):
-    name = "".join(ch if ch.isalnum() or ch in "-_." else "_" for ch in request.node.name)
-    path = kit.BUILD / "signoff" / "scratch_orig" / name
-    if path.exists():
-        shutil.rmtree(path)
-    path.mkdir(parents=True)
-    return path
 
 
 def kit_copy(out, name=KIT_CELL, edit=None):

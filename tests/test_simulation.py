@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import fresh_dir
 from yokededge import extract as ex
 from yokededge import kit, simgate, stimulus
 
@@ -21,11 +22,7 @@ MODEL_FAULTS = kit.ROOT / "tests" / "cases" / "model_faults"
 
 
 def _fresh(name: str) -> Path:
-    path = OUT / name
-    if path.exists():
-        shutil.rmtree(path)
-    path.mkdir(parents=True)
-    return path
+    return fresh_dir(OUT / name)
 
 
 def _patched_cell_copy(patch: Path, folder: Path) -> Path:
