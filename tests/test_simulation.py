@@ -311,3 +311,15 @@ def test_garbled_stimulus_fails():
         stimulus.parse(good + "stray line\n")
     with pytest.raises(FileNotFoundError):
         stimulus.load("no_such_stimulus")
+
+
+@pytest.mark.parametrize("typ_ok,slow_ok", [(True, True), (True, False), (False, True), (False, False)])
+def test_one_corner_failing_fails_the_gate(typ_ok, slow_ok):
+    """The gate runs over corners: one corner failing while the other passes
+    fails it, whichever corner it is; no corners at all is no pass."""
+    def corner(name, ok):
+        v = simgate.Verdict(ok, {"rise": 1, "fall": 1}, [] if ok else [(2, "rise", "1", "0")], "", "")
+        return simgate.CornerResult(name, v, 0.0)
+    res = simgate.GateResult(CELL, [corner("typ", typ_ok), corner("slow", slow_ok)])
+    assert res.passed == (typ_ok and slow_ok)
+    assert not simgate.GateResult(CELL, []).passed
