@@ -2,6 +2,7 @@
 LEF equals the one regenerated from the layout; every LEF pin lies on a
 drawn Metal1 pin shape of its name; signal pins reach the Metal2 tracks;
 a moved pin, a truncated LEF and a missing file fail."""
+import re
 import shutil
 import subprocess
 import sys
@@ -193,3 +194,27 @@ def test_cli_without_a_cell_is_an_error():
     proc = subprocess.run([sys.executable, "-m", "yokededge.lef"], cwd=kit.ROOT,
                           capture_output=True, text=True)
     assert proc.returncode == 2
+
+
+def test_antenna_gate_area_matches_the_schematic(regenerated):
+    """ANTENNAGATEAREA of each input pin equals the W x L of the gates on its net
+    in the hand-written CDL (read here through extract.read_netlist, which
+    flattens the core subcircuit); the output and D carry diffusion only."""
+    from yokededge import extract
+    sch = extract.read_netlist(kit.CELLS / CELL / f"{CELL}.cdl", CELL)
+    gate = {}
+    for d in sch.devices:
+        gate[d.g] = gate.get(d.g, 0.0) + d.w * d.l * 1e12
+    text = regenerated.read_text()
+    for pin in ("CLK", "D", "Q"):
+        block = text[text.index(f"PIN {pin}\n"):text.index(f"END {pin}\n")]
+        m = re.search(r"ANTENNAGATEAREA ([0-9.]+)", block)
+        want = gate.get(pin, 0.0)
+        if want:
+            assert m and abs(float(m.group(1)) - want) < 1e-4, (pin, m and m.group(1), want)
+        else:
+            assert m is None, pin
+    for pin in ("D", "Q"):
+        block = text[text.index(f"PIN {pin}\n"):text.index(f"END {pin}\n")]
+        m = re.search(r"ANTENNADIFFAREA ([0-9.]+)", block)
+        assert m and float(m.group(1)) > 0.1, pin

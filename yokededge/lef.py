@@ -7,7 +7,10 @@ CDL, and OBS for every other Metal1 (and Metal2/Via1, where drawn) shape.
 A signal PIN holds, besides its Metal1 pin shape, all the Metal1, Via1 and
 Metal2 that the drawing connects to it through Via1 (as the kit's LEFs give
 a pin its whole net's metal), so that the router may reach the net where it
-is free; power PINs are the rails.
+is free; power PINs are the rails. Antenna figures as in the kit's LEF:
+ANTENNAGATEAREA (OXIDE1) is the gate area W x L on the pin's net and
+ANTENNADIFFAREA the source/drain area on it, both read from the cell's
+extracted netlist (yokededge.extract, Magic's AD/AS).
 The project's double-height site is written to its own LEF
 (cells/yo_dh_site.lef), read before the cell LEFs.
 
@@ -178,6 +181,22 @@ def obstructions(ly, c, nets) -> dict[str, list]:
     return out
 
 
+def antenna(gds, cell: str) -> dict[str, dict]:
+    """{pin: {"gate": um2, "diff": um2}} from the extracted netlist of gds."""
+    from . import extract
+    net = extract.read_netlist(extract.extract(gds, cell, Path(gds).parent / "lef_extract"), cell)
+    out = {p: {"gate": 0.0, "diff": 0.0} for p in net.ports}
+    for d in net.devices:
+        if d.g in out:
+            out[d.g]["gate"] += d.w * d.l * 1e12
+        for term, area in ((d.d, "ad"), (d.s, "as")):
+            if term in out:
+                if area not in d.params:
+                    raise LefError(f"{cell}: device {d.name} has no {area} in the extracted netlist")
+                out[term]["diff"] += extract.spice_number(d.params[area]) * 1e12
+    return out
+
+
 def lef_text(gds, cell: str, cdl=None) -> str:
     ly, c = read_cell(gds, cell)
     w, h = size(ly, c)
@@ -192,11 +211,19 @@ def lef_text(gds, cell: str, cdl=None) -> str:
              f"MACRO {cell}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell} 0 0 ;",
              f"  SIZE {um(w)} BY {um(h)} ;", "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
     nets = net_regions(ly, c, prects)
+    ant = antenna(gds, cell)
     for p in order:
         lines += [f"  PIN {p}", f"    DIRECTION {DIRECTION[info[p]]} ;",
                   f"    USE {POWER_USE.get(p, 'SIGNAL')} ;"]
         if p in POWER_USE:
             lines.append("    SHAPE ABUTMENT ;")
+        else:
+            if p not in ant:
+                raise LefError(f"{cell}: pin {p} is not a port of the extracted netlist")
+            if ant[p]["diff"] > 0:
+                lines.append(f"    ANTENNADIFFAREA {ant[p]['diff']:.4f} LAYER Metal1 ;")
+            if ant[p]["gate"] > 0:
+                lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {ant[p]['gate']:.4f} LAYER Metal1 ;"]
         lines.append("    PORT")
         for layer, _ in OBS_LAYERS:
             reg = nets[p].get(layer)

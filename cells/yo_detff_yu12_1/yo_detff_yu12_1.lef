@@ -14,6 +14,7 @@ MACRO yo_detff_yu12_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6785 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.68 0.4 5.84 0.985 ;
@@ -29,6 +30,8 @@ MACRO yo_detff_yu12_1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4680 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.535 2.225 1.825 2.25 ;
@@ -47,6 +50,7 @@ MACRO yo_detff_yu12_1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5950 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.24 0.4 0.56 1.005 ;
