@@ -43,8 +43,16 @@ reports: cells
 test: $(PY)
 	$(PY) -m pytest -v -p no:cacheprovider $(TESTS)
 
-corners: $(PY)
-	@echo "make corners: the fast, sf, fs and slowcold runs are not built yet (see UNMET.md)"; exit 1
+# The corners of the specification, section 1.3, that CI does not run: the
+# simulation gate and the storage-node report at each, and Liberty at fast, sf
+# and fs into build/charlib/ (not committed; see UNMET.md). A corner whose
+# simulation gate fails is written in the report, and make goes on.
+corners: cells
+	for c in $(CELLS); do \
+	  $(PY) -m yokededge.simgate $$c fast sf fs slowcold --report reports/$${c}_corners.md \
+	    || echo "$$c: the simulation gate failed at a corner (reports/$${c}_corners.md)"; \
+	  $(PY) -m yokededge.charlib $$c --corner fast --corner sf --corner fs || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -361,13 +361,21 @@ def gate_from_layout(cell: str, out_dir: Path, cell_dir: Path | None = None, **k
 
 def storage_report(res: GateResult) -> str:
     """The report of the specification, section 4.1, in Markdown."""
-    lines = [f"# {res.cell}: storage nodes N1 and N3 holding a 1 (the specification, section 4.1)", "",
+    lines = [f"# {res.cell}: simulation gate and storage nodes (the specification, sections 4.1 and 7.3)", "",
              f"Made by `python -m yokededge.simgate {res.cell} --report <this file>`: the cell's GDS",
              "rebuilt from its layout script, extracted with Magic, simulated with ngspice on the",
              "stimulus `tests/cases/stimuli/gate_mix.stim` (1 Gb/s, CLK and D through sg13g2_buf_1,",
              "Q loaded with 11.5 fF). N1 and N3 are found by connectivity in the extracted netlist.",
              "'Through the pass device': the highest level while its path is transparent, before the",
              "capturing edge. 'Held': the highest and lowest level while the node holds the 1.", "",
+             "| corner | gate | bits compared (rising, falling edge) | bits wrong or undecided |",
+             "|---|---|---|---|"]
+    for c in res.corners:
+        lines.append(f"| {c.corner} | {'pass' if c.verdict.passed else 'FAIL'} | "
+                     f"{c.verdict.compared.get('rise', 0)}, {c.verdict.compared.get('fall', 0)} | {len(c.verdict.mismatches)} |")
+    if not any(c.storage for c in res.corners):
+        return "\n".join(lines) + "\n"
+    lines += ["",
              "| corner | VDD (V) | node | through the pass device (V) | held, max (V) | held, min (V) | gate |",
              "|---|---|---|---|---|---|---|"]
     for c in res.corners:

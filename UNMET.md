@@ -20,10 +20,10 @@ nor listed here.
 | yo_dand2_1, yo_dor2_1, yo_dand4_1 | 4 | not built | domino cells, after the central cells |
 | yo_dand2_2, yo_dor2_2, yo_dand4_2 | 4 | not built | drive-2 domino cells; decided from the drive-1 Liberty, which does not exist yet |
 | yo_detff_ctc20_ds_1 | 4, 4.2 | not built | phase 2 |
-| corner fast | 1.3 | not run | `make corners` is not built yet: no bench, Liberty or figure at this corner |
-| corner sf | 1.3 | not run | as above |
-| corner fs | 1.3 | not run | as above |
-| corner slowcold | 1.3 | not run | as above; a schematic probe of yo_detff_yu12_1 at slowcold (mos_ss, 1.08 V, -40 C) captured no bit correctly at 1 Gb/s, so this corner is expected to fail for this cell |
+| corner fast | 1.3 | partly built | `make corners` runs the simulation gate (passes; reports/yo_detff_yu12_1_corners.md) and writes Liberty into build/charlib/; that Liberty is not committed and no CI gate checks it; no bench figures |
+| corner sf | 1.3 | partly built | as for fast |
+| corner fs | 1.3 | partly built | as for fast |
+| corner slowcold | 1.3 | not met | the simulation gate fails: on the extracted netlist at mos_ss, 1.08 V, -40 C, 22 of 45 bits are wrong or undecided at 1 Gb/s (reports/yo_detff_yu12_1_corners.md, `make corners`); N1/N3 rise only to about 0.5 V through the NMOS pass devices. No Liberty |
 | bench figures of section 5.3 | 5.3 | not built | D-Q delay, CLK-Q per edge, power parts, PDP, energy per captured bit and maximum data rate: the next issue |
 | 128-cycle runs at activities 0, 0.5, 1 | 5.1 | not built | belong to the bench of section 5.3 |
 | domino noise margin | 5.5 | not built | no domino cell yet |
@@ -37,6 +37,6 @@ nor listed here.
 | full Liberty table sizes | 6.1 | not met | delay, transition and internal power are 3 x 3 (slews 0.02, 0.15, 1.0 ns by loads 0.001, 0.0115, 0.08 pF), setup and hold 2 x 2 (0.02, 0.6 ns), instead of 5 x 5 and 3 x 3 |
 | D internal power over slew | 6 | not built | one value at a D slew of 0.06 ns |
 | max_capacitance on Q | 6 | not built | no limit written; loads above 0.08 pF are extrapolated by the tools |
-| Liberty at the corners outside CI | 1.3, 6 | not built | no fast, sf, fs or slowcold Liberty (`make corners` is not built) |
+| Liberty at the corners outside CI | 1.3, 6 | not committed | `make corners` writes fast, sf and fs Liberty into build/charlib/; none is committed or checked in CI; no slowcold Liberty (the cell fails there) |
 | stored 0 of yo_detff_yu12_1 with the clock stopped | 4.1, 6 | a property of the topology, written down | the low level on N1 (N3) is held only by charge while its pass device is off: on the extracted netlist with CLK held high, D = 1 and Q = 0, Q flipped to 1 after 3 to 10 us at slow and 30 to 100 us at typ (charlib runs). The cell needs a running clock; its leakage in the Q = 0 states is a snapshot after a 1 us hold, as the state drifts |
 | CI wall time within 60 minutes | 7.8 | reported | printed by .ci/run at the end of each run; the figure of the last run is in the CI output |
