@@ -44,11 +44,10 @@ import numpy as np
 
 from . import kit, spice
 
-# Table points (a subset of the specification, section 6.1; the full 5x5 and
-# 3x3 sizes are on the unmet list).
-SLEWS = (0.02, 0.15, 1.0)        # CLK slew for delay tables, ns (20-80%)
-LOADS = (0.001, 0.0115, 0.08)    # Q load, pF
-CON_SLEWS = (0.02, 0.6)          # setup/hold: D slew x CLK slew, ns (20-80%)
+# Table points: the sizes and indices of the specification, section 6.1.
+SLEWS = (0.02, 0.06, 0.15, 0.4, 1.0)   # CLK slew for delay tables, ns (20-80%)
+LOADS = (0.001, 0.005, 0.0115, 0.03, 0.08)   # Q load, pF
+CON_SLEWS = (0.02, 0.15, 0.6)    # setup/hold: D slew x CLK slew, ns (20-80%)
 CON_LOAD = 0.0115                # Q load while finding setup/hold, pF (section 5.2)
 CAP_SLEW = 0.15                  # input slew for pin capacitance, ns
 BISECT_STEPS = 12                # fixed bisection steps for setup and hold

@@ -105,7 +105,7 @@ def write(data: dict) -> str:
         "   yokededge.liberty from ngspice runs of yokededge.charlib",
         f"   (netlist: {data['source']}; corner {corner} of the specification, section 1.3).",
         "   No ff group: see yokededge/liberty.py and the specification, section 6.2.",
-        "   Tables are a subset of the sizes of the specification, section 6.1.",
+        "   Table sizes and indices are those of the specification, section 6.1.",
         "   Internal power: energy per event in pJ (1 V x 1 V x 1 pF); the Q tables leave",
         "   out the C*VDD^2 that VDD gives the load on a Q rise. Leakage: VDD power per",
         "   (CLK, D, Q) state after a 1 us hold; where the state keeps a low level on a",

@@ -28,10 +28,10 @@ module yo_detff_yu12_1 (Q, CLK, D);
 		specparam tCLKQ_rise_f = 0.3160;  // CLK rising edge to Q fall
 		specparam tCLKQ_fall_r = 0.2678;  // CLK falling edge to Q rise
 		specparam tCLKQ_fall_f = 0.3442;  // CLK falling edge to Q fall
-		specparam tSETUP_rise = 0.3013;  // D setup to CLK rising edge
-		specparam tSETUP_fall = 0.2859;  // D setup to CLK falling edge
-		specparam tHOLD_rise = 0.0415;  // D hold after CLK rising edge
-		specparam tHOLD_fall = -0.0645;  // D hold after CLK falling edge
+		specparam tSETUP_rise = 0.2560;  // D setup to CLK rising edge
+		specparam tSETUP_fall = 0.2970;  // D setup to CLK falling edge
+		specparam tHOLD_rise = 0.1483;  // D hold after CLK rising edge
+		specparam tHOLD_fall = -0.2166;  // D hold after CLK falling edge
 		(posedge CLK => (Q : D)) = (tCLKQ_rise_r, tCLKQ_rise_f);
 		(negedge CLK => (Q : D)) = (tCLKQ_fall_r, tCLKQ_fall_f);
 		$setuphold(posedge CLK, D, tSETUP_rise, tHOLD_rise);

@@ -2,7 +2,7 @@
    yokededge.liberty from ngspice runs of yokededge.charlib
    (netlist: extracted; corner typ of the specification, section 1.3).
    No ff group: see yokededge/liberty.py and the specification, section 6.2.
-   Tables are a subset of the sizes of the specification, section 6.1.
+   Table sizes and indices are those of the specification, section 6.1.
    Internal power: energy per event in pJ (1 V x 1 V x 1 pF); the Q tables leave
    out the C*VDD^2 that VDD gives the load on a Q rise. Leakage: VDD power per
    (CLK, D, Q) state after a 1 us hold; where the state keeps a low level on a
@@ -40,31 +40,31 @@ library (yo_detff_yu12_1_typ) {
     voltage : 1.2;
   }
   default_operating_conditions : yo_typ_1p2V_25C;
-  lu_table_template (yo_delay_3x3) {
+  lu_table_template (yo_delay_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.15, 1");
-    index_2 ("0.001, 0.0115, 0.08");
+    index_1 ("0.02, 0.06, 0.15, 0.4, 1");
+    index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
   }
-  lu_table_template (yo_constraint_2x2) {
+  lu_table_template (yo_constraint_3x3) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.02, 0.6");
-    index_2 ("0.02, 0.6");
+    index_1 ("0.02, 0.15, 0.6");
+    index_2 ("0.02, 0.15, 0.6");
   }
-  lu_table_template (yo_mpw_3) {
+  lu_table_template (yo_mpw_5) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.02, 0.15, 1");
+    index_1 ("0.02, 0.06, 0.15, 0.4, 1");
   }
-  power_lut_template (yo_power_3x3) {
+  power_lut_template (yo_power_5x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.15, 1");
-    index_2 ("0.001, 0.0115, 0.08");
+    index_1 ("0.02, 0.06, 0.15, 0.4, 1");
+    index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
   }
-  power_lut_template (yo_passive_3) {
+  power_lut_template (yo_passive_5) {
     variable_1 : input_transition_time;
-    index_1 ("0.02, 0.15, 1");
+    index_1 ("0.02, 0.06, 0.15, 0.4, 1");
   }
   cell (yo_detff_yu12_1) {
     area : 50.8032;
@@ -110,23 +110,23 @@ library (yo_detff_yu12_1_typ) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (yo_mpw_3) {
-          index_1 ("0.02, 0.15, 1");
-          values ("0.206137, 0.367572, 1.66767");
+        rise_constraint (yo_mpw_5) {
+          index_1 ("0.02, 0.06, 0.15, 0.4, 1");
+          values ("0.206137, 0.252605, 0.367572, 0.70117, 1.66767");
         }
-        fall_constraint (yo_mpw_3) {
-          index_1 ("0.02, 0.15, 1");
-          values ("0.104399, 0.251, 1.66767");
+        fall_constraint (yo_mpw_5) {
+          index_1 ("0.02, 0.06, 0.15, 0.4, 1");
+          values ("0.104399, 0.132063, 0.251, 0.667667, 1.66767");
         }
       }
       internal_power () {
-        rise_power (yo_passive_3) {
-          index_1 ("0.02, 0.15, 1");
-          values ("0.002474, 0.00202345, 0.00361936");
+        rise_power (yo_passive_5) {
+          index_1 ("0.02, 0.06, 0.15, 0.4, 1");
+          values ("0.002474, 0.00224233, 0.00202345, 0.00223139, 0.00361936");
         }
-        fall_power (yo_passive_3) {
-          index_1 ("0.02, 0.15, 1");
-          values ("0.0144635, 0.013511, 0.0147714");
+        fall_power (yo_passive_5) {
+          index_1 ("0.02, 0.06, 0.15, 0.4, 1");
+          values ("0.0144635, 0.0139693, 0.013511, 0.0135939, 0.0147714");
         }
       }
     }
@@ -147,80 +147,88 @@ library (yo_detff_yu12_1_typ) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (yo_constraint_2x2) {
-          index_1 ("0.02, 0.6");
-          index_2 ("0.02, 0.6");
+        rise_constraint (yo_constraint_3x3) {
+          index_1 ("0.02, 0.15, 0.6");
+          index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.30127, 0.286743", \
-            "0.294434, 0.289307" \
+            "0.30127, 0.271362, 0.286743", \
+            "0.286743, 0.255981, 0.27478", \
+            "0.294434, 0.266235, 0.289307" \
           );
         }
-        fall_constraint (yo_constraint_2x2) {
-          index_1 ("0.02, 0.6");
-          index_2 ("0.02, 0.6");
+        fall_constraint (yo_constraint_3x3) {
+          index_1 ("0.02, 0.15, 0.6");
+          index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.103027, 0.027832", \
-            "0.454224, 0.371338" \
+            "0.103027, 0.0585938, 0.027832", \
+            "0.178223, 0.131226, 0.0953369", \
+            "0.454224, 0.404663, 0.371338" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (yo_constraint_2x2) {
-          index_1 ("0.02, 0.6");
-          index_2 ("0.02, 0.6");
+        rise_constraint (yo_constraint_3x3) {
+          index_1 ("0.02, 0.15, 0.6");
+          index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.285889, 0.595215", \
-            "0.267944, 0.562744" \
+            "0.285889, 0.318359, 0.595215", \
+            "0.264526, 0.296997, 0.572998", \
+            "0.267944, 0.295288, 0.562744" \
           );
         }
-        fall_constraint (yo_constraint_2x2) {
-          index_1 ("0.02, 0.6");
-          index_2 ("0.02, 0.6");
+        fall_constraint (yo_constraint_3x3) {
+          index_1 ("0.02, 0.15, 0.6");
+          index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.0799561, 0.361084", \
-            "0.426025, 0.759277" \
+            "0.0799561, 0.142334, 0.361084", \
+            "0.15686, 0.220093, 0.446533", \
+            "0.426025, 0.490967, 0.759277" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (yo_constraint_2x2) {
-          index_1 ("0.02, 0.6");
-          index_2 ("0.02, 0.6");
+        rise_constraint (yo_constraint_3x3) {
+          index_1 ("0.02, 0.15, 0.6");
+          index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.0415039, 0.101318", \
-            "0.416626, 0.273926" \
+            "0.0415039, 0.0799561, 0.101318", \
+            "0.126099, 0.148315, 0.141479", \
+            "0.416626, 0.406372, 0.273926" \
           );
         }
-        fall_constraint (yo_constraint_2x2) {
-          index_1 ("0.02, 0.6");
-          index_2 ("0.02, 0.6");
+        fall_constraint (yo_constraint_3x3) {
+          index_1 ("0.02, 0.15, 0.6");
+          index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.00634766, -0.0183105", \
-            "-0.249023, -0.336182" \
+            "-0.00634766, -0.00292969, -0.0183105", \
+            "-0.0687256, -0.0687256, -0.0823975", \
+            "-0.249023, -0.285767, -0.336182" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (yo_constraint_2x2) {
-          index_1 ("0.02, 0.6");
-          index_2 ("0.02, 0.6");
+        rise_constraint (yo_constraint_3x3) {
+          index_1 ("0.02, 0.15, 0.6");
+          index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.175537, -0.583984", \
-            "-0.143921, -0.547241" \
+            "-0.175537, -0.277222, -0.583984", \
+            "-0.15332, -0.255859, -0.561768", \
+            "-0.143921, -0.243042, -0.547241" \
           );
         }
-        fall_constraint (yo_constraint_2x2) {
-          index_1 ("0.02, 0.6");
-          index_2 ("0.02, 0.6");
+        fall_constraint (yo_constraint_3x3) {
+          index_1 ("0.02, 0.15, 0.6");
+          index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.0644531, -0.360107", \
-            "-0.404541, -0.758301" \
+            "-0.0644531, -0.139648, -0.360107", \
+            "-0.142212, -0.216553, -0.445557", \
+            "-0.404541, -0.487427, -0.758301" \
           );
         }
       }
@@ -231,40 +239,48 @@ library (yo_detff_yu12_1_typ) {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (yo_delay_3x3) {
-          index_1 ("0.02, 0.15, 1");
-          index_2 ("0.001, 0.0115, 0.08");
+        cell_rise (yo_delay_5x5) {
+          index_1 ("0.02, 0.06, 0.15, 0.4, 1");
+          index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0714936, 0.155354, 0.676337", \
-            "0.106464, 0.189199, 0.712122", \
-            "0.139815, 0.238902, 0.759304" \
+            "0.0714936, 0.104381, 0.155354, 0.296619, 0.676337", \
+            "0.0858953, 0.11816, 0.169177, 0.311151, 0.69148", \
+            "0.106464, 0.138611, 0.189199, 0.331284, 0.712122", \
+            "0.131873, 0.164888, 0.214616, 0.357092, 0.737595", \
+            "0.139815, 0.184968, 0.238902, 0.378233, 0.759304" \
           );
         }
-        rise_transition (yo_delay_3x3) {
-          index_1 ("0.02, 0.15, 1");
-          index_2 ("0.001, 0.0115, 0.08");
+        rise_transition (yo_delay_5x5) {
+          index_1 ("0.02, 0.06, 0.15, 0.4, 1");
+          index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0400603, 0.154366, 0.899037", \
-            "0.0426836, 0.154454, 0.898918", \
-            "0.0861758, 0.169693, 0.90062" \
+            "0.0400603, 0.0836581, 0.154366, 0.355127, 0.899037", \
+            "0.0401507, 0.0835606, 0.154332, 0.355111, 0.899014", \
+            "0.0426836, 0.0843709, 0.154454, 0.355045, 0.898918", \
+            "0.051591, 0.0883516, 0.155997, 0.356387, 0.898632", \
+            "0.0861758, 0.116207, 0.169693, 0.357553, 0.90062" \
           );
         }
-        cell_fall (yo_delay_3x3) {
-          index_1 ("0.02, 0.15, 1");
-          index_2 ("0.001, 0.0115, 0.08");
+        cell_fall (yo_delay_5x5) {
+          index_1 ("0.02, 0.06, 0.15, 0.4, 1");
+          index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.164052, 0.26542, 0.687682", \
-            "0.217993, 0.315983, 0.735397", \
-            "0.711313, 0.838375, 1.27083" \
+            "0.164052, 0.207985, 0.26542, 0.397562, 0.687682", \
+            "0.17982, 0.223298, 0.2804, 0.412181, 0.701995", \
+            "0.217993, 0.259935, 0.315983, 0.446639, 0.735397", \
+            "0.360924, 0.403167, 0.459911, 0.591889, 0.882128", \
+            "0.711313, 0.771392, 0.838375, 0.975367, 1.27083" \
           );
         }
-        fall_transition (yo_delay_3x3) {
-          index_1 ("0.02, 0.15, 1");
-          index_2 ("0.001, 0.0115, 0.08");
+        fall_transition (yo_delay_5x5) {
+          index_1 ("0.02, 0.06, 0.15, 0.4, 1");
+          index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0903701, 0.198427, 0.695341", \
-            "0.0856062, 0.194962, 0.694084", \
-            "0.179411, 0.250208, 0.702587" \
+            "0.0903701, 0.135812, 0.198427, 0.349656, 0.695341", \
+            "0.089016, 0.134726, 0.197626, 0.349162, 0.695064", \
+            "0.0856062, 0.131342, 0.194962, 0.347516, 0.694084", \
+            "0.0900405, 0.134625, 0.197516, 0.349075, 0.694922", \
+            "0.179411, 0.210249, 0.250208, 0.370665, 0.702587" \
           );
         }
       }
@@ -272,61 +288,73 @@ library (yo_detff_yu12_1_typ) {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : falling_edge;
-        cell_rise (yo_delay_3x3) {
-          index_1 ("0.02, 0.15, 1");
-          index_2 ("0.001, 0.0115, 0.08");
+        cell_rise (yo_delay_5x5) {
+          index_1 ("0.02, 0.06, 0.15, 0.4, 1");
+          index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.131354, 0.213565, 0.733736", \
-            "0.185321, 0.267798, 0.787596", \
-            "0.342955, 0.425859, 0.945887" \
+            "0.131354, 0.163579, 0.213565, 0.354019, 0.733736", \
+            "0.147681, 0.179937, 0.229936, 0.370276, 0.7498", \
+            "0.185321, 0.21758, 0.267798, 0.408384, 0.787596", \
+            "0.254588, 0.286873, 0.337123, 0.478134, 0.857361", \
+            "0.342955, 0.375277, 0.425859, 0.566944, 0.945887" \
           );
         }
-        rise_transition (yo_delay_3x3) {
-          index_1 ("0.02, 0.15, 1");
-          index_2 ("0.001, 0.0115, 0.08");
+        rise_transition (yo_delay_5x5) {
+          index_1 ("0.02, 0.06, 0.15, 0.4, 1");
+          index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0426535, 0.154868, 0.899021", \
-            "0.0428106, 0.154883, 0.899025", \
-            "0.047089, 0.156324, 0.898504" \
+            "0.0426535, 0.0850435, 0.154868, 0.355293, 0.899021", \
+            "0.0426844, 0.0849946, 0.15485, 0.355296, 0.89902", \
+            "0.0428106, 0.0850993, 0.154883, 0.355299, 0.899025", \
+            "0.043754, 0.0854916, 0.155082, 0.35531, 0.898996", \
+            "0.047089, 0.087278, 0.156324, 0.355375, 0.898504" \
           );
         }
-        cell_fall (yo_delay_3x3) {
-          index_1 ("0.02, 0.15, 1");
-          index_2 ("0.001, 0.0115, 0.08");
+        cell_fall (yo_delay_5x5) {
+          index_1 ("0.02, 0.06, 0.15, 0.4, 1");
+          index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.195133, 0.288743, 0.701204", \
-            "0.250849, 0.34419, 0.757465", \
-            "0.456959, 0.558055, 1.00628" \
+            "0.195133, 0.234974, 0.288743, 0.416155, 0.701204", \
+            "0.211765, 0.25148, 0.305265, 0.432833, 0.71804", \
+            "0.250849, 0.290387, 0.34419, 0.472014, 0.757465", \
+            "0.341846, 0.383469, 0.439159, 0.569515, 0.857641", \
+            "0.456959, 0.499559, 0.558055, 0.697572, 1.00628" \
           );
         }
-        fall_transition (yo_delay_3x3) {
-          index_1 ("0.02, 0.15, 1");
-          index_2 ("0.001, 0.0115, 0.08");
+        fall_transition (yo_delay_5x5) {
+          index_1 ("0.02, 0.06, 0.15, 0.4, 1");
+          index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0836935, 0.189629, 0.691675", \
-            "0.0839124, 0.189761, 0.691837", \
-            "0.0951692, 0.207103, 0.720308" \
+            "0.0836935, 0.126721, 0.189629, 0.343539, 0.691675", \
+            "0.0837957, 0.126799, 0.189677, 0.343593, 0.691771", \
+            "0.0839124, 0.126889, 0.189761, 0.343687, 0.691837", \
+            "0.0913055, 0.133536, 0.194976, 0.347071, 0.693788", \
+            "0.0951692, 0.140244, 0.207103, 0.37222, 0.720308" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (yo_power_3x3) {
-          index_1 ("0.02, 0.15, 1");
-          index_2 ("0.001, 0.0115, 0.08");
+        rise_power (yo_power_5x5) {
+          index_1 ("0.02, 0.06, 0.15, 0.4, 1");
+          index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.021992, 0.022231, 0.022276", \
-            "0.0220416, 0.0222456, 0.0223914", \
-            "0.0266273, 0.0269226, 0.0271689" \
+            "0.021992, 0.0221479, 0.022231, 0.0222728, 0.022276", \
+            "0.0217958, 0.0219246, 0.0220125, 0.0220856, 0.0221124", \
+            "0.0220416, 0.0221544, 0.0222456, 0.0223438, 0.0223914", \
+            "0.0230928, 0.0232188, 0.0233168, 0.0234403, 0.0235212", \
+            "0.0266273, 0.0267951, 0.0269226, 0.0270628, 0.0271689" \
           );
         }
-        fall_power (yo_power_3x3) {
-          index_1 ("0.02, 0.15, 1");
-          index_2 ("0.001, 0.0115, 0.08");
+        fall_power (yo_power_5x5) {
+          index_1 ("0.02, 0.06, 0.15, 0.4, 1");
+          index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0388069, 0.0390641, 0.0392459", \
-            "0.0417907, 0.0420181, 0.0422225", \
-            "0.0628733, 0.0626015, 0.0624653" \
+            "0.0388069, 0.0389355, 0.0390641, 0.0391973, 0.0392459", \
+            "0.0392407, 0.0393627, 0.0394869, 0.0396222, 0.0396762", \
+            "0.0417907, 0.0419016, 0.0420181, 0.0421577, 0.0422225", \
+            "0.049055, 0.049092, 0.0491692, 0.0492946, 0.0493634", \
+            "0.0628733, 0.062702, 0.0626015, 0.0625382, 0.0624653" \
           );
         }
       }

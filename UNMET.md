@@ -34,7 +34,6 @@ nor listed here.
 | block with every row cell and a domino chain | 7.7 | not met | the block holds yo_detff_yu12_1 (8 instances) and kit cells only; the other row cells and the domino cells are not built |
 | power grid stripes over the cells | 7.7 | not met | yo_detff_yu12_1 carries its D, CLK, X and CLKB nets across its middle VDD rail on Metal2; a via stack from that rail up to a TopMetal1 stripe meets that Metal2 (an M2.b marker and a short, seen with the platform's grid). The block's grid (block/pdn.tcl) therefore joins the Metal1 rails at the core ring only; the cell-level fix is to cross the middle in GatPoly through a gap in the NWell tie |
 | margin of yo_detff_yu12_1 at slow, 1 Gb/s | 5.3, 10.2 | thin | the gate_mix stimulus of the simulation gate, run on this layout's extracted netlist at slow with the bit period changed: all bits right at 1000 ps, 13 of 45 undecided at 950 ps (Q not within 10% of a rail at the sample time). The bench of section 5.3 will measure the maximum data rate |
-| full Liberty table sizes | 6.1 | not met | delay, transition and internal power are 3 x 3 (slews 0.02, 0.15, 1.0 ns by loads 0.001, 0.0115, 0.08 pF), setup and hold 2 x 2 (0.02, 0.6 ns), instead of 5 x 5 and 3 x 3 |
 | D internal power over slew | 6 | not built | one value at a D slew of 0.06 ns |
 | max_capacitance on Q | 6 | not built | no limit written; loads above 0.08 pF are extrapolated by the tools |
 | Liberty at the corners outside CI | 1.3, 6 | not committed | `make corners` writes fast, sf and fs Liberty into build/charlib/; none is committed or checked in CI; no slowcold Liberty (the cell fails there) |
