@@ -1,0 +1,162 @@
+"""One-page datasheet of a cell (the specification, section 6), written from its
+committed views: device counts from the hand-written CDL, size from the LEF,
+timing, capacitance and leakage from the Liberty files of the CI corners, and
+the kit's sg13g2_dfrbpq_1 beside it at the same table point (interpolated in
+the kit's Liberty). Bench figures of the specification, section 5.3, are not
+in it yet (see UNMET.md).
+
+CLI: python -m yokededge.datasheet <cell>   (writes cells/<cell>/<cell>_datasheet.md)"""
+import sys
+from pathlib import Path
+
+from . import kit, lef, liberty
+
+KIT_FF = "sg13g2_dfrbpq_1"
+SLEW, LOAD = liberty.SPEC_SLEW, liberty.SPEC_LOAD
+
+
+class DatasheetError(RuntimeError):
+    """A view the datasheet is written from is missing or does not read."""
+
+
+def cdl_counts(cdl: Path, cell: str) -> dict[str, int]:
+    """Devices of the cell's own subcircuit and of each subcircuit it calls:
+    {"total": n, "<subckt>": n, ...}; "total" counts the called ones too."""
+    subs: dict[str, list[str]] = {}
+    name = None
+    for ln in Path(cdl).read_text().splitlines():
+        f = ln.split()
+        if not f or f[0].startswith("*"):
+            continue
+        if f[0].upper() == ".SUBCKT":
+            name, subs[f[1]] = f[1], []
+        elif f[0].upper() == ".ENDS":
+            name = None
+        elif name is not None:
+            subs[name].append(f[0])
+    if cell not in subs:
+        raise DatasheetError(f"{cdl}: no .SUBCKT {cell}")
+
+    def total(n, depth=0):
+        if depth > 10:
+            raise DatasheetError(f"{cdl}: subcircuits nest too deep")
+        count = 0
+        for inst in subs[n]:
+            if inst[0].upper() == "M":
+                count += 1
+            elif inst[0].upper() == "X":
+                line = next(ln for ln in Path(cdl).read_text().splitlines() if ln.split()[:1] == [inst])
+                sub = [t for t in line.split() if "=" not in t][-1]
+                if sub not in subs:
+                    raise DatasheetError(f"{cdl}: {inst} calls unknown subcircuit {sub}")
+                count += total(sub, depth + 1)
+            else:
+                raise DatasheetError(f"{cdl}: device {inst} of an unknown kind")
+        return count
+
+    out = {"total": total(cell)}
+    for n in subs:
+        if n != cell:
+            out[n] = total(n)
+    return out
+
+
+def _timing(lib_text: str, cell: str) -> dict:
+    cg = liberty.cell_group(liberty.parse(lib_text), cell)
+    q, d, clk = liberty.pin(cg, "Q"), liberty.pin(cg, "D"), liberty.pin(cg, "CLK")
+    out = {"area": float(cg.attr("area"))}
+    for edge, tt in (("rising", "rising_edge"), ("falling", "falling_edge")):
+        tg = liberty.timing(q, tt)
+        for qd, table in (("rise", "cell_rise"), ("fall", "cell_fall")):
+            out[f"clkq_{edge}_{qd}"] = liberty.table_value(tg, table, SLEW, LOAD)
+        for qd, table in (("rise", "rise_transition"), ("fall", "fall_transition")):
+            out[f"tran_{edge}_{qd}"] = liberty.table_value(tg, table, SLEW, LOAD)
+    spec = liberty.specify_values(lib_text, cell)
+    for kind in ("SETUP", "HOLD"):
+        for edge, e in (("rising", "rise"), ("falling", "fall")):
+            out[f"{kind.lower()}_{edge}"] = spec[f"t{kind}_{e}"]
+    out["cap_clk"] = float(clk.attr("capacitance"))
+    out["cap_d"] = float(d.attr("capacitance"))
+    leak = [float(g.attr("value")) for g in cg.groups("leakage_power")]
+    if not leak:
+        raise DatasheetError(f"{cell}: no leakage_power groups")
+    out["leak_min"], out["leak_max"] = min(leak), max(leak)
+    out["leak_mean"] = liberty.mean(leak)
+    return out
+
+
+def _kit(corner: str) -> dict:
+    text = kit.std_lib(kit.CORNERS[corner]["kit_lib"]).read_text()
+    start = text.index(f"cell ({KIT_FF})")
+    depth, i = 0, text.index("{", start)
+    for j in range(i, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[j], 0)
+        if depth == 0:
+            break
+    cg = liberty.cell_group(liberty.parse("library (k) {\n" + text[start:j + 1] + "\n}\n"), KIT_FF)
+    tg = liberty.timing(liberty.pin(cg, "Q"), "rising_edge")
+    return {"area": float(cg.attr("area")),
+            "clkq_rising_rise": liberty.table_interp(tg, "cell_rise", SLEW, LOAD),
+            "clkq_rising_fall": liberty.table_interp(tg, "cell_fall", SLEW, LOAD)}
+
+
+def text(cell: str) -> str:
+    d = kit.cell_dir(cell)
+    counts = cdl_counts(d / f"{cell}.cdl", cell)
+    macro = lef.read_lef(d / f"{cell}.lef")["macros"].get(cell)
+    if macro is None:
+        raise DatasheetError(f"{cell}.lef has no MACRO {cell}")
+    w, h = macro["size"]
+    corners = {c: _timing((d / f"{cell}_{c}.lib").read_text(), cell) for c in kit.CI_CORNERS}
+    kits = {c: _kit(c) for c in kit.CI_CORNERS}
+    core = ", ".join(f"{n}: {k}" for n, k in counts.items() if n != "total") or "none"
+    ps = lambda x: f"{x * 1000:.1f}"   # ns -> ps
+    lines = [f"# {cell}", "",
+             f"Written by `python -m yokededge.datasheet {cell}` from the committed CDL, LEF and",
+             "Liberty files; the timing figures are Liberty table entries (characterised on the",
+             f"extracted netlist) at a CLK slew of {SLEW} ns (20-80%) and a Q load of {LOAD} pF.", "",
+             "| item | value |", "|---|---|",
+             f"| devices | {counts['total']} in the cell; its subcircuits: {core} |",
+             f"| size | {w / 1000:.2f} x {h / 1000:.2f} um ({w * h / 1e6:.2f} um2), site yo_dh |",
+             f"| pins | {', '.join(macro['pins'])} |", "",
+             "| figure | " + " | ".join(kit.CI_CORNERS) + " |",
+             "|---|" + "---|" * len(kit.CI_CORNERS)]
+    rows = [("CLK rising to Q rise (ps)", "clkq_rising_rise", ps), ("CLK rising to Q fall (ps)", "clkq_rising_fall", ps),
+            ("CLK falling to Q rise (ps)", "clkq_falling_rise", ps), ("CLK falling to Q fall (ps)", "clkq_falling_fall", ps),
+            ("Q rise transition after CLK rising (ps)", "tran_rising_rise", ps),
+            ("Q fall transition after CLK rising (ps)", "tran_rising_fall", ps),
+            ("setup to CLK rising (ps)", "setup_rising", ps), ("setup to CLK falling (ps)", "setup_falling", ps),
+            ("hold after CLK rising (ps)", "hold_rising", ps), ("hold after CLK falling (ps)", "hold_falling", ps),
+            ("CLK capacitance (fF)", "cap_clk", lambda x: f"{x * 1000:.2f}"),
+            ("D capacitance (fF)", "cap_d", lambda x: f"{x * 1000:.2f}"),
+            ("leakage over input states, least / mean / most (nW)", None, None)]
+    for label, key, fmt in rows:
+        if key is None:
+            vals = [f"{v['leak_min'] / 1000:.2f} / {v['leak_mean'] / 1000:.2f} / {v['leak_max'] / 1000:.2f}"
+                    for v in corners.values()]
+        else:
+            vals = [fmt(v[key]) for v in corners.values()]
+        lines.append(f"| {label} | " + " | ".join(vals) + " |")
+    lines += ["", f"Beside it, the kit's {KIT_FF} (rising edge only, its Liberty interpolated at the same point):", "",
+              "| figure | " + " | ".join(kit.CI_CORNERS) + " |", "|---|" + "---|" * len(kit.CI_CORNERS),
+              "| CLK rising to Q rise (ps) | " + " | ".join(ps(k["clkq_rising_rise"]) for k in kits.values()) + " |",
+              "| CLK rising to Q fall (ps) | " + " | ".join(ps(k["clkq_rising_fall"]) for k in kits.values()) + " |",
+              f"| area (um2) | " + " | ".join(f"{k['area']:.2f}" for k in kits.values()) + " |",
+              "", "Setup and hold are the larger of the D-rising and D-falling entries at the constraint",
+              "table point nearest the slew above, for both D and CLK slews; a negative hold lets D",
+              "change before the edge. Bench figures (D-Q delay, power, energy per bit, maximum data",
+              "rate) are not yet in the datasheet: see UNMET.md.", ""]
+    return "\n".join(lines)
+
+
+def write(cell: str) -> Path:
+    out = kit.cell_dir(cell) / f"{cell}_datasheet.md"
+    out.write_text(text(cell))
+    return out
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 2:
+        sys.exit("usage: python -m yokededge.datasheet <cell> [...]")
+    for c in sys.argv[1:]:
+        print(f"wrote {write(c)}")
