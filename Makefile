@@ -15,7 +15,7 @@ CELLS := $(notdir $(wildcard cells/yo_*))
 TESTS := tests/test_rule_table.py tests/test_drc.py tests/test_lvs.py \
          tests/test_extraction.py tests/test_simulation.py tests/test_lef.py \
          tests/test_originality.py tests/test_constraints.py tests/test_block.py \
-         tests/test_liberty.py tests/test_datasheet.py tests/test_unmet.py
+         tests/test_liberty.py tests/test_liberty_xcheck.py tests/test_datasheet.py tests/test_unmet.py
 
 .PHONY: all venv cells views block reports test corners clean
 all: cells views block reports

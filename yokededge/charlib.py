@@ -291,11 +291,14 @@ def delay_point(corner, cell, net, slew, load):
     for k in QUIET_EDGES.values():
         if not settled(w, edges[k] + quiet_after, False):
             raise CharError(f"{corner} slew {slew} load {load}: Q changed at edge {k}, which holds it")
-    # energy drawn from VDD (pJ) in windows that hold one event each
+    # energy drawn from VDD (pJ) in windows that hold one event each and do not
+    # overlap: D's move (and what it sets off in the transparent latch) up to
+    # the start of the CLK ramp, then the CLK edge and what it sets off
     energy = {}
     for k, t in enumerate(edges):
-        energy[("clk", k)] = -w.charge(w.ivdd, t - D_LEAD + 0.5, t + quiet_after) * vdd * 1e12
-        energy[("d", k)] = -w.charge(w.ivdd, t - D_LEAD - 0.5, t - 0.05) * vdd * 1e12
+        b = ramp_points(t, 0.0, 1.0, slew)[0][0] - 0.05
+        energy[("clk", k)] = -w.charge(w.ivdd, b, t + quiet_after) * vdd * 1e12
+        energy[("d", k)] = -w.charge(w.ivdd, t - D_LEAD - 0.5, b) * vdd * 1e12
     return out, energy
 
 
@@ -424,6 +427,14 @@ LEAK_STATES = [(c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
 
 LEAK_HOLD = 1000.0   # ns the state is held before leakage is read (see below)
 LEAK_WINDOW = 100.0  # ns at the end over which the VDD current is averaged
+# Time steps of the leakage runs: a 2 ns maximum step, and forced time points
+# every 5 ps around the edges that set the state. Without the fine points the
+# node that only a pass device holds is left at a wrong level after the edge
+# (0.27 V instead of about 0.16 V on yo_detff_yu12_1 at typ), and the
+# CLK-high, Q=0 leakage came out 10 to 15 times too high (found by the
+# independent bench of tests/test_liberty_xcheck.py).
+LEAK_MAXSTEP = "2n"
+LEAK_FINE = (0.5, 3.5, 0.005)   # ns: from, to, step of forced time points around the edges that set the state
 
 
 def leakage_state(corner, cell, net, clk, d, q) -> float:
@@ -439,8 +450,11 @@ def leakage_state(corner, cell, net, clk, d, q) -> float:
     # an edge into CLK=clk captures q, then D moves to d
     clk_w = pwl(1 - clk, [(1.0, clk, 0.02)], vdd)
     d_w = pwl(q, [(2.0, d, 0.02)], vdd)
+    t0, t1, dt = LEAK_FINE
+    fine = " ".join(f"{t0 + i * dt:.4f}n 0" for i in range(int(round((t1 - t0) / dt)) + 1))
     w = simulate(corner, cell, net, f"leak_c{clk}d{d}q{q}", clk_w, d_w, CON_LOAD, LEAK_HOLD,
-                 maxstep="2n", options=".option method=gear")
+                 maxstep=LEAK_MAXSTEP,
+                 options=f".option method=gear\n* time points only: forced steps around the edges\nVFINE fine 0 PWL(0n 0 {fine})")
     if not settled(w, 10.0, q == 1) or not settled(w, LEAK_HOLD, q == 1):
         raise CharError(f"leakage state CLK={clk} D={d} Q={q} not held")
     i = -w.charge(w.ivdd, LEAK_HOLD - LEAK_WINDOW, LEAK_HOLD) / (LEAK_WINDOW * 1e-9)

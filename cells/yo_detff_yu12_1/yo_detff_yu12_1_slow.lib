@@ -68,37 +68,37 @@ library (yo_detff_yu12_1_slow) {
   }
   cell (yo_detff_yu12_1) {
     area : 50.8032;
-    cell_leakage_power : 70325.3;
+    cell_leakage_power : 8516.47;
     leakage_power () {
-      value : 5024.85;
+      value : 4972.36;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 1669.06;
+      value : 1672.94;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 6332.28;
+      value : 6369.28;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 1014.02;
+      value : 1007.03;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 119987;
+      value : 13645.8;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 1872.2;
+      value : 1874.66;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 425485;
+      value : 37379.5;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 1219;
+      value : 1210.3;
       when : "CLK&D&Q";
     }
     pin (CLK) {
@@ -122,11 +122,11 @@ library (yo_detff_yu12_1_slow) {
       internal_power () {
         rise_power (yo_passive_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.00145105, 0.00130969, 0.00112368, 0.00103311, 0.00141007");
+          values ("0.00106904, 0.000931465, 0.000756291, 0.000696871, 0.00116124");
         }
         fall_power (yo_passive_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.0113582, 0.0110613, 0.0107125, 0.0105206, 0.0108052");
+          values ("0.0109439, 0.0106522, 0.010321, 0.0101638, 0.0105335");
         }
       }
     }
@@ -138,7 +138,7 @@ library (yo_detff_yu12_1_slow) {
       /* internal power at D slew 0.06 ns */
       internal_power () {
         rise_power (scalar) {
-          values ("0.00569121");
+          values ("0.00568847");
         }
         fall_power (scalar) {
           values ("0.017313");
@@ -339,22 +339,22 @@ library (yo_detff_yu12_1_slow) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0220425, 0.0221566, 0.022202, 0.0222155, 0.0219766", \
-            "0.0218458, 0.0219447, 0.0219991, 0.0220345, 0.0218015", \
-            "0.0218289, 0.0219158, 0.0219734, 0.0220251, 0.0217923", \
-            "0.02225, 0.022341, 0.0224108, 0.0224868, 0.022236", \
-            "0.0234589, 0.0235855, 0.0236755, 0.0237793, 0.0234999" \
+            "0.0170112, 0.0171236, 0.0171666, 0.017174, 0.0169195", \
+            "0.0168196, 0.0169169, 0.0169688, 0.0169982, 0.0167496", \
+            "0.016814, 0.0168993, 0.0169545, 0.0170002, 0.016752", \
+            "0.0172674, 0.0173568, 0.0174242, 0.0174944, 0.0172285", \
+            "0.0185626, 0.0186877, 0.0187756, 0.018874, 0.0185804" \
           );
         }
         fall_power (yo_power_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.030353, 0.0304528, 0.030543, 0.0305928, 0.0305229", \
-            "0.0303703, 0.0304648, 0.0305524, 0.0306041, 0.0305392", \
-            "0.0314688, 0.0315592, 0.0316422, 0.0316948, 0.0316381", \
-            "0.0357446, 0.0358118, 0.0358842, 0.0359415, 0.0359065", \
-            "0.0433228, 0.0433008, 0.0433118, 0.0433185, 0.0432573" \
+            "0.0303494, 0.0304492, 0.0305392, 0.0305891, 0.0304358", \
+            "0.0303668, 0.0304613, 0.0305487, 0.0306005, 0.0304497", \
+            "0.0314654, 0.0315558, 0.0316386, 0.0316913, 0.0315433", \
+            "0.0357416, 0.0358087, 0.035881, 0.0359383, 0.0358004", \
+            "0.0433207, 0.0432987, 0.0433095, 0.0433163, 0.0431408" \
           );
         }
       }

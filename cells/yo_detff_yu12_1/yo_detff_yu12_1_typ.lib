@@ -68,37 +68,37 @@ library (yo_detff_yu12_1_typ) {
   }
   cell (yo_detff_yu12_1) {
     area : 50.8032;
-    cell_leakage_power : 116253;
+    cell_leakage_power : 10098.2;
     leakage_power () {
-      value : 6907.03;
+      value : 6840.3;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 417.328;
+      value : 417.673;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 7130.69;
+      value : 7240.62;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 346.401;
+      value : 342.903;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 169710;
+      value : 15634.3;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 349.977;
+      value : 350.22;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 744864;
+      value : 49661.3;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 301.48;
+      value : 298.529;
       when : "CLK&D&Q";
     }
     pin (CLK) {
@@ -122,11 +122,11 @@ library (yo_detff_yu12_1_typ) {
       internal_power () {
         rise_power (yo_passive_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.002474, 0.00224233, 0.00202345, 0.00223139, 0.00361936");
+          values ("0.00187618, 0.00165118, 0.00145004, 0.00170901, 0.00323459");
         }
         fall_power (yo_passive_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.0144635, 0.0139693, 0.013511, 0.0135939, 0.0147714");
+          values ("0.0138295, 0.0133512, 0.0129176, 0.0130501, 0.0143585");
         }
       }
     }
@@ -138,7 +138,7 @@ library (yo_detff_yu12_1_typ) {
       /* internal power at D slew 0.06 ns */
       internal_power () {
         rise_power (scalar) {
-          values ("0.00743921");
+          values ("0.00743481");
         }
         fall_power (scalar) {
           values ("0.0212");
@@ -339,22 +339,22 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.021992, 0.0221479, 0.022231, 0.0222728, 0.022276", \
-            "0.0217958, 0.0219246, 0.0220125, 0.0220856, 0.0221124", \
-            "0.0220416, 0.0221544, 0.0222456, 0.0223438, 0.0223914", \
-            "0.0230928, 0.0232188, 0.0233168, 0.0234403, 0.0235212", \
-            "0.0266273, 0.0267951, 0.0269226, 0.0270628, 0.0271689" \
+            "0.0212627, 0.0214176, 0.0214992, 0.0215372, 0.0215308", \
+            "0.0210755, 0.0212033, 0.0212897, 0.0213591, 0.0213763", \
+            "0.0213405, 0.0214523, 0.021542, 0.0216366, 0.0216747", \
+            "0.0224446, 0.0225696, 0.0226662, 0.022786, 0.0228576", \
+            "0.0261225, 0.0262895, 0.0264159, 0.0265528, 0.0266504" \
           );
         }
         fall_power (yo_power_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0388069, 0.0389355, 0.0390641, 0.0391973, 0.0392459", \
-            "0.0392407, 0.0393627, 0.0394869, 0.0396222, 0.0396762", \
-            "0.0417907, 0.0419016, 0.0420181, 0.0421577, 0.0422225", \
-            "0.049055, 0.049092, 0.0491692, 0.0492946, 0.0493634", \
-            "0.0628733, 0.062702, 0.0626015, 0.0625382, 0.0624653" \
+            "0.0388062, 0.0389348, 0.0390634, 0.0391965, 0.039245", \
+            "0.0392399, 0.0393619, 0.0394861, 0.0396215, 0.0396752", \
+            "0.04179, 0.0419009, 0.0420174, 0.0421569, 0.0422214", \
+            "0.0490544, 0.0490914, 0.0491686, 0.049294, 0.0493623", \
+            "0.0628728, 0.0627016, 0.0626011, 0.0625378, 0.0624642" \
           );
         }
       }

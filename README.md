@@ -56,7 +56,8 @@ The other cells of the specification, section 4, are on the list of what is unme
 | GDS | `python -m yokededge.layout <cell>` | `tests/test_drc.py` (kit `run_drc.py --no_density`, cell and abutment array), `tests/test_lvs.py` (kit `run_lvs.py`, the cell bound by position under a labelled top), `tests/test_originality.py` (XOR against every kit cell) |
 | extracted netlist | `yokededge/extract.py` (Magic with the kit's magicrc) | `tests/test_extraction.py`; `tests/test_simulation.py` runs it in ngspice at typ and slow against the Verilog model in Icarus |
 | LEF | `python -m yokededge.lef <cell>` | `tests/test_lef.py`: committed equals regenerated, pins on drawn metal |
-| Liberty, Verilog specify | `python -m yokededge.charlib <cell> --write` | `tests/test_liberty.py`: committed within 1% or 0.5 ps of a fresh run, one arc by an independent bench, OpenSTA and Yosys reads |
+| Liberty, Verilog specify | `python -m yokededge.charlib <cell> --write` | `tests/test_liberty.py`: committed within 1% or 0.5 ps of a fresh run, one arc by an independent bench, OpenSTA and Yosys reads; `tests/test_liberty_xcheck.py`: one entry of every type (delays, transitions, setup, hold, pulse width, pin capacitance, leakage, internal power) against benches written apart from charlib |
+| datasheet | `python -m yokededge.datasheet <cell>` | `tests/test_datasheet.py`: committed equals regenerated; the paper's core device count |
 | block | `python -m yokededge.block` (ORFS, `block/`) | `tests/test_block.py`, `tests/test_constraints.py`: row pairs, DRC, LVS, STA at typ and slow under the specification, section 8 |
 | report of section 4.1 | `make reports` | `reports/yo_detff_yu12_1_storage_nodes.md` |
 

@@ -24,7 +24,7 @@ extracted netlist) at a CLK slew of 0.15 ns (20-80%) and a Q load of 0.0115 pF.
 | hold after CLK falling (ps) | -216.6 | -253.3 |
 | CLK capacitance (fF) | 9.66 | 9.32 |
 | D capacitance (fF) | 18.85 | 17.92 |
-| leakage over input states, least / mean / most (nW) | 0.30 / 116.25 / 744.86 | 1.01 / 70.33 / 425.49 |
+| leakage over input states, least / mean / most (nW) | 0.30 / 10.10 / 49.66 | 1.01 / 8.52 / 37.38 |
 
 Beside it, the kit's sg13g2_dfrbpq_1 (rising edge only, its Liberty interpolated at the same point):
 
