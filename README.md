@@ -6,8 +6,12 @@ edge, energy and area once layout parasitics are in (the specification).
 
 ## Two commands
 
-    make          # build the library: cell GDS, LEF, Liberty (typ, slow), the routed block
+    make          # build the library: cell GDS, LEF, Liberty (typ, slow), datasheet, the routed block, reports
     make test     # run every sign-off gate; this is what .ci/run runs
+
+`make corners` runs the corners that CI does not (fast, sf, fs, slowcold of the
+specification, section 1.3): the simulation gate and storage-node report at each
+(`reports/<cell>_corners.md`), and Liberty at fast, sf and fs into `build/charlib/`.
 
 Both set up what they need on a fresh machine of the project's kind (a Python
 venv in `.venv` from `$PYTHON_EXE` with the packages of `requirements.txt`);
