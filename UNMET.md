@@ -36,6 +36,6 @@ nor listed here.
 | margin of yo_detff_yu12_1 at slow, 1 Gb/s | 5.3, 10.2 | thin | the gate_mix stimulus of the simulation gate, run on this layout's extracted netlist at slow with the bit period changed: all bits right at 1000 ps, 13 of 45 undecided at 950 ps (Q not within 10% of a rail at the sample time). The bench of section 5.3 will measure the maximum data rate |
 | D internal power over slew | 6 | not built | one value at a D slew of 0.06 ns |
 | max_capacitance on Q | 6 | not built | no limit written; loads above 0.08 pF are extrapolated by the tools |
-| Liberty at the corners outside CI | 1.3, 6 | not committed | `make corners` writes fast, sf and fs Liberty into build/charlib/; none is committed or checked in CI; no slowcold Liberty (the cell fails there) |
+| Liberty at the corners outside CI | 1.3, 6 | not committed | `make corners` writes fast, sf and fs Liberty into build/charlib/ (run for fast when this list was written; sf and fs not yet run); none is committed or checked in CI; no slowcold Liberty (the cell fails there) |
 | stored 0 of yo_detff_yu12_1 with the clock stopped | 4.1, 6 | a property of the topology, written down | the low level on N1 (N3) is held only by charge while its pass device is off: on the extracted netlist with CLK held high, D = 1 and Q = 0, Q flipped to 1 after 3 to 10 us at slow and 30 to 100 us at typ (charlib runs). The cell needs a running clock; its leakage in the Q = 0 states is a snapshot after a 1 us hold, as the state drifts |
 | CI wall time within 60 minutes | 7.8 | reported | printed by .ci/run at the end of each run; the figure of the last run is in the CI output |
