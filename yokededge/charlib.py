@@ -121,15 +121,8 @@ def netlist(cell: str, source: str) -> tuple[str, list[str]]:
 
 def cell_area(cell: str) -> float:
     """Width of the cell's prBoundary (189/4) in the GDS x 7.56 um (section 2.1)."""
-    import klayout.db as db
-    gds = gds_path(cell)
-    if not gds.exists():
-        raise CharError(f"no layout {gds} to take the cell area from")
-    ly = db.Layout()
-    ly.read(str(gds))
-    top = ly.cell(cell)
-    if top is None:
-        raise CharError(f"{gds} has no cell {cell}")
+    from .layout import read_cell
+    ly, top = read_cell(gds_path(cell), cell, CharError)
     li = ly.find_layer(189, 4)
     if li is None:
         raise CharError(f"{gds} has no prBoundary layer 189/4")

@@ -13,6 +13,20 @@ from . import kit, template
 from .draw import Canvas, Rules
 
 
+def read_cell(gds, cell: str, error=kit.KitError):
+    """(layout, cell) of `cell` in the GDS file gds; raises `error` when the file
+    or the cell is missing."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise error(f"no layout: {gds}")
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    if c is None:
+        raise error(f"{gds}: no cell {cell}")
+    return ly, c
+
+
 def load_script(cell_dir: Path):
     path = Path(cell_dir) / "layout.py"
     if not path.exists():

@@ -83,15 +83,8 @@ def _rects(region) -> list[tuple[int, int, int, int]]:
 
 def read_cell(gds, cell: str):
     """(layout, cell) of `cell` in gds; raises LefError if absent."""
-    import klayout.db as kdb
-    gds = Path(gds)
-    if not gds.is_file():
-        raise LefError(f"no layout: {gds}")
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    c = ly.cell(cell)
-    if c is None:
-        raise LefError(f"{gds}: no cell {cell}")
+    from .layout import read_cell as _read
+    ly, c = _read(gds, cell, LefError)
     if abs(ly.dbu - 0.001) > 1e-12:
         raise LefError(f"{gds}: database unit {ly.dbu}, expected 0.001")
     return ly, c

@@ -69,14 +69,8 @@ def find_equal(gds, cell: str, kit_gds=None) -> dict:
     cells}; part is "whole" or "row <k>". Raises OriginalityError when a
     layout or cell is missing or the kit GDS holds no cells."""
     import klayout.db as kdb
-    gds = Path(gds)
-    if not gds.is_file():
-        raise OriginalityError(f"no layout: {gds}")
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    c = ly.cell(cell)
-    if c is None:
-        raise OriginalityError(f"{gds}: no cell {cell}")
+    from .layout import read_cell
+    ly, c = read_cell(gds, cell, OriginalityError)
     kit_ly = kdb.Layout()
     kit_ly.read(str(kit_gds or kit.kit_file(kit.STD_GDS)))
     if abs(kit_ly.dbu - ly.dbu) > 1e-12:

@@ -225,16 +225,8 @@ def subckt_ports(cdl, name: str) -> list[str]:
 
 
 def _read_cell(gds, cell: str):
-    import klayout.db as kdb
-    gds = Path(gds)
-    if not gds.is_file():
-        raise SignoffError(f"no layout: {gds}")
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    c = ly.cell(cell)
-    if c is None:
-        raise SignoffError(f"{gds}: no cell {cell}")
-    return ly, c
+    from .layout import read_cell
+    return read_cell(gds, cell, SignoffError)
 
 
 def pin_shapes(ly, c) -> dict:
