@@ -265,22 +265,19 @@ def test_sta_limit_just_past_routed_figure(run, res, tmp_path, kind, cmd, step, 
         assert not any(p.startswith(f"{kind} violated at {pin}:") for p in r.problems), r.problems
 
 
-def test_sta_without_derates_fails(run, res, tmp_path):
+@pytest.mark.parametrize("dropped,problem", [("set_timing_derate", "derate"),
+                                              ("set_output_delay", "check_setup")])
+def test_sta_without_an_sdc_line_fails(run, res, tmp_path, dropped, problem):
+    """No derates, or no output delay (an unconstrained output): STA fails."""
     sdc = tmp_path / "constraint.sdc"
     sdc.write_text("".join(ln for ln in block.SDC.read_text().splitlines(True)
-                           if not ln.startswith("set_timing_derate")))
+                           if not ln.startswith(dropped)))
     text = block.run_sta("typ", run["views"]["typ"], res, tmp_path / "sta", sdc=sdc)
     r = block.sta_verdict("typ", text, tmp_path / "sta" / "sta_constraints.sdc", block.spec_constraints())
-    assert any("derate" in p for p in r.problems), r.problems
-
-
-def test_sta_unconstrained_output_fails(run, res, tmp_path):
-    sdc = tmp_path / "constraint.sdc"
-    sdc.write_text("".join(ln for ln in block.SDC.read_text().splitlines(True)
-                           if not ln.startswith("set_output_delay")))
-    text = block.run_sta("typ", run["views"]["typ"], res, tmp_path / "sta", sdc=sdc)
-    r = block.sta_verdict("typ", text, tmp_path / "sta" / "sta_constraints.sdc", block.spec_constraints())
-    assert any(p.startswith("check_setup") for p in r.problems), r.problems
+    if problem == "derate":
+        assert any("derate" in p for p in r.problems), r.problems
+    else:
+        assert any(p.startswith(problem) for p in r.problems), r.problems
 
 
 @pytest.mark.parametrize("corner", kit.CI_CORNERS)

@@ -251,22 +251,14 @@ for _arc, _edge_other in (("rising_edge", "falling_edge"), ("falling_edge", "ris
     for _t in ("rise_transition", "fall_transition"):
         CHECKS[f"{_arc} {_t}"] = (table_at("Q", _arc, _t, SLEW_T, LOAD_T), measured_delay(_arc, _t),
                                   tol_bench, {"edge": EDGE, "sense": TR_SENSE})
-CHECKS["setup_rising rise_constraint"] = (
-    table_at("D", "setup_rising", "rise_constraint", CON_DSLEW, CON_CSLEW),
-    lambda r: r[("con", "setup", True, True)]["value"], tol_sweep,
-    {"edge": SETUP_EDGE, "sense": CON_SENSE, "setup/hold": SETUP_HOLD_R})
-CHECKS["setup_falling fall_constraint"] = (
-    table_at("D", "setup_falling", "fall_constraint", CON_DSLEW, CON_CSLEW),
-    lambda r: r[("con", "setup", False, False)]["value"], tol_sweep,
-    {"edge": SETUP_EDGE, "sense": CON_SENSE, "setup/hold": SETUP_HOLD_F})
-CHECKS["hold_rising rise_constraint"] = (
-    table_at("D", "hold_rising", "rise_constraint", CON_DSLEW, CON_CSLEW),
-    lambda r: r[("con", "hold", True, True)]["value"], tol_sweep,
-    {"edge": HOLD_EDGE, "sense": CON_SENSE, "setup/hold": SETUP_HOLD_R})
-CHECKS["hold_falling fall_constraint"] = (
-    table_at("D", "hold_falling", "fall_constraint", CON_DSLEW, CON_CSLEW),
-    lambda r: r[("con", "hold", False, False)]["value"], tol_sweep,
-    {"edge": HOLD_EDGE, "sense": CON_SENSE, "setup/hold": SETUP_HOLD_F})
+for _kind, _clk_rise, _edge, _sh in (("setup", True, SETUP_EDGE, SETUP_HOLD_R), ("setup", False, SETUP_EDGE, SETUP_HOLD_F),
+                                      ("hold", True, HOLD_EDGE, SETUP_HOLD_R), ("hold", False, HOLD_EDGE, SETUP_HOLD_F)):
+    _tt = f"{_kind}_{'rising' if _clk_rise else 'falling'}"
+    _table = "rise_constraint" if _clk_rise else "fall_constraint"
+    CHECKS[f"{_tt} {_table}"] = (
+        table_at("D", _tt, _table, CON_DSLEW, CON_CSLEW),
+        lambda r, k=("con", _kind, _clk_rise, _clk_rise): r[k]["value"], tol_sweep,
+        {"edge": _edge, "sense": CON_SENSE, "setup/hold": _sh})
 for _high, _t in ((True, "rise_constraint"), (False, "fall_constraint")):
     CHECKS[f"min_pulse_width {'high' if _high else 'low'}"] = (
         table_at("CLK", "min_pulse_width", _t, MPW_SLEW),

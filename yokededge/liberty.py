@@ -187,18 +187,16 @@ def write(data: dict) -> str:
     L += ["    pin (CLK) {", "      direction : input;", "      clock : true;"]
     L += pin_caps("CLK")
     L += ["      timing () {", '        related_pin : "CLK";', "        timing_type : min_pulse_width;"]
+    def table_1d(name, template, values):
+        return [f"        {name} ({template}) {{", f'          index_1 ("{_row(slews)}");',
+                f'          values ("{_row(values)}");', "        }"]
+
     for high in (True, False):
-        L += [f"        {'rise' if high else 'fall'}_constraint ({mt}) {{",
-              f'          index_1 ("{_row(slews)}");',
-              f'          values ("{_row(data["mpw"][high])}");',
-              "        }"]
+        L += table_1d(f"{'rise' if high else 'fall'}_constraint", mt, data["mpw"][high])
     L += ["      }"]
     L += ["      internal_power () {"]
     for cr in (True, False):
-        L += [f"        {'rise' if cr else 'fall'}_power ({pp}) {{",
-              f'          index_1 ("{_row(slews)}");',
-              f'          values ("{_row(power[("CLK", cr)])}");',
-              "        }"]
+        L += table_1d(f"{'rise' if cr else 'fall'}_power", pp, power[("CLK", cr)])
     L += ["      }"]
     L += ["    }", "    pin (D) {", "      direction : input;"]
     L += pin_caps("D")

@@ -13,6 +13,9 @@ sit on columns k (x = X0 + k * S): even k are source/drain contacts, odd k gates
 GatPoly runs under the Metal1 tracks to the track of its contact. Nodes that must
 pass other tracks get a Via1 and a vertical Metal2 line; D, CLK, X and CLKB
 cross between the halves on the Metal2 columns k0, k4, k10 and k14.
+The two halves are written out line by line rather than through one shared
+function: their nets differ, and the fault patches of tests/cases/faults/
+each change one line of one half.
 """
 from yokededge.template import HEIGHT, NWELL, PSD_PMOS, PSD_PTAP_HALF, RAIL_HALF, ROW_H
 
