@@ -27,6 +27,7 @@ nor listed here.
 | bench figures of section 5.3 | 5.3 | not built | D-Q delay, CLK-Q per edge, power parts, PDP, energy per captured bit and maximum data rate: the next issue |
 | 128-cycle runs at activities 0, 0.5, 1 | 5.1 | not built | belong to the bench of section 5.3 |
 | domino noise margin | 5.5 | not built | no domino cell yet |
+| fault: a domino keeper removed | 9.2 | not built | needs a domino cell and the noise-margin bench of section 5.5, neither built yet |
 | datasheet bench figures | 6 | not built | cells/<cell>/<cell>_datasheet.md holds the views' figures (devices, size, Liberty timing, capacitance, leakage, the kit's flip-flop beside it); the bench figures of section 5.3 are not in it yet |
 | ranking report | 10.1 | not built | needs the bench figures of every topology |
 | target: four of five central cells capture on both edges at slow, 1 Gb/s | 10.2 | not met | only one central cell is built |
