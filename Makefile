@@ -1,6 +1,13 @@
 # yokededge: build the library (cells, views, block, reports) and run its gates.
 #   make          build everything into build/ and refresh the committed views
-#   make test     run every sign-off gate (what .ci/run runs)
+#                 (cells/<cell>/: LEF, Liberty typ and slow, Verilog specify,
+#                 datasheet; cells/yo_dh_site.lef; reports/); .ci/run runs it
+#   make test     run every sign-off gate; .ci/run runs it after make. Gates
+#                 compare the committed views read from git (HEAD) with what make
+#                 built under build/ (build/lef/, build/charlib/), and regenerate
+#                 a view themselves when make has not built it from these sources;
+#                 the block gate checks the block make routed (build/block/, its
+#                 record built.json) likewise, or runs the flow itself
 #   make corners  the corners of the specification, section 1.3, that CI does not run
 SHELL := /bin/bash
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -9,10 +16,11 @@ export FLOW_HOME ?= /opt/orfs/flow
 export PYTHON_EXE
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := $(notdir $(wildcard cells/yo_*))
+# Cell folders only (cells/yo_*/), never the site LEF cells/yo_dh_site.lef.
+CELLS := $(patsubst cells/%/,%,$(wildcard cells/yo_*/))
 # Test files in the order of the specification, section 7: the central cells,
 # then the routed block, then sequential cells with their Liberty arcs.
-TESTS := tests/test_rule_table.py tests/test_drc.py tests/test_lvs.py \
+TESTS := tests/test_rule_table.py tests/test_template.py tests/test_drc.py tests/test_lvs.py \
          tests/test_extraction.py tests/test_simulation.py tests/test_lef.py \
          tests/test_originality.py tests/test_constraints.py tests/test_block.py \
          tests/test_liberty.py tests/test_liberty_xcheck.py tests/test_datasheet.py tests/test_unmet.py
@@ -26,19 +34,24 @@ $(PY):
 
 venv: $(PY)
 
+# Each step prints the cell and the stage before it starts; charlib prints its
+# progress (cell, corner, stage, pieces done of the total, ngspice runs so far).
 cells: $(PY)
-	for c in $(CELLS); do $(PY) -m yokededge.layout $$c || exit 1; done
+	@test -n "$(CELLS)" || { echo "no cell folders cells/yo_*/"; exit 1; }
+	for c in $(CELLS); do echo "== $$c: layout"; $(PY) -m yokededge.layout $$c || exit 1; done
 
 views: cells
-	for c in $(CELLS); do $(PY) -m yokededge.lef $$c || exit 1; done
-	for c in $(CELLS); do $(PY) -m yokededge.charlib $$c --write || exit 1; done
-	for c in $(CELLS); do $(PY) -m yokededge.datasheet $$c || exit 1; done
+	for c in $(CELLS); do echo "== $$c: lef"; $(PY) -m yokededge.lef $$c || exit 1; done
+	for c in $(CELLS); do echo "== $$c: charlib (typ, slow)"; $(PY) -m yokededge.charlib $$c --write || exit 1; done
+	for c in $(CELLS); do echo "== $$c: datasheet"; $(PY) -m yokededge.datasheet $$c || exit 1; done
 
 block: views
+	@echo "== block"
 	$(PY) -m yokededge.block
 
 # The report of the specification, section 4.1 (storage nodes of the Yu cell).
 reports: cells
+	@echo "== yo_detff_yu12_1: storage-node report"
 	$(PY) -m yokededge.simgate yo_detff_yu12_1 --report reports/yo_detff_yu12_1_storage_nodes.md
 
 test: $(PY)
@@ -50,6 +63,7 @@ test: $(PY)
 # simulation gate fails is written in the report, and make goes on.
 corners: cells
 	for c in $(CELLS); do \
+	  echo "== $$c: corners fast, sf, fs, slowcold"; \
 	  $(PY) -m yokededge.simgate $$c fast sf fs slowcold --report reports/$${c}_corners.md \
 	    || echo "$$c: the simulation gate failed at a corner (reports/$${c}_corners.md)"; \
 	  $(PY) -m yokededge.charlib $$c --corner fast --corner sf --corner fs || exit 1; \

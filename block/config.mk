@@ -45,13 +45,19 @@ export DONT_USE_CELLS = yo_detff_yu12_1
 # M1.b marker, see the toolchain notes).
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 
-# Fixed floorplan: the platform's PDN needs a core wider than about 54 um.
-export DIE_AREA  = 0 0 100.8 98.28
-export CORE_AREA = 20.16 18.9 80.64 79.38
+# Power grid: the platform's pdn.tcl, unchanged (no PDN_TCL here): a
+# TopMetal1/TopMetal2 ring around the core, Metal1 follow-pin rails, and
+# TopMetal1 and TopMetal2 stripes (pitch 75.6 um) with a via stack from every
+# Metal1 rail up to each TopMetal1 stripe.
+# Fixed floorplan: a 100.8 x 105.84 um core (28 kit rows), 20 um inside the
+# die, so that the ring fits and three TopMetal1 stripes cross the core.
+export DIE_AREA  = 0 0 141.12 143.64
+export CORE_AREA = 20.16 18.9 120.96 124.74
+# No placement region: at this density the placer spreads the 32 DETFFs of
+# block/yo_block.v over the core, under the stripes among other places, and
+# the seed is fixed; yokededge.block checks that at least two of them have a
+# stripe's via stack on a rail.
 export PLACE_DENSITY = 0.40
 
 export NUM_CORES = 2
 export OR_SEED   = 42
-
-# The platform's power grid without stripes over the core (see block/pdn.tcl).
-export PDN_TCL = $(YO_ROOT)/block/pdn.tcl

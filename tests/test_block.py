@@ -1,13 +1,24 @@
 """Gate: the routed block (the specification, sections 7.7 and 8).
 
-One run of `yokededge.block.run_all` (layout rebuilt, ORFS, then every
-check) into build/block_pytest/, with the cell's real views. Then each check
-is shown to fail on planted copies (edit scripts in tests/cases/block_*.py):
-a DETFF moved onto a VDD-VSS-VDD row pair, a Metal2 spacing below M2.b, D
-and CLK swapped in the LVS netlist, a top port label removed, a plain
-register mapped onto the DETFF, constraints removed or tightened just past
-the routed block's figures, a Liberty fault, missing STA report sections."""
+The block that `python -m yokededge.block` (make) built into build/block/,
+when its record is current (`block.current_run`: written for the sources now
+in the work tree, its result files unchanged); otherwise one run of
+`yokededge.block.run_all` (layout rebuilt, ORFS, DRC, LVS) into
+build/block_pytest/, with the cell's real views. Either way every verdict
+is decided here (`block.check_all`: rows, power grid, DRC and LVS read from
+their result files, STA), with the power grid and STA runs into
+build/block_pytest/. A missing, stale or garbled record is refused (tested
+on fake records, without a flow). Then each check is shown to fail on planted copies (edit scripts in tests/cases/block_*.py):
+a DETFF moved onto a VDD-VSS-VDD row pair, a block-own power grid script,
+the DETFFs moved out from under the power grid's TopMetal1 stripes (all, or
+all but one; all but two is the passing control), a DETFF moved off its
+rails (check_power_grid), a Metal2 spacing below M2.b, D and CLK swapped in
+the LVS netlist, a top port label removed, a plain register mapped onto the
+DETFF, constraints removed or tightened just past the routed block's
+figures, a Liberty fault, missing STA report sections."""
+import copy
 import importlib.util
+import json
 import re
 import shutil
 from pathlib import Path
@@ -29,12 +40,17 @@ def case(name):
 
 @pytest.fixture(scope="module")
 def run():
-    return block.run_all(WORK)
+    return block.gate_run(WORK)
 
 
 @pytest.fixture(scope="module")
 def res(run):
-    return block.results_dir(WORK / "flow")
+    return Path(run["paths"]["results"])
+
+
+@pytest.fixture(scope="module")
+def lvs_cdl(run):
+    return Path(run["paths"]["lvs_cdl"])
 
 
 @pytest.fixture(scope="module")
@@ -83,8 +99,8 @@ def test_dont_use_keeps_register_off_mappable_detff(run, tmp_path, dont_use):
     assert (block.check_mapping(syn / "1_2_yosys.v") == []) is dont_use
 
 
-def test_synthesis_keeps_register_off_detff(run):
-    assert block.check_mapping(block.results_dir(WORK / "flow") / "1_2_yosys.v") == []
+def test_synthesis_keeps_register_off_detff(res):
+    assert block.check_mapping(res / "1_2_yosys.v") == []
 
 
 def test_register_mapped_onto_detff_fails(res, tmp_path):
@@ -139,6 +155,171 @@ def test_rows_without_rails_or_cells_fail(res, lefs, tmp_path):
         block.check_rows(tmp_path / "missing.def", lefs)
 
 
+# ------------------------------------------- power grid: the platform's, stripes
+
+def test_block_uses_platform_power_grid():
+    assert block.config_pdn() == []
+
+
+@pytest.mark.parametrize("with_file", [False, True], ids=["config-line", "config-line-and-file"])
+def test_block_own_power_grid_script_flagged(tmp_path, with_file):
+    bad = tmp_path / "config.mk"
+    case("block_own_pdn").plant(block.CONFIG, bad, with_file)
+    problems = block.config_pdn(bad)
+    assert any("PDN_TCL" in p for p in problems), problems
+    assert any("pdn.tcl exists" in p for p in problems) is with_file, problems
+
+
+def test_config_pdn_without_config_fails(tmp_path):
+    with pytest.raises(block.BlockError):
+        block.config_pdn(tmp_path / "config.mk")
+
+
+@pytest.fixture(scope="module")
+def grid(run):
+    return json.loads((WORK / "power_grid" / "grid.json").read_text())
+
+
+def test_routed_block_has_detffs_under_stripes(run):
+    s = run["stripes"]
+    assert s["stripes_x_um"]["VDD"] and s["stripes_x_um"]["VSS"]
+    assert s["stacks"]["VDD"] > 0 and s["stacks"]["VSS"] > 0
+    assert s["double_height"] == block.detff_count()
+    assert s["under_stripes"] >= block.MIN_UNDER_STRIPES == 2
+    assert run["check_power_grid"] == []
+
+
+def stripe_ranges(grid):
+    stripes, _ = block.grid_stacks(grid)
+    return [(b[0], b[2]) for boxes in stripes.values() for b in boxes]
+
+
+@pytest.mark.parametrize("keep", [0, 1, 2], ids=["none-kept", "one-kept", "two-kept"])
+def test_detffs_off_stripes(res, grid, tmp_path, keep):
+    """The routed database with every DETFF moved along its row clear of the
+    TopMetal1 stripes, but `keep` of those that had a stack on a rail: none
+    or one fails, two (the limit) passes with exactly two."""
+    landed = [x["inst"] for x in block.check_stripes(grid)[1]["landed"]]
+    assert len(landed) >= 2
+    bad = tmp_path / "6_final.odb"
+    case("block_detff_off_stripes").plant(res / "6_final.odb", bad, landed[:keep], stripe_ranges(grid),
+                                          kit.tool("openroad"))
+    problems, s = block.check_stripes(block.dump_power_grid(bad, tmp_path / "grid.json"))
+    assert s["under_stripes"] == keep
+    assert (problems == []) is (keep >= 2), problems
+
+
+def test_detff_off_rails_fails_check_power_grid(res, grid, tmp_path):
+    inst = next(i["name"] for i in grid["insts"] if i["master"] == block.CELL)
+    bad = tmp_path / "6_final.odb"
+    case("block_detff_off_rails").plant(res / "6_final.odb", bad, inst, round(3.78 * grid["dbu"]),
+                                        kit.tool("openroad"))
+    problems = block.power_grid_verdict(block.run_power_grid_check(bad, tmp_path))
+    assert any(p.startswith("check_power_grid -net VDD") for p in problems), problems
+    assert any(p.startswith("check_power_grid -net VSS") for p in problems), problems
+    assert any(f"{inst}/" in p for p in problems), problems
+
+
+def pg_log():
+    return (WORK / "power_grid" / "check_power_grid.log").read_text()
+
+
+def test_check_power_grid_log_reads_back_clean(run):
+    assert block.power_grid_verdict(pg_log()) == []
+
+
+@pytest.mark.parametrize("old,new", [
+    ("YO-PG end VSS rc 0 result 1", "YO-PG end VSS rc 0 result 0"),
+    ("YO-PG end VDD rc 0 result 1", "YO-PG end VDD rc 1 result PSM-0069"),
+    ("[INFO PSM-0040] All shapes on net VSS are connected.\n", ""),
+    ("YO-PG begin VDD\n", "YO-PG begin VDD\n[WARNING PSM-0039] Unconnected instance planted.\n"),
+    ("YO-PG begin VSS\n", "YO-PG begin VSS\nan unparsed line\n"),
+], ids=["result-0", "rc-1", "no-connected-line", "warning", "extra-line"])
+def test_check_power_grid_bad_log_fails(run, old, new):
+    text = pg_log()
+    assert old in text
+    assert block.power_grid_verdict(text.replace(old, new, 1)) != []
+
+
+@pytest.mark.parametrize("old,new", [
+    ("YO-PG end VDD rc 0 result 1\n", ""),
+    ("YO-PG begin VSS\n", ""),
+    ("YO-PG begin VSS\n", "YO-PG begin VSS\nYO-PG begin VSS\n"),
+], ids=["no-end", "no-begin", "doubled"])
+def test_check_power_grid_garbled_log_fails(run, old, new):
+    text = pg_log()
+    assert old in text
+    with pytest.raises(block.BlockError):
+        block.power_grid_verdict(text.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("garbage", [False, True], ids=["missing", "not-a-database"])
+def test_power_grid_checks_without_database_fail(tmp_path, garbage):
+    odb = tmp_path / "6_final.odb"
+    if garbage:
+        odb.write_text("not a database\n")
+    with pytest.raises(block.BlockError):
+        block.run_power_grid_check(odb, tmp_path)
+    with pytest.raises(block.BlockError):
+        block.dump_power_grid(odb, tmp_path / "grid.json")
+
+
+def test_stripe_check_reads_stacks_not_stripes_alone(grid):
+    """A stack with one level missing (no Metal3-Metal4 vias) is no stack:
+    the check finds none and fails rather than counting the stripes."""
+    g = copy.deepcopy(grid)
+    g["vias"] = [v for v in g["vias"] if v["bottom"] != "Metal3"]
+    with pytest.raises(block.BlockError):
+        block.check_stripes(g)
+
+
+@pytest.mark.parametrize("net", block.GRID_NETS)
+def test_stripe_check_without_stripes_fails(grid, net):
+    g = copy.deepcopy(grid)
+    g["wires"] = [w for w in g["wires"] if not (w["net"] == net and w["layer"] == "TopMetal1"
+                                                and w["shape"] == "STRIPE")]
+    with pytest.raises(block.BlockError):
+        block.check_stripes(g)
+
+
+def test_stripe_check_needs_own_net(grid):
+    """A stack lands only on a rail of its own net: with the rail nets of
+    every DETFF exchanged (VDD on the edges, VSS in the middle) the rails
+    are refused as the wrong template."""
+    g = copy.deepcopy(grid)
+    for i in g["insts"]:
+        if i["master"] == block.CELL:
+            for r in i["master_rails"]:
+                r["net"] = r["pin"] = {"VDD": "VSS", "VSS": "VDD"}[r["pin"]]
+    with pytest.raises(block.BlockError):
+        block.check_stripes(g)
+
+
+def test_stripe_check_without_detff_or_with_bad_rails_fails(grid):
+    g = copy.deepcopy(grid)
+    g["insts"] = [i for i in g["insts"] if not i["master"].startswith("yo_")]
+    with pytest.raises(block.BlockError):
+        block.check_stripes(g)
+    g = copy.deepcopy(grid)
+    inst = next(i for i in g["insts"] if i["master"] == block.CELL)
+    for r in inst["master_rails"]:
+        r["net"] = "VSS"
+    with pytest.raises(block.BlockError):
+        block.check_stripes(g)
+    g = copy.deepcopy(grid)
+    next(i for i in g["insts"] if i["master"] == block.CELL)["orient"] = "R90"
+    with pytest.raises(block.BlockError):
+        block.check_stripes(g)
+    with pytest.raises(block.BlockError):
+        block.check_stripes({"dbu": 1000})
+
+
+@pytest.mark.parametrize("orient,placed", [("R0", (10, 20, 11, 21)), ("MX", (10, 24, 11, 25)),
+                                           ("MY", (13, 20, 14, 21)), ("R180", (13, 24, 14, 25))])
+def test_place_box(orient, placed):
+    assert block.place_box([0, 0, 1, 1], [4, 5], orient, [10, 20]) == placed
+
+
 # ------------------------------------------------------------------ (b) DRC
 
 def test_drc_marker_in_block_fails(res, tmp_path):
@@ -155,8 +336,8 @@ def test_drc_without_layout_fails(tmp_path):
 
 # ------------------------------------------------------------------ (c) LVS
 
-def test_lvs_d_clk_swapped_fails(run, res, tmp_path):
-    cdl = WORK / "lvs" / f"{block.TOP}.cdl"
+def test_lvs_d_clk_swapped_fails(run, res, lvs_cdl, tmp_path):
+    cdl = lvs_cdl
     d = block.parse_def(res / "6_final.def")
     inst = next(c for c in d.components if c[1] == block.CELL)[0]
     bad = tmp_path / "block.cdl"
@@ -164,10 +345,10 @@ def test_lvs_d_clk_swapped_fails(run, res, tmp_path):
     assert not block.run_lvs(res / "6_final.gds", bad, tmp_path / "lvs").passed
 
 
-def test_lvs_port_label_removed_fails(res, tmp_path):
+def test_lvs_port_label_removed_fails(res, lvs_cdl, tmp_path):
     bad = tmp_path / "6_final.gds"
     case("block_drop_port_label").plant(res / "6_final.gds", bad, block.TOP, "din")
-    assert not block.run_lvs(bad, WORK / "lvs" / f"{block.TOP}.cdl", tmp_path / "lvs").passed
+    assert not block.run_lvs(bad, lvs_cdl, tmp_path / "lvs").passed
 
 
 def test_lvs_without_netlist_fails(res, tmp_path):
@@ -302,3 +483,176 @@ def test_sta_without_parasitics_fails(run, res, tmp_path):
     except block.BlockError:
         return
     assert r.problems
+
+
+# ------------------------------------------- the record of the build's run
+# Fake result folders and records only: no flow, DRC or LVS runs here.
+
+def fake_run(work):
+    """A folder laid out as a block run leaves it, with fake result files."""
+    res = block.results_dir(work / "flow")
+    res.mkdir(parents=True)
+    for f in block.FINAL + ("1_2_yosys.v",):
+        (res / f).write_text(f"fake {f}\n")
+    (work / "drc").mkdir()
+    (work / "drc" / "6_final_yo_block_full.lyrdb").write_text("fake lyrdb\n")
+    lvs = work / "lvs" / "run"
+    lvs.mkdir(parents=True)
+    for f in ("6_final.log", "6_final.lvsdb"):
+        (lvs / f).write_text(f"fake {f}\n")
+    (work / "lvs" / f"{block.TOP}.cdl").write_text("fake cdl\n")
+    return dict(results=res, drc_dir=work / "drc", drc_exit=0, lvs_dir=lvs,
+                lvs_cdl=work / "lvs" / f"{block.TOP}.cdl")
+
+
+FAKE_VIEWS = {"lef": Path("fake.lef")}
+
+
+@pytest.fixture
+def recorded(tmp_path):
+    work = tmp_path / "block"
+    built = fake_run(work)
+    block.write_record(work, built, FAKE_VIEWS, block.block_digest())
+    return work, built
+
+
+def test_current_record_is_read(recorded):
+    work, built = recorded
+    rec = block.current_run(work)
+    assert rec is not None
+    for k in ("results", "drc_dir", "lvs_dir", "lvs_cdl"):
+        assert rec[k] == built[k].resolve(), k
+    assert rec["drc_exit"] == 0 and rec["digest"] == block.block_digest()
+
+
+def test_missing_record_is_refused(tmp_path):
+    fake_run(tmp_path / "block")
+    assert block.current_run(tmp_path / "block") is None
+
+
+def test_record_of_other_sources_is_refused(tmp_path):
+    """A record whose digest differs from the sources now: refused, both in
+    the digest file beside it and inside the record."""
+    work = tmp_path / "block"
+    built = fake_run(work)
+    block.write_record(work, built, FAKE_VIEWS, "0" * 64)
+    assert block.current_run(work) is None
+    rec = json.loads((work / block.RECORD).read_text())
+    rec["digest"] = "0" * 64
+    kit.write_built(work / block.RECORD, json.dumps(rec), block.block_digest())
+    assert block.current_run(work) is None
+
+
+def test_record_goes_stale_when_a_block_source_changes(tmp_path, monkeypatch):
+    src = tmp_path / "constraint.sdc"
+    src.write_text("set_max_fanout 8 [current_design]\n")
+    monkeypatch.setattr(block, "block_sources", lambda real=block.block_sources: real() + [src])
+    work = tmp_path / "block"
+    block.write_record(work, fake_run(work), FAKE_VIEWS, block.block_digest())
+    assert block.current_run(work) is not None
+    src.write_text("set_max_fanout 9 [current_design]\n")
+    assert block.current_run(work) is None
+
+
+def test_block_sources_cover_the_block_and_cell_views():
+    names = {p.relative_to(kit.ROOT).as_posix() for p in kit.source_files(block.block_sources())}
+    for f in ("config.mk", "constraint.sdc", "sta.tcl", "yo_block.v", "power_grid.py", "power_grid.tcl"):
+        assert f"block/{f}" in names, f
+    c = f"cells/{block.CELL}/{block.CELL}"
+    for f in (f"{c}.lef", f"{c}_typ.lib", f"{c}_slow.lib", f"{c}.cdl",
+              f"cells/{block.CELL}/layout.py", "cells/yo_dh_site.lef", "yokededge/block.py"):
+        assert f in names, f
+    with pytest.raises(kit.KitError):
+        kit.source_digest([kit.ROOT / "block" / "nokit.tcl"])
+
+
+@pytest.mark.parametrize("garble", ["not-json", "truncated", "a-list", "no-files", "other-kind",
+                                    "exit-code-text", "path-outside"])
+def test_garbled_record_is_refused(recorded, garble):
+    """A record that cannot be read, or reads as something else, beside a
+    digest file that matches the sources: refused (None), never used."""
+    work, _ = recorded
+    text = (work / block.RECORD).read_text()
+    rec = json.loads(text)
+    if garble == "not-json":
+        text = "{not a record\n"
+    elif garble == "truncated":
+        text = text[:len(text) // 2]
+    elif garble == "a-list":
+        text = json.dumps([rec])
+    else:
+        if garble == "no-files":
+            del rec["files"]
+        elif garble == "other-kind":
+            rec["kind"] = "nokit block"
+        elif garble == "exit-code-text":
+            rec["drc_exit"] = "0"
+        elif garble == "path-outside":
+            rec["lvs_cdl"] = "../../elsewhere.cdl"
+        text = json.dumps(rec)
+    kit.write_built(work / block.RECORD, text, block.block_digest())
+    assert block.current_run(work) is None
+
+
+@pytest.mark.parametrize("change", ["edited", "removed", "extra-drc-result"])
+def test_record_with_changed_results_is_refused(recorded, change):
+    work, built = recorded
+    if change == "edited":
+        (built["results"] / "6_final.odb").write_text("another database\n")
+    elif change == "removed":
+        (built["lvs_dir"] / "6_final.lvsdb").unlink()
+    else:
+        (built["drc_dir"] / "second.lyrdb").write_text("fake\n")
+    assert block.current_run(work) is None
+
+
+def test_record_of_other_kit_is_refused(recorded):
+    work, _ = recorded
+    rec = json.loads((work / block.RECORD).read_text())
+    rec["kit"] = str(kit.pdk_root() / "nokit")
+    kit.write_built(work / block.RECORD, json.dumps(rec), block.block_digest())
+    assert block.current_run(work) is None
+
+
+def test_gate_runs_the_flow_without_a_current_record(tmp_path, monkeypatch):
+    """No record, or a stale one: the gate runs the flow itself (run_all,
+    replaced here by a stand-in that says it ran); with a current record it
+    checks the recorded results (check_all, replaced likewise)."""
+    ran, checked = [], []
+    monkeypatch.setattr(block, "run_all", lambda work: ran.append(work) or {"ran": True})
+    monkeypatch.setattr(block, "views", lambda *a, **k: FAKE_VIEWS)
+    monkeypatch.setattr(block, "check_all",
+                        lambda work, v, built, times=None: checked.append(built) or {"checked": True})
+    work = tmp_path / "block"
+    assert block.gate_run(tmp_path / "w", work) == {"ran": True}               # no record
+    built = fake_run(work)
+    block.write_record(work, built, FAKE_VIEWS, "0" * 64)
+    assert block.gate_run(tmp_path / "w", work) == {"ran": True}               # stale
+    (work / block.RECORD).write_text("{garbled")
+    assert block.gate_run(tmp_path / "w", work) == {"ran": True}               # garbled
+    assert len(ran) == 3 and not checked
+    block.write_record(work, built, FAKE_VIEWS, block.block_digest())
+    out = block.gate_run(tmp_path / "w", work)
+    assert out["checked"] and out["from_record"] == str((work / block.RECORD).resolve())
+    assert not out["reused_flow"] and not out["standin"]
+    assert len(ran) == 3 and checked[0]["results"] == built["results"].resolve()
+
+
+def test_new_run_drops_the_old_record(recorded):
+    work, _ = recorded
+    block.drop_record(work)
+    assert not (work / block.RECORD).exists()
+    assert not (work / (block.RECORD + ".sources")).exists()
+    assert block.current_run(work) is None
+
+
+def test_drc_verdict_of_a_recorded_run_reads_the_result_database(tmp_path):
+    """The DRC verdict is decided from the run's result database and exit
+    code, so a reused run's DRC is judged afresh: no database, or an exit
+    code that disagrees, raises."""
+    with pytest.raises(signoff.SignoffError):
+        signoff.drc_verdict(tmp_path, block.TOP, 0)
+    shutil.copy(CASES / "signoff" / "lyrdb_three_markers.rdb.xml", tmp_path / "run.lyrdb")
+    assert signoff.drc_verdict(tmp_path, "fixture_top", 1) == [("M1.b", 2), ("NW.c", 1)]
+    with pytest.raises(signoff.SignoffError):
+        signoff.drc_verdict(tmp_path, "fixture_top", 0)

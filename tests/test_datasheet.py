@@ -1,7 +1,8 @@
 """Datasheet and device counts (the specification, sections 4 and 6): the paper's
 core keeps its own subcircuit whose device count equals the paper count of the
 specification, section 4; the cell adds exactly one local clock inverter; the
-committed datasheet equals the one written from the committed views."""
+committed datasheet equals the one written from the committed views (both read
+from git: the commit under test)."""
 import re
 import shutil
 from pathlib import Path
@@ -57,9 +58,25 @@ def test_unknown_subcircuit_fails(tmp_path):
 
 
 def test_committed_datasheet_equals_regenerated():
-    committed = kit.cell_dir(CELL) / f"{CELL}_datasheet.md"
-    assert committed.is_file()
-    assert committed.read_text() == datasheet.text(CELL)
+    """The datasheet of the commit under test (from git, not the work tree that
+    `make` rewrites) equals the one written afresh from that commit's views."""
+    committed = kit.committed_text(f"cells/{CELL}/{CELL}_datasheet.md")
+    assert committed == datasheet.text(CELL, datasheet.committed_views(CELL))
+
+
+def test_datasheet_of_other_views_differs(tmp_path):
+    """The comparison above sees a changed figure: a datasheet written from the
+    committed views with one Liberty figure moved differs from the committed one."""
+    d = datasheet.committed_views(CELL)
+    copy = tmp_path / CELL
+    shutil.copytree(d, copy)
+    lib = copy / f"{CELL}_typ.lib"
+    text = lib.read_text()
+    moved = re.sub(r"\bcapacitance : ([0-9.eE+-]+);",
+                   lambda m: f"capacitance : {float(m.group(1)) * 1.02!r};", text)
+    assert moved != text
+    lib.write_text(moved)
+    assert datasheet.text(CELL, copy) != kit.committed_text(f"cells/{CELL}/{CELL}_datasheet.md")
 
 
 def test_datasheet_needs_its_liberty(tmp_path, monkeypatch):
@@ -69,3 +86,72 @@ def test_datasheet_needs_its_liberty(tmp_path, monkeypatch):
     monkeypatch.setattr(kit, "CELLS", cells)
     with pytest.raises(FileNotFoundError):
         datasheet.text(CELL)
+
+
+# ---------------------------------------------------------------- density (the specification, section 2.7)
+
+def test_kit_figures_parsed():
+    """The kit's flip-flop and latch: SIZE from the kit's LEF, devices from its CDL."""
+    assert datasheet.kit_cell_figures("sg13g2_dfrbpq_1") == {"w": 12960, "h": 3780, "devices": 32}
+    assert datasheet.kit_cell_figures("sg13g2_dlhq_1") == {"w": 8160, "h": 3780, "devices": 18}
+
+
+def test_kit_cell_missing_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.kit_cell_figures("sg13g2_nosuchcell_1")
+
+
+UNEQUAL = {  # every figure distinct, width unlike height, so that a swap shows
+    "yo_a_1": {"w": 4800, "h": 7560, "devices": 10},     # 36.288 um2, 3.6288 a device
+    "k_mid": {"w": 3000, "h": 1000, "devices": 2},       # 3.00 um2, 1.50 a device
+    "k_dense": {"w": 1000, "h": 2000, "devices": 4},     # 2.00 um2, 0.50 a device
+}
+
+
+@pytest.mark.parametrize("order", [list(UNEQUAL), list(reversed(UNEQUAL))], ids=["as_written", "reversed"])
+def test_density_least_and_most_on_unequal_inputs(order):
+    rows = {k: UNEQUAL[k] for k in order}
+    d = datasheet.density(rows)
+    assert d["least"] == "k_dense" and d["most"] == "yo_a_1"
+    assert d["rows"]["k_mid"] == pytest.approx((3.0, 1.5))
+    assert d["rows"]["k_dense"] == pytest.approx((2.0, 0.5))
+    text = "\n".join(datasheet.density_lines("yo_a_1", rows))
+    assert "| k_mid | 2 | 3.00 x 1.00 | 3.00 | 1.50 |" in text
+    assert "| k_dense | 4 | 1.00 x 2.00 | 2.00 | 0.50 |" in text
+    assert "| yo_a_1 | 10 | 4.80 x 7.56 | 36.29 | 3.63 |" in text
+    assert "Densest of these: k_dense (0.50 um2 a device); least dense:\nyo_a_1 (3.63 um2 a device)" in text
+    assert "7.26 times the densest, above the 2.6 um2" in text
+
+
+@pytest.mark.parametrize("w,verdict", [(2600, "within"), (2605, "above")])
+def test_density_limit(w, verdict):
+    """2.6 um2 a device exactly is within the specification's figure; 5 nm wider is above it."""
+    rows = {"yo_a_1": {"w": w, "h": 1000, "devices": 1}, "k": {"w": 1000, "h": 1000, "devices": 1}}
+    text = "\n".join(datasheet.density_lines("yo_a_1", rows))
+    assert f"{verdict} the 2.6 um2 a device" in text
+
+
+def test_density_without_devices_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.density({"k": {"w": 1000, "h": 1000, "devices": 0}})
+
+
+def test_subckt_devices(tmp_path):
+    cdl = tmp_path / "x.cdl"
+    cdl.write_text(".SUBCKT a Q D VDD VSS\n*.PININFO D:I Q:O\nM1 Q D VSS VSS sg13_lv_nmos\n+ w=1u l=0.13u\n"
+                   "M2 Q D VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ENDS\n"
+                   ".SUBCKT b Q D VDD VSS\nX1 Q D VDD VSS a\nM3 Q D VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ENDS\n"
+                   ".SUBCKT c A VSS\nDD1 VSS A dantenna\n.ENDS\n")
+    assert datasheet.subckt_devices(cdl, "a") == 2
+    for name in ("b", "c", "nosuch"):
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.subckt_devices(cdl, name)
+
+
+def test_datasheet_holds_density():
+    """The datasheet written from the cell's views carries the density section
+    with the kit's two cells at their kit figures."""
+    text = datasheet.text(CELL)
+    assert "| sg13g2_dfrbpq_1 | 32 | 12.96 x 3.78 | 48.99 | 1.53 |" in text
+    assert "| sg13g2_dlhq_1 | 18 | 8.16 x 3.78 | 30.84 | 1.71 |" in text
+    assert re.search(rf"^\| {CELL} \| 14 \| [0-9.]+ x 7\.56 \| [0-9.]+ \| [0-9.]+ \|$", text, re.M), text

@@ -292,3 +292,90 @@ def test_missing_kit_raises(monkeypatch, scratch):
     monkeypatch.setenv("PDK_ROOT", str(scratch / "nokit"))
     with pytest.raises(kit.KitError):
         signoff.drc(scratch / "x.gds", CELL, scratch / "run")
+
+
+# ---------------------------------------------------------------- tap rule with the kit's deck
+
+def _template_plant(name: str):
+    """A planted case of tests/cases/template_faults/ (the template gate's)."""
+    import importlib.util
+    path = CASES / "template_faults" / name
+    if not path.is_file():
+        raise AssertionError(f"planted case missing: {path}")
+    if not any("deliberate test bug" in ln.lower() for ln in path.read_text().splitlines()[:3]):
+        raise AssertionError(f"{name}: its first lines do not say it is a deliberate test bug")
+    spec = importlib.util.spec_from_file_location(f"template_fault_{path.stem}", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def _tie_contacts(gds: Path) -> list[int]:
+    """Centre x of the Cont squares on the NWell-tie strip under the VDD rail."""
+    import klayout.db as kdb
+    from yokededge import template
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    reg = kdb.Region(ly.cell(CELL).begin_shapes_rec(ly.layer(6, 0))).merged()
+    return sorted(p.bbox().center().x for p in reg.each()
+                  if template.NTAP[0] <= p.bbox().center().y <= template.NTAP[1])
+
+
+def test_tap_rule_unmodified_cell_passes_kit_deck(clean_run, clean_gds):
+    """The cell as drawn, its NWell tie contacted, passes the kit's deck, whose
+    result lists LU.a as a rule it ran (signoff.drc raises otherwise: LU.a is
+    among REQUIRED_RULES; the kit's extra deck runs its latch-up rules unless
+    told not to, and run_drc.py is not told)."""
+    markers, run = clean_run
+    assert "LU.a" in signoff.REQUIRED_RULES
+    assert _tie_contacts(clean_gds), "the cell has no NWell-tie contact to remove"
+    assert markers == [], f"DRC markers on {CELL}: {markers} (see {run})"
+
+
+def test_tap_rule_no_tie_contact_fails_lu_a(clean_gds):
+    """Every NWell-tie Cont removed from a copy: the tie no longer counts as one
+    and the kit's deck reports LU.a (P+Activ in NWell farther than 20 um from
+    an NWell tie)."""
+    out = kit.build_dir("signoff", "test_drc", "tap_none")
+    gds = out / f"{CELL}.gds"
+    shutil.copy(clean_gds, gds)
+    _template_plant("gds_edits.py").remove_tie_conts(gds, CELL)
+    assert _tie_contacts(gds) == []
+    markers = dict(signoff.drc(gds, CELL, out / "drc"))
+    assert markers.get("LU.a", 0) >= 1, markers
+
+
+def _one_contact_per_tie_segment(gds: Path) -> list[int]:
+    """Centre x of the tie contact nearest the middle of each NWell-tie segment
+    (the merged n+ Activ under the VDD rail)."""
+    import klayout.db as kdb
+    from yokededge import template, templategate
+    ly, c = templategate.read_gds(gds, CELL)
+    w = templategate.cell_width(ly, c)
+    band = kdb.Region(kdb.Box(0, template.NTAP[0], w, template.NTAP[1]))
+    activ, psd = (kdb.Region(c.begin_shapes_rec(ly.layer(*ld))) for ld in ((1, 0), (14, 0)))
+    keep = []
+    for seg in ((activ - psd) & band).merged().each():
+        xs = [p.x for p, _, _ in templategate._conts(ly, c) if seg.inside(p)]
+        if not xs:
+            raise AssertionError(f"{CELL}: NWell-tie segment {seg.bbox()} has no contact")
+        mid = seg.bbox().center().x
+        keep.append(min(xs, key=lambda x: abs(x - mid)))
+    return sorted(keep)
+
+
+def test_tap_rule_one_tie_contact_passes_kit_deck(clean_gds):
+    """The other side of that limit: one NWell-tie Cont left in each tie segment
+    (the one nearest its middle, so that no tie Activ lies more than the 6 um
+    of LU.d beyond it) and the kit's deck is clean. The deck alone does not ask
+    for the template's ceil(N/2) tie contacts: the template gate
+    (tests/test_template.py) does."""
+    out = kit.build_dir("signoff", "test_drc", "tap_one")
+    gds = out / f"{CELL}.gds"
+    shutil.copy(clean_gds, gds)
+    xs = _tie_contacts(gds)
+    keep = _one_contact_per_tie_segment(gds)
+    assert len(keep) < len(xs), (keep, xs)
+    _template_plant("gds_edits.py").remove_tie_conts(gds, CELL, xs=[x for x in xs if x not in keep])
+    assert _tie_contacts(gds) == keep
+    assert signoff.drc(gds, CELL, out / "drc") == []

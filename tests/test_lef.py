@@ -1,7 +1,12 @@
 """LEF gate (the specification, sections 2.4, 7.4 and 9.1): the committed
 LEF equals the one regenerated from the layout; every LEF pin lies on a
 drawn Metal1 pin shape of its name; signal pins reach the Metal2 tracks;
-a moved pin, a truncated LEF and a missing file fail."""
+a moved pin, a truncated LEF and a missing file fail.
+
+The committed LEFs are read from git (the commit under test; `make` rewrites
+the work tree's copies). The regenerated ones are those `make` built
+(build/lef/, yokededge.lef) while they were built from the sources in the
+work tree; otherwise this file writes them afresh from the layout."""
 import re
 import shutil
 import subprocess
@@ -12,7 +17,8 @@ import pytest
 from yokededge import kit, lef, template
 from test_drc import CELL, build_clean, fault_file, run_edit_script
 
-COMMITTED = kit.CELLS / CELL / f"{CELL}.lef"
+COMMITTED = f"cells/{CELL}/{CELL}.lef"
+COMMITTED_SITE = lef.SITE_LEF.relative_to(kit.ROOT).as_posix()
 
 
 @pytest.fixture(scope="module")
@@ -22,15 +28,16 @@ def gds():
 
 @pytest.fixture(scope="module")
 def regenerated(gds):
+    built = kit.read_built(lef.built_lef(CELL))
+    if built is not None:
+        return built
     out = kit.build_dir("signoff", "test_lef", "lef")
     return lef.write_lef(gds, CELL, out / f"{CELL}.lef")
 
 
 def committed():
-    if not COMMITTED.is_file():
-        raise AssertionError(f"committed LEF missing: {COMMITTED} "
-                             f"(write it with python -m yokededge.lef {CELL})")
-    return COMMITTED
+    """The LEF of the commit under test (git; raises when it is not committed)."""
+    return kit.committed_file(COMMITTED)
 
 
 def test_committed_lef_equals_regenerated(regenerated):
@@ -39,13 +46,21 @@ def test_committed_lef_equals_regenerated(regenerated):
 
 
 def test_committed_site_lef_equals_regenerated(scratch):
-    if not lef.SITE_LEF.is_file():
-        raise AssertionError(f"committed site LEF missing: {lef.SITE_LEF}")
-    fresh = scratch / lef.SITE_LEF.name
-    fresh.write_text(lef.site_text())
-    assert lef.compare_lef(lef.SITE_LEF, fresh) == []
+    fresh = kit.read_built(lef.built_lef(lef.SITE_LEF.stem))
+    if fresh is None:
+        fresh = scratch / lef.SITE_LEF.name
+        fresh.write_text(lef.site_text())
+    assert lef.compare_lef(kit.committed_file(COMMITTED_SITE), fresh) == []
     site = lef.read_lef(fresh)["sites"]
     assert site == {template.SITE: (480, 7560)}
+
+
+def test_committed_lef_read_from_git_not_the_work_tree():
+    """The committed side is HEAD's text even when the work tree's copy (which
+    `make` rewrites) differs; a path not in HEAD raises."""
+    assert committed().read_text() == kit.committed_text(COMMITTED)
+    with pytest.raises(kit.KitError):
+        kit.committed_text(f"cells/{CELL}/nokit.lef")
 
 
 def test_macro_header_and_pins(regenerated):

@@ -3,7 +3,13 @@ yo_detff_yu12_1: the committed Liberty files equal a fresh characterisation of
 the extracted netlist within 1% (or 0.5 ps), one arc re-simulated by an
 independent bench lies within 5% or 2 ps of its table entry, the Verilog
 specify values come from the Liberty, OpenSTA times both CLK edges, Yosys does
-not map a single-edge register onto the cell; and the planted faults fail."""
+not map a single-edge register onto the cell; and the planted faults fail.
+
+The committed Liberty and Verilog are read from git (the commit under test,
+kit.committed_file), never from the work tree, which `make` rewrites. The
+fresh characterisation is the one `make` built (build/charlib/, see
+yokededge.charlib) while it was made from the sources in the work tree;
+otherwise this file builds the layout and characterises both corners itself."""
 import re
 import shutil
 import subprocess
@@ -13,7 +19,7 @@ from pathlib import Path
 
 import pytest
 
-from yokededge import charlib, extract, kit, liberty, spice
+from yokededge import charlib, extract, kit, layout, liberty, spice
 
 CELL = "yo_detff_yu12_1"
 CASES = Path(__file__).parent / "cases"
@@ -22,10 +28,17 @@ BENCH = CASES / f"{CELL}_clkq_bench.sp"
 CORNERS = kit.CI_CORNERS          # typ and slow
 
 
+def rel(corner: str) -> str:
+    return f"cells/{CELL}/{CELL}_{corner}.lib"
+
+
 def committed(corner: str) -> Path:
-    path = kit.cell_dir(CELL) / f"{CELL}_{corner}.lib"
-    assert path.is_file(), f"committed Liberty missing: {path}"
-    return path
+    """The Liberty of the commit under test (git; raises when it is not committed)."""
+    return kit.committed_file(rel(corner))
+
+
+def committed_verilog() -> Path:
+    return kit.committed_file(f"cells/{CELL}/{CELL}.v")
 
 
 def kit_lib_text(corner: str) -> str:
@@ -53,26 +66,94 @@ def plant(script: str, src: Path, name: str) -> Path:
 
 @pytest.fixture(scope="session")
 def regenerated() -> dict:
-    """Characterise both CI corners afresh from the extracted netlist (build/)."""
-    out = kit.build_dir("test_liberty", "regen")
-    paths = {}
-    for corner in CORNERS:
-        t0 = time.time()
-        data = charlib.characterise(CELL, corner, "extracted")
-        path = out / f"{CELL}_{corner}.lib"
-        path.write_text(liberty.write(data))
-        print(f"characterised {corner} in {time.time() - t0:.0f} s with "
-              f"{charlib.workers()} workers")
-        paths[corner] = path
+    """The fresh characterisation of both CI corners from the extracted netlist:
+    the one `make` built (build/charlib/) when it was made from the sources in
+    the work tree, else characterised here (layout built first) and written
+    there as the build would."""
+    paths = {c: kit.read_built(charlib.built_lib(CELL, c)) for c in CORNERS}
+    if any(p is None for p in paths.values()):
+        digest = kit.source_digest()
+        print(f"layout {CELL}: wrote {layout.build(CELL)}")
+        for corner in CORNERS:
+            if paths[corner] is not None:
+                continue
+            t0 = time.time()
+            data = charlib.characterise(CELL, corner, "extracted")
+            paths[corner] = kit.write_built(charlib.built_lib(CELL, corner),
+                                            liberty.write(data), digest)
+            print(f"characterised {corner} in {time.time() - t0:.0f} s with "
+                  f"{charlib.workers()} workers")
+    for corner, path in paths.items():
+        lib = liberty.parse(path.read_text())
+        assert lib.attr("comment").endswith("characterised on the extracted netlist"), path
     return paths
+
+
+def gate(committed_text: str, regenerated_text: str) -> list[str]:
+    """The Liberty gate's comparison: [] when every figure is within tolerance."""
+    return liberty.compare(committed_text, regenerated_text)
 
 
 # ---------------------------------------------------------------- 7.5: regeneration
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_equals_regenerated(regenerated, corner):
-    errs = liberty.compare(committed(corner).read_text(), regenerated[corner].read_text())
+    errs = gate(kit.committed_text(rel(corner)), regenerated[corner].read_text())
     assert errs == [], "\n".join(errs[:20])
+
+
+def _git(repo: Path, *args: str) -> str:
+    proc = subprocess.run([kit.tool("git"), "-C", str(repo), "-c", "user.name=yokededge",
+                           "-c", "user.email=yokededge@localhost", "-c", "commit.gpgsign=false",
+                           *args], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert proc.returncode == 0, f"git {' '.join(args)}: {proc.stdout}"
+    return proc.stdout
+
+
+def test_figure_changed_in_the_commit_fails_after_the_build(regenerated):
+    """A commit whose typ Liberty has one figure 2% off the characterisation
+    fails the gate although the build has rewritten the work tree's copy: the
+    committed side comes from the commit. Done in a throw-away clone of this
+    repository under build/scratch/; the repository itself is not touched."""
+    fresh = regenerated["typ"].read_text()
+    clone = kit.BUILD / "scratch" / "test_liberty" / "clone"
+    if clone.exists():
+        shutil.rmtree(clone)
+    clone.parent.mkdir(parents=True, exist_ok=True)
+    proc = subprocess.run([kit.tool("git"), "clone", "--quiet", "--shared", str(kit.ROOT),
+                           str(clone)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True)
+    assert proc.returncode == 0, proc.stdout
+    lib = clone / rel("typ")
+    # a commit holding exactly the fresh characterisation: the control
+    lib.write_text(fresh)
+    _git(clone, "commit", "--quiet", "--allow-empty", "-m", "Liberty as characterised", rel("typ"))
+    # the commit under test: the largest time entry 2% larger
+    s, e, big = max(_time_entries(fresh), key=lambda x: abs(x[2]))
+    assert abs(big) * 0.02 > max(0.0005, 0.01 * abs(big))
+    lib.write_text(_shift(fresh, s, e, big * 1.02))
+    _git(clone, "commit", "--quiet", "-m", "one Liberty figure 2% off", rel("typ"))
+    # the build rewrites the work tree's copy with the fresh characterisation
+    lib.write_text(fresh)
+    assert _git(clone, "status", "--porcelain", rel("typ")).strip(), "the rewrite left no change"
+    assert gate(kit.committed_text(rel("typ"), "HEAD~1", clone), fresh) == []
+    errs = gate(kit.committed_text(rel("typ"), "HEAD", clone), fresh)
+    assert len(errs) == 1, errs
+    # what a gate reading the work tree would have seen: nothing
+    assert gate(lib.read_text(), fresh) == []
+    shutil.rmtree(clone)
+
+
+def test_committed_text_raises_when_the_path_is_not_committed(tmp_path, monkeypatch):
+    with pytest.raises(kit.KitError):
+        kit.committed_text(f"cells/{CELL}/{CELL}_nokit.lib")
+    with pytest.raises(kit.KitError):
+        kit.committed_text(rel("typ"), "HEAD", tmp_path)        # not a repository
+    with pytest.raises(kit.KitError):
+        kit.committed_text(rel("typ"), "0" * 40)                # no such commit
+    monkeypatch.setenv("PATH", str(tmp_path))                    # no git
+    with pytest.raises(kit.KitError):
+        kit.committed_text(rel("typ"))
 
 
 def test_delay_halved_fails(regenerated):
@@ -245,8 +326,8 @@ def test_truncated_or_garbled_liberty_fails_the_parser():
 
 
 def test_missing_committed_file_fails():
-    with pytest.raises(FileNotFoundError):
-        (kit.cell_dir(CELL) / f"{CELL}_nokit.lib").read_text()
+    with pytest.raises(kit.KitError):
+        kit.committed_file(f"cells/{CELL}/{CELL}_nokit.lib")
 
 
 def test_header_checked_against_the_kit():
@@ -315,27 +396,27 @@ def test_bench_tolerance_limits():
 # ---------------------------------------------------------------- 6: Verilog specify
 
 def test_specify_from_liberty():
-    v = kit.cell_dir(CELL) / f"{CELL}.v"
+    v = committed_verilog()
     errs = liberty.specify_matches(v.read_text(), committed("typ").read_text(), CELL)
     assert errs == [], errs
     assert len(liberty.read_specify(v.read_text())) == 8
 
 
 def test_specify_changed_value_fails():
-    v = kit.cell_dir(CELL) / f"{CELL}.v"
+    v = committed_verilog()
     bad = plant("specparam_changed.py", v, f"{CELL}.v")
     errs = liberty.specify_matches(bad.read_text(), committed("typ").read_text(), CELL)
     assert any("tCLKQ_fall_r" in e for e in errs), errs
 
 
 def test_specify_markers_missing_fails():
-    v = kit.cell_dir(CELL) / f"{CELL}.v"
+    v = committed_verilog()
     with pytest.raises(liberty.LibertyError):
         liberty.read_specify(v.read_text().replace(liberty.SPEC_BEGIN, "// gone"))
 
 
 def test_verilog_with_specify_compiles():
-    v = kit.cell_dir(CELL) / f"{CELL}.v"
+    v = committed_verilog()
     out = work("iverilog") / "a.out"
     proc = subprocess.run([kit.tool("iverilog"), "-gspecify", "-o", str(out), str(v)],
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)

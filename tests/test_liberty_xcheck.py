@@ -86,9 +86,9 @@ plant = load_plant()
 
 
 def committed_text(corner: str) -> str:
-    path = kit.cell_dir(CELL) / f"{CELL}_{corner}.lib"
-    assert path.is_file(), f"committed Liberty missing: {path}"
-    return path.read_text()
+    """The Liberty of the commit under test, from git (`make` rewrites the
+    work tree's copy); raises when it is not committed."""
+    return kit.committed_text(f"cells/{CELL}/{CELL}_{corner}.lib")
 
 
 # ---------------------------------------------------------------- tolerances, with reasons

@@ -6,6 +6,16 @@ OpenROAD-flow-scripts on block/ into build/block/, and then every check:
   rows         every double-height cell sits on a row pair whose shared rail
                is VDD (read from the final DEF: instance origins and
                orientations against the Metal1 follow-pin rails)
+  pdn          block/config.mk sets no PDN_TCL and block/ holds no pdn.tcl:
+               the platform's power grid, unmodified (section 2.6)
+  stripes      from the routed database (6_final.odb, read by
+               block/power_grid.py inside OpenROAD): the TopMetal1 stripes of
+               VDD and VSS, the via stacks from the Metal1 rails up to them,
+               and at least two yo_* double-height cells on one of whose
+               rails (VSS on the edges, VDD in the middle, per orientation)
+               such a stack lands
+  power grid   OpenROAD's check_power_grid on VDD and on VSS of 6_final.odb
+               (block/power_grid.tcl): every shape of each net connected
   drc          the merged GDS passes the kit's run_drc.py --no_density
   lvs          the merged GDS matches the routed netlist (kit run_lvs.py, deep)
   sta          OpenSTA at typ and at slow with the routed parasitics: the
@@ -21,11 +31,21 @@ In the merged GDS of this ORFS version the top-level pins are Metal3 pin
 shapes (30/2) with text labels (30/25), the layers the kit's LVS deck reads
 port names from; no copy to another datatype is made.
 
+Once the flow, DRC and LVS have run, the run writes the record
+build/block/built.json (kit.write_built, with the digest of the block's
+sources as the run started: block/, each cell's committed LEF and Liberty,
+layout script and CDL, the site LEF and this package). The gate
+(tests/test_block.py, through gate_run) reuses that run's results only while
+the record is current (current_run) and decides every verdict itself from
+them; otherwise it runs the flow, DRC and LVS itself. Each stage prints its
+name as it starts and its time when it ends.
+
 Any check that cannot run fails; the exit status is non-zero unless every
 check passed. `--standin DIR` runs the flow with stand-in views (a folder
 holding yo_detff_yu12_1.{lef,gds,cdl} and _typ/_slow.lib) while the cell's
 real views do not exist; such a run is never a sign-off result."""
 import argparse
+import hashlib
 import json
 import os
 import re
@@ -293,6 +313,210 @@ def check_rows(def_path: Path, lef_paths: list) -> tuple[list, int]:
     if checked == 0:
         raise BlockError(f"{def_path}: no instance of a {SITE} cell to check")
     return problems, checked
+
+
+# ------------------------------------------- power grid stripes (check e)
+
+GRID_PY = BLOCK_SRC / "power_grid.py"
+GRID_TCL = BLOCK_SRC / "power_grid.tcl"
+STRIPE_LAYER = "TopMetal1"
+RAIL_LAYER = "Metal1"
+GRID_NETS = ("VDD", "VSS")
+# at least this many double-height instances must have a via stack of a
+# TopMetal1 stripe landing on one of their rails
+MIN_UNDER_STRIPES = 2
+# OpenDB orientations of a row and their DEF names
+ROW_ORIENTS = {"R0": "N", "MX": "FS", "MY": "FN", "R180": "S"}
+
+
+def dump_power_grid(odb: Path, out: Path) -> dict:
+    """The power-grid geometry of a database, written by block/power_grid.py
+    inside OpenROAD (see there for what it holds)."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if out.exists():
+        out.unlink()
+    if not Path(odb).is_file():
+        raise BlockError(f"no database: {odb}")
+    proc = subprocess.run([kit.tool("openroad"), "-python", "-exit", str(GRID_PY), str(odb), str(out)],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    out.with_suffix(".log").write_text(proc.stdout)
+    if proc.returncode != 0 or not out.is_file():
+        raise BlockError(f"power-grid dump failed (exit {proc.returncode}): {proc.stdout[-1500:]}")
+    try:
+        data = json.loads(out.read_text())
+    except ValueError as e:
+        raise BlockError(f"power-grid dump {out} unreadable: {e}") from e
+    return data
+
+
+def place_box(box: list, size: list, orient: str, at: list) -> tuple:
+    """A box in a master's coordinates placed in an instance of that master
+    whose placed box starts at `at` (lower left), per its orientation."""
+    if orient not in ROW_ORIENTS:
+        raise BlockError(f"orientation {orient} is not a row orientation")
+    x1, y1, x2, y2 = box
+    w, h = size
+    if orient in ("MY", "R180"):
+        x1, x2 = w - x2, w - x1
+    if orient in ("MX", "R180"):
+        y1, y2 = h - y2, h - y1
+    return (at[0] + x1, at[1] + y1, at[0] + x2, at[1] + y2)
+
+
+def _overlap(a, b) -> bool:
+    return min(a[2], b[2]) > max(a[0], b[0]) and min(a[3], b[3]) > max(a[1], b[1])
+
+
+def _inside(a, b) -> bool:
+    return b[0] <= a[0] and b[1] <= a[1] and a[2] <= b[2] and a[3] <= b[3]
+
+
+def grid_stacks(data: dict) -> tuple[dict, list]:
+    """({net: [TopMetal1 stripe boxes]}, [via stacks]) of a power-grid dump.
+    A via stack is a chain of special vias of one net from Metal1 up to
+    TopMetal1, each joined to the next by overlapping shapes on the layer
+    they share, whose TopMetal1 shape overlaps a TopMetal1 stripe of that
+    net; it is {net, stripe (box), cuts (its Via1 cut boxes)}."""
+    try:
+        layers = list(data["routing_layers"])
+        wires, vias = data["wires"], data["vias"]
+        if RAIL_LAYER not in layers or STRIPE_LAYER not in layers:
+            raise BlockError(f"routing layers {layers} lack {RAIL_LAYER} or {STRIPE_LAYER}")
+        chain = layers[layers.index(RAIL_LAYER):layers.index(STRIPE_LAYER) + 1]
+        stripes = {n: [tuple(w["box"]) for w in wires
+                       if w["net"] == n and w["layer"] == STRIPE_LAYER and w["shape"] == "STRIPE"]
+                   for n in GRID_NETS}
+        by = {}
+        for v in vias:
+            by.setdefault((v["net"], v["bottom"]), []).append(v)
+        stacks = []
+        for net in GRID_NETS:
+            for v0 in by.get((net, RAIL_LAYER), []):
+                if v0["top"] != chain[1]:
+                    continue
+                level = [v0]                # the vias of the stack reached so far, one level
+                for lower, upper in zip(chain[1:-1], chain[2:]):
+                    level = [u for u in by.get((net, lower), []) if u["top"] == upper and any(
+                        _overlap(a, b) for a in u["shapes"].get(lower, [])
+                        for v in level for b in v["shapes"].get(lower, []))]
+                over = [s for s in stripes[net] if any(_overlap(a, s) for v in level
+                                                       for a in v["shapes"].get(STRIPE_LAYER, []))]
+                cuts = [tuple(c) for k, cs in v0["shapes"].items() if k not in (chain[0], chain[1]) for c in cs]
+                if over and cuts:
+                    stacks.append(dict(net=net, stripe=over[0], cuts=cuts))
+    except (KeyError, TypeError, ValueError, IndexError) as e:
+        raise BlockError(f"power-grid dump malformed: {type(e).__name__} {e}") from e
+    return stripes, stacks
+
+
+def rail_roles(inst: dict) -> list:
+    """[(net, role, placed box)] of a double-height instance's Metal1 rails:
+    role "middle" for the rail at half its height, "edge" for the rails on
+    its bottom and top edges. A rail elsewhere, a rail without a net, or a
+    VDD rail on an edge or VSS in the middle is an error of the cell's views."""
+    x1, y1, x2, y2 = inst["box"]
+    out = []
+    for r in inst["master_rails"]:
+        if r["layer"] != RAIL_LAYER:
+            continue
+        b = place_box(r["box"], inst["size"], inst["orient"], inst["box"][:2])
+        if b[0] > x1 or b[2] < x2:
+            continue                        # not a rail across the cell
+        yc2 = b[1] + b[3]
+        role = "middle" if yc2 == y1 + y2 else "edge" if yc2 in (2 * y1, 2 * y2) else None
+        if role is None or r["net"] != r["pin"] or (r["pin"], role) not in (("VDD", "middle"), ("VSS", "edge")):
+            raise BlockError(f"{inst['name']} ({inst['master']}): rail {r['pin']} on net {r['net']} "
+                             f"at y {yc2 / 2} is not VSS on the edges / VDD in the middle")
+        out.append((r["net"], role, b))
+    if sorted((n, role) for n, role, _ in out) != [("VDD", "middle"), ("VSS", "edge"), ("VSS", "edge")]:
+        raise BlockError(f"{inst['name']} ({inst['master']}): rails {[(n, r) for n, r, _ in out]}")
+    return out
+
+
+def check_stripes(data: dict, need: int = MIN_UNDER_STRIPES) -> tuple[list, dict]:
+    """The double-height project instances (yo_* on SITE yo_dh) on whose
+    Metal1 rails a via stack of a TopMetal1 stripe lands (one of its Via1
+    cuts lies on the rail, inside the instance). Returns (problems, summary);
+    a problem when fewer than `need` instances have such a landing."""
+    stripes, stacks = grid_stacks(data)
+    dbu = data.get("dbu")
+    if not isinstance(dbu, int) or dbu <= 0:
+        raise BlockError("power-grid dump: no database units")
+    for net in GRID_NETS:
+        if not stripes[net]:
+            raise BlockError(f"no {STRIPE_LAYER} stripe of {net}: not the platform's power grid")
+        if not any(s["net"] == net for s in stacks):
+            raise BlockError(f"no via stack from {RAIL_LAYER} to a {STRIPE_LAYER} stripe of {net}")
+    try:
+        dh = [i for i in data["insts"] if i["site"] == SITE and i["master"].startswith("yo_")]
+        if not dh:
+            raise BlockError(f"power-grid dump: no yo_* instance on SITE {SITE}")
+        landed = []
+        for inst in dh:
+            if not inst["placed"]:
+                raise BlockError(f"{inst['name']} is not placed")
+            hits = sorted({(net, role, round(s["stripe"][0] / dbu, 3))
+                           for net, role, rail in rail_roles(inst)
+                           for s in stacks if s["net"] == net and any(_inside(c, rail) for c in s["cuts"])})
+            if hits:
+                landed.append(dict(inst=inst["name"], master=inst["master"],
+                                   x_um=inst["box"][0] / dbu, y_um=inst["box"][1] / dbu,
+                                   orient=ROW_ORIENTS[inst["orient"]],
+                                   rails=[dict(net=n, role=r, stripe_x_um=x) for n, r, x in hits]))
+    except (KeyError, TypeError, ValueError, IndexError) as e:
+        raise BlockError(f"power-grid dump malformed: {type(e).__name__} {e}") from e
+    summary = dict(stripes_x_um={n: [round(b[0] / dbu, 3) for b in sorted(stripes[n])] for n in GRID_NETS},
+                   stacks={n: sum(s["net"] == n for s in stacks) for n in GRID_NETS},
+                   double_height=len(dh), under_stripes=len(landed),
+                   middle_vdd=sum(any(r["role"] == "middle" for r in x["rails"]) for x in landed),
+                   landed=landed)
+    problems = [] if len(landed) >= need else [
+        f"{len(landed)} double-height instances have a {STRIPE_LAYER} stripe's via stack on a rail, "
+        f"at least {need} needed"]
+    return problems, summary
+
+
+# check_power_grid (OpenROAD's PSM) on each grid net of a database
+PG_OK = "[INFO PSM-0040] All shapes on net {net} are connected."
+
+
+def run_power_grid_check(odb: Path, run_dir: Path) -> str:
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    if not Path(odb).is_file():
+        raise BlockError(f"no database: {odb}")
+    proc = subprocess.run([kit.tool("openroad"), "-no_init", "-exit", str(GRID_TCL)],
+                          env=dict(os.environ, YO_ODB=str(odb), YO_NETS=" ".join(GRID_NETS)),
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (run_dir / "check_power_grid.log").write_text(proc.stdout)
+    if proc.returncode != 0:
+        raise BlockError(f"check_power_grid run failed (exit {proc.returncode}): {proc.stdout[-1500:]}")
+    return proc.stdout
+
+
+def power_grid_verdict(text: str, nets=GRID_NETS) -> list[str]:
+    """Problems in block/power_grid.tcl's output. Each net must have its
+    YO-PG begin and end lines once; the end line must say rc 0 result 1, and
+    between them must stand only OpenROAD's line that every shape of the net
+    is connected. A missing or doubled frame is an error; any other line
+    there, or a warning or error anywhere, is a problem."""
+    problems = []
+    for net in nets:
+        m = re.findall(rf"^YO-PG begin {net}\n(.*?)^YO-PG end {net} rc (\S+) result ([^\n]*)$",
+                       text, re.S | re.M)
+        if len(m) != 1 or len(re.findall(rf"^YO-PG begin {net}$", text, re.M)) != 1:
+            raise BlockError(f"check_power_grid: {len(m)} results for {net}, expected 1")
+        body, rc, result = m[0]
+        lines = [ln.strip() for ln in body.splitlines() if ln.strip()]
+        if rc != "0" or result.strip() != "1":
+            problems.append(f"check_power_grid -net {net}: rc {rc}, result {result.strip()[:300]}")
+        if lines != [PG_OK.format(net=net)]:
+            problems.append(f"check_power_grid -net {net} printed {lines[:6]}")
+    warn = [ln for ln in text.splitlines() if re.search(r"\[(WARNING|ERROR) ", ln)]
+    if warn:
+        problems.append(f"check_power_grid run printed warnings or errors: {warn[:5]}")
+    return problems
 
 
 # --------------------------------------------------------- DRC, LVS (b, c)
@@ -610,6 +834,20 @@ def sdc_constraints(sdc: Path, units: tuple | None = None) -> dict:
     return got
 
 
+def config_pdn(config: Path = CONFIG) -> list[str]:
+    """The block uses the platform's power grid unmodified (the
+    specification, section 2.6): its config sets no PDN_TCL, and block/
+    holds no pdn.tcl of its own."""
+    if not Path(config).is_file():
+        raise BlockError(f"no config: {config}")
+    bad = [f"{Path(config).name}:{n}: {ln.strip()}"
+           for n, ln in enumerate(Path(config).read_text().splitlines(), 1)
+           if re.search(r"\bPDN_TCL\b", ln.split("#", 1)[0])]
+    if (Path(config).parent / "pdn.tcl").exists():
+        bad.append(f"{Path(config).parent / 'pdn.tcl'} exists")
+    return bad
+
+
 def config_rc_rules(config: Path = CONFIG) -> str:
     m = re.findall(r"^export RCX_RULES\s*=\s*\$\(YO_KIT\)/(\S+)\s*$", Path(config).read_text(), re.M)
     if len(m) != 1:
@@ -664,47 +902,96 @@ def block_report(res: Path, lef_paths: list) -> dict:
                 cell_area_um2=round(area, 2), die_um=(x2 - x1, y2 - y1))
 
 
+def _stage(times: dict, name: str, fn):
+    """Run one stage, printing its name as it starts and its time when done."""
+    print(f"block: {name} ...", flush=True)
+    t = time.monotonic()
+    ok = False
+    try:
+        value = fn()
+        ok = True
+        return value
+    finally:
+        times[name] = round(time.monotonic() - t, 1)
+        print(f"block: {name} {'done' if ok else 'FAILED'} ({times[name]} s)", flush=True)
+
+
 def run_all(work: Path, standin: Path | None = None, rebuild: bool = True,
             reuse: bool = False) -> dict:
-    """Flow and every check. Returns a summary dict with "passed". `reuse`:
-    run the checks on the flow results already under `work` (development)."""
+    """Flow, DRC and LVS runs, then every check (check_all). Returns a
+    summary dict with "passed". Once the flow, DRC and LVS have run, a run
+    with the cell's real views and a fresh layout writes the record of what
+    it built (write_record), for the gate to reuse while it is current.
+    `reuse`: run on the flow results already under `work` (development; no
+    record)."""
     work = Path(work).resolve()
     t0 = time.monotonic()
-    times, out, fails = {}, {}, []
-
-    def stage(name, fn):
-        t = time.monotonic()
-        try:
-            return fn()
-        finally:
-            times[name] = round(time.monotonic() - t, 1)
-
+    times: dict = {}
+    recordable = standin is None and rebuild and not reuse
+    digest = block_digest() if recordable else None     # the sources as the run starts
+    drop_record(work)            # results about to be rewritten are no one's record
     if standin is None and rebuild and not reuse:
-        stage("layout", rebuild_layout)
+        _stage(times, "layout", rebuild_layout)
     v = views(standin)
-    out["views"] = {k: (str(p) if p else None) for k, p in v.items()}
-    out["standin"] = standin is not None
     if reuse:
         res = results_dir(work / "flow")
         missing = [f for f in FINAL if not (res / f).is_file()]
         if missing:
             raise BlockError(f"no earlier flow results to reuse: {missing}")
     else:
-        res = stage("flow", lambda: run_flow(v, work / "flow"))
+        res = _stage(times, "flow", lambda: run_flow(v, work / "flow"))
+    built = dict(results=res, drc_dir=work / "drc", lvs_dir=work / "lvs" / "run",
+                 lvs_cdl=work / "lvs" / f"{TOP}.cdl")
+    from . import signoff
+    built["drc_exit"] = _stage(times, "drc", lambda: signoff.drc_run(res / "6_final.gds", TOP, built["drc_dir"]))
+    write_block_cdl(res / "6_final.odb", v["cdl"], built["lvs_cdl"])
+    _stage(times, "lvs", lambda: run_lvs(res / "6_final.gds", built["lvs_cdl"], built["lvs_dir"]))
+    if recordable:
+        rec = write_record(work, built, v, digest)
+        print(f"block: wrote the record {rec}", flush=True)
+    out = check_all(work, v, built, times)
+    out["standin"] = standin is not None
     out["reused_flow"] = reuse
+    out["from_record"] = None
+    times["total"] = round(time.monotonic() - t0, 1)
+    (work / "report.json").write_text(json.dumps(out, indent=1, default=str))
+    return out
+
+
+def check_all(work: Path, v: dict, built: dict, times: dict | None = None) -> dict:
+    """Every check on a routed block: the flow results (built["results"]),
+    the DRC run (built["drc_dir"], exit code built["drc_exit"]) and the LVS
+    run (built["lvs_dir"] against built["lvs_cdl"]), with the cell views `v`.
+    The verdicts are decided here from those files; the power grid and STA
+    runs (seconds) write into `work`. Returns the summary dict."""
+    work = Path(work).resolve()
+    times = {} if times is None else times
+    out, fails = {}, []
+    res = Path(built["results"])
+    out["views"] = {k: (str(p) if p else None) for k, p in v.items()}
+    out["paths"] = {k: str(built[k]) for k in ("results", "drc_dir", "lvs_dir", "lvs_cdl")}
     lefs = [kit.kit_file(kit.STD_LEF), v["lef"]]
     out["block"] = block_report(res, lefs)
     mapping = check_mapping(res / "6_final.v")
     out["mapping"] = mapping
     fails += [f"mapping: {m}" for m in mapping]
-    rows, n = stage("rows", lambda: check_rows(res / "6_final.def", lefs))
+    rows, n = _stage(times, "rows", lambda: check_rows(res / "6_final.def", lefs))
     out["rows"] = dict(checked=n, problems=rows)
     fails += [f"rows: {p}" for p in rows]
-    markers = stage("drc", lambda: run_drc(res / "6_final.gds", work / "drc"))
+    pdn = config_pdn()
+    out["pdn_config"] = pdn
+    fails += [f"pdn: {p}" for p in pdn]
+    grid = _stage(times, "stripes", lambda: dump_power_grid(res / "6_final.odb", work / "power_grid" / "grid.json"))
+    stripe_problems, out["stripes"] = check_stripes(grid)
+    fails += [f"stripes: {p}" for p in stripe_problems]
+    pg = _stage(times, "check_power_grid", lambda: run_power_grid_check(res / "6_final.odb", work / "power_grid"))
+    out["check_power_grid"] = power_grid_verdict(pg)
+    fails += [f"power grid: {p}" for p in out["check_power_grid"]]
+    from . import signoff
+    markers = signoff.drc_verdict(built["drc_dir"], TOP, built["drc_exit"])
     out["drc"] = markers
     fails += [f"drc: {r} x{c}" for r, c in markers]
-    cdl = write_block_cdl(res / "6_final.odb", v["cdl"], work / "lvs" / f"{TOP}.cdl")
-    lv = stage("lvs", lambda: run_lvs(res / "6_final.gds", cdl, work / "lvs" / "run"))
+    lv = lvs_result(built["lvs_dir"])
     out["lvs"] = dict(passed=lv.passed, why=lv.why())
     if not lv.passed:
         fails.append(f"lvs: {lv.why()}")
@@ -715,19 +1002,163 @@ def run_all(work: Path, standin: Path | None = None, rebuild: bool = True,
     out["sta"] = {}
     for corner in kit.CI_CORNERS:
         rd = work / "sta" / corner
-        text = stage(f"sta_{corner}", lambda: run_sta(corner, v[corner], res, rd))
+        text = _stage(times, f"sta_{corner}", lambda: run_sta(corner, v[corner], res, rd))
         r = sta_verdict(corner, text, rd / "sta_constraints.sdc", expected)
         out["sta"][corner] = dict(setup_ws_ns=r.setup_ws, hold_ws_ns=r.hold_ws,
                                   nominal_setup_ws_ns=r.nominal_setup_ws,
                                   nominal_hold_ws_ns=r.nominal_hold_ws,
                                   limits=r.limits, problems=r.problems)
         fails += [f"sta {corner}: {p}" for p in r.problems]
-    times["total"] = round(time.monotonic() - t0, 1)
     out["seconds"] = times
     out["failures"] = fails
     out["passed"] = not fails
-    (work / "report.json").write_text(json.dumps(out, indent=1, default=str))
     return out
+
+
+# ------------------------------------------------------------ the built record
+#
+# `python -m yokededge.block` builds the block into build/block/ and, once
+# the flow, DRC and LVS have run, writes build/block/built.json through
+# kit.write_built with the digest of the block's sources (block_digest) as
+# the run started. The record names the run's results and holds the sha256
+# of each file the checks read from them. The gate (gate_run) reuses them
+# only while the record is current (current_run) and decides every verdict
+# itself from those files; otherwise it runs the flow, DRC and LVS itself.
+
+RECORD = "built.json"
+RECORD_KIND = "yokededge routed block"
+RECORD_VERSION = 1
+LVS_STEM = "6_final"        # run_lvs.py names its outputs after the GDS
+
+
+def block_sources() -> list[Path]:
+    """The files the routed block is made from beyond kit.source_files()
+    (the package, each cell's layout script and CDL): every file of block/,
+    each cell's committed LEF and Liberty, and the site LEF."""
+    files = [p for p in BLOCK_SRC.iterdir() if p.is_file()]
+    files += list(kit.CELLS.glob("yo_*/*.lef")) + list(kit.CELLS.glob("yo_*/*.lib"))
+    files.append(SITE_LEF)
+    return sorted(set(files))
+
+
+def block_digest() -> str:
+    return kit.source_digest(block_sources())
+
+
+def _sha256(path: Path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def record_files(work: Path, built: dict) -> list[Path]:
+    """The files of a run that the checks read: the flow results, the DRC
+    result database(s), the LVS log and database and the LVS netlist."""
+    res, drc_dir, lvs_dir = Path(built["results"]), Path(built["drc_dir"]), Path(built["lvs_dir"])
+    files = [res / f for f in FINAL + ("1_2_yosys.v",)]
+    files += sorted(drc_dir.glob("*.lyrdb"))
+    files += [lvs_dir / f"{LVS_STEM}.log", lvs_dir / f"{LVS_STEM}.lvsdb", Path(built["lvs_cdl"])]
+    return files
+
+
+def drop_record(work: Path) -> None:
+    for p in (Path(work) / RECORD, Path(work) / (RECORD + ".sources")):
+        if p.exists():
+            p.unlink()
+
+
+def write_record(work: Path, built: dict, v: dict, digest: str) -> Path:
+    """The record of a run in `work` (paths relative to it), through
+    kit.write_built with `digest`, the block's sources as the run started."""
+    work = Path(work).resolve()
+    missing = [str(p) for p in record_files(work, built) if not p.is_file()]
+    if missing:
+        raise BlockError(f"run left no {missing}: no record written")
+    rel = lambda p: Path(p).resolve().relative_to(work).as_posix()
+    rec = dict(kind=RECORD_KIND, version=RECORD_VERSION, digest=digest,
+               kit=str(kit.kit()), flow_home=str(kit.flow_home()), standin=False,
+               views={k: (str(p) if p else None) for k, p in v.items()},
+               results=rel(built["results"]), drc_dir=rel(built["drc_dir"]),
+               drc_exit=built["drc_exit"], lvs_dir=rel(built["lvs_dir"]), lvs_cdl=rel(built["lvs_cdl"]),
+               files={rel(p): _sha256(p) for p in record_files(work, built)})
+    return kit.write_built(work / RECORD, json.dumps(rec, indent=1), digest)
+
+
+def current_run(work: Path) -> dict | None:
+    """The run recorded in `work` when its record is current: written for the
+    sources now in the work tree (block_digest), with this kit and flow, the
+    cell's real views, and every file the checks read there unchanged since.
+    Returns dict(results, drc_dir, drc_exit, lvs_dir, lvs_cdl, record,
+    digest), or None with the reason printed: a missing, stale or unreadable
+    record is refused, and the gate runs the flow itself."""
+    work = Path(work).resolve()
+    path = kit.read_built(work / RECORD, block_sources())
+    if path is None:
+        return None
+
+    def refuse(why):
+        print(f"{path}: {why}: running the flow again")
+        return None
+
+    try:
+        rec = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as e:
+        return refuse(f"unreadable record ({e})")
+    try:
+        if not isinstance(rec, dict) or rec.get("kind") != RECORD_KIND or rec.get("version") != RECORD_VERSION:
+            return refuse("not a record of this version")
+        if rec["digest"] != block_digest():
+            return refuse("record of other sources")
+        if rec["kit"] != str(kit.kit()) or rec["flow_home"] != str(kit.flow_home()):
+            return refuse(f"built with kit {rec['kit']} and flow {rec['flow_home']}")
+        if rec["standin"] is not False:
+            return refuse("built with stand-in views")
+        if not isinstance(rec["drc_exit"], int) or isinstance(rec["drc_exit"], bool):
+            return refuse(f"DRC exit code {rec['drc_exit']!r}")
+        built = {k: work / rec[k] for k in ("results", "drc_dir", "lvs_dir", "lvs_cdl")}
+        if any(not p.resolve().is_relative_to(work) for p in built.values()):
+            return refuse("a path outside the build folder")
+        built["drc_exit"] = rec["drc_exit"]
+        files = rec["files"]
+        want = {p.relative_to(work).as_posix(): p for p in record_files(work, built)}
+        if not isinstance(files, dict) or sorted(files) != sorted(want):
+            return refuse(f"records files {sorted(files) if isinstance(files, dict) else files}, "
+                          f"the checks read {sorted(want)}")
+        for name, p in want.items():
+            if not p.is_file():
+                return refuse(f"{name} is gone")
+            if _sha256(p) != files[name]:
+                return refuse(f"{name} changed since the run")
+    except (KeyError, TypeError, ValueError, AttributeError) as e:
+        return refuse(f"malformed record ({type(e).__name__} {e})")
+    return dict(built, record=path, digest=rec["digest"])
+
+
+def gate_run(work: Path, built: Path | None = None) -> dict:
+    """For the gate: every check on the block that `python -m yokededge.block`
+    built into `built` (build/block) when its record is current, with the
+    power grid and STA runs into `work`; otherwise the whole run (flow, DRC,
+    LVS, checks) into `work`. The summary says which ("from_record")."""
+    built = Path(built) if built else kit.BUILD / "block"
+    rec = current_run(built)
+    if rec is None:
+        print(f"block gate: no current record in {built}: running the flow into {work}", flush=True)
+        return run_all(work)
+    print(f"block gate: checking the block built in {built} (record {rec['record']}, "
+          f"sources unchanged)", flush=True)
+    t0 = time.monotonic()
+    times: dict = {}
+    out = check_all(work, views(), rec, times)
+    out["standin"] = False
+    out["reused_flow"] = False
+    out["from_record"] = str(rec["record"])
+    times["total"] = round(time.monotonic() - t0, 1)
+    return out
+
+
+def lvs_result(run_dir: Path):
+    """The LVS verdict of the run in `run_dir`, read from its files."""
+    from . import signoff
+    run_dir = Path(run_dir)
+    return signoff.lvs_verdict(run_dir / f"{LVS_STEM}.log", run_dir / f"{LVS_STEM}.lvsdb", run_dir)
 
 
 def main(argv=None) -> int:
@@ -735,7 +1166,8 @@ def main(argv=None) -> int:
     ap.add_argument("--work", default=str(kit.BUILD / "block"), help="build folder (build/block)")
     ap.add_argument("--standin", default=None, help="folder of stand-in cell views (development only)")
     ap.add_argument("--reuse", action="store_true",
-                    help="checks only, on the flow results already in --work (development only)")
+                    help="DRC, LVS and checks on the flow results already in --work "
+                         "(development only; writes no record)")
     a = ap.parse_args(argv)
     try:
         out = run_all(Path(a.work), Path(a.standin) if a.standin else None, reuse=a.reuse)
@@ -749,6 +1181,11 @@ def main(argv=None) -> int:
     print(f"block {TOP}: {b['instances']} cells (+{b['fill_instances']} fill), cell area "
           f"{b['cell_area_um2']} um2, die {b['die_um']} um; "
           f"{out['rows']['checked']} double-height cells checked")
+    s = out["stripes"]
+    print(f"  power grid: TopMetal1 stripes at x {s['stripes_x_um']} um; {s['under_stripes']} of "
+          f"{s['double_height']} double-height cells have a stripe's via stack on a rail "
+          f"({s['middle_vdd']} on their middle VDD rail); check_power_grid VDD, VSS: "
+          f"{'clean' if not out['check_power_grid'] else 'FAILED'}")
     for c, r in out["sta"].items():
         print(f"  sta {c}: setup worst slack {r['setup_ws_ns']} ns, hold {r['hold_ws_ns']} ns")
     print(f"  times (s): {out['seconds']}")

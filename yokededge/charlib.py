@@ -11,9 +11,20 @@ and leakage in pW, as in the kit's Liberty files.
 
 Usage: python -m yokededge.charlib CELL [--corner C]... [--netlist extracted|cdl]
        [--out DIR | --write]
-writes DIR/CELL_<corner>.lib (default DIR: build/charlib/CELL/, corners typ and
-slow); --write writes cells/CELL/CELL_<corner>.lib and the specify block of
-cells/CELL/CELL.v (from the typ file) instead.
+characterises the layout build/CELL/CELL.gds (`python -m yokededge.layout CELL`
+writes it) at each corner (default: typ and slow) and writes
+- build/charlib/CELL/CELL_<corner>.lib, the built Liberty, with the digest of
+  the sources it was made from beside it (kit.write_built): the Liberty gate
+  (tests/test_liberty.py) compares the committed Liberty with this file while
+  the digest matches, and characterises afresh itself otherwise;
+- with --write, also cells/CELL/CELL_<corner>.lib and the specify block of
+  cells/CELL/CELL.v (from the typ file): the committed views (`make` does this);
+- with --out DIR, DIR/CELL_<corner>.lib only; with --netlist cdl, only
+  build/charlib/CELL/cdl/CELL_<corner>.lib (development; never read by a gate).
+Progress: one line per finished piece of work (a delay point, a setup or hold
+entry, a pulse width, a leakage state, the pin capacitances) with the cell,
+the corner, the stage, pieces done of that stage's total and ngspice runs so
+far, e.g. `charlib yo_detff_yu12_1 typ: delay 12/25 (ngspice runs 37)`.
 
 Figures and how each is found:
 - CLK-Q delay and Q transition for both CLK edges and both Q directions, over
@@ -37,7 +48,8 @@ import os
 import re
 import shutil
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -237,6 +249,15 @@ def q_edge(w: Wave, t_clk: float, t0: float, t_end: float, rising: bool) -> tupl
     return t50 - t_clk, after[0] - before[-1]
 
 
+_RUNS = [0]                       # ngspice runs finished in this process
+_RUNS_LOCK = threading.Lock()
+
+
+def runs_done() -> int:
+    with _RUNS_LOCK:
+        return _RUNS[0]
+
+
 def simulate(corner: str, cell: str, net, job: str, clk: str, d: str, load: float,
              tstop: float, maxstep: str = MAXSTEP, options: str = "") -> Wave:
     text, ports, root = net
@@ -244,6 +265,8 @@ def simulate(corner: str, cell: str, net, job: str, clk: str, d: str, load: floa
     run_dir.mkdir(parents=True, exist_ok=True)
     spice.run(deck(corner, text, ports, cell, clk, d, load, tstop, "wave.txt", maxstep,
                    options), run_dir)
+    with _RUNS_LOCK:
+        _RUNS[0] += 1
     return Wave(run_dir / "wave.txt", kit.CORNERS[corner]["vdd"])
 
 
@@ -503,7 +526,7 @@ def characterise(cell: str, corner: str, source: str = "extracted") -> dict:
         for st in LEAK_STATES:
             jobs[("leak",) + st] = pool.submit(leakage_state, corner, cell, net, *st)
         jobs[("caps",)] = pool.submit(pin_caps, corner, cell, net)
-        res = {k: f.result() for k, f in jobs.items()}
+        res = collect(jobs, f"charlib {cell} {corner}")
     c = kit.CORNERS[corner]
     data = dict(cell=cell, corner=corner, source=source, vdd=c["vdd"], temp=c["temp"],
                 area=cell_area(cell), slews=SLEWS, loads=LOADS, con_slews=CON_SLEWS,
@@ -556,6 +579,29 @@ def characterise(cell: str, corner: str, source: str = "extracted") -> dict:
     return data
 
 
+def collect(jobs: dict, label: str) -> dict:
+    """Results of the futures in `jobs` (keyed by tuples whose first item is
+    the stage), printing one progress line per finished job; the first
+    failure is raised."""
+    totals, done = {}, {}
+    for k in jobs:
+        totals[k[0]] = totals.get(k[0], 0) + 1
+    keys = {f: k for k, f in jobs.items()}
+    res = {}
+    for f in as_completed(keys):
+        k = keys[f]
+        res[k] = f.result()
+        done[k[0]] = done.get(k[0], 0) + 1
+        print(f"{label}: {k[0]} {done[k[0]]}/{totals[k[0]]} (ngspice runs {runs_done()})",
+              flush=True)
+    return res
+
+
+def built_lib(cell: str, corner: str) -> Path:
+    """Where the build writes its Liberty of `cell` at `corner` (see the module text)."""
+    return kit.BUILD / "charlib" / cell / f"{cell}_{corner}.lib"
+
+
 def mean_of(xs) -> float:
     xs = list(xs)
     if not xs:
@@ -569,22 +615,42 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", choices=list(kit.CORNERS), action="append",
                     help="default: the CI corners (typ, slow)")
     ap.add_argument("--netlist", choices=("extracted", "cdl"), default="extracted")
-    ap.add_argument("--out", type=Path, help="default: build/charlib/CELL/")
+    ap.add_argument("--out", type=Path, help="write DIR/CELL_<corner>.lib only "
+                    "(default: build/charlib/CELL/, the built Liberty)")
     ap.add_argument("--write", action="store_true",
-                    help="write the committed views: cells/CELL/CELL_<corner>.lib and, "
+                    help="also write the committed views: cells/CELL/CELL_<corner>.lib and, "
                          "with typ, the specify block of cells/CELL/CELL.v")
     a = ap.parse_args(argv)
     from . import liberty
     if a.write and a.netlist != "extracted":
         ap.error("--write takes the extracted netlist only (the specification, section 6)")
-    out = kit.cell_dir(a.cell) if a.write else (a.out or kit.build_dir("charlib", a.cell))
-    out.mkdir(parents=True, exist_ok=True)
+    if a.write and a.out:
+        ap.error("--write and --out exclude each other")
+    digest = kit.source_digest()      # the sources as the characterisation starts
+    gds = gds_path(a.cell)
+    newer = kit.older_than_sources(gds) if gds.is_file() else []
+    if newer:
+        ap.error(f"{gds} is older than {', '.join(newer)}: "
+                 f"run `python -m yokededge.layout {a.cell}` first")
     corners = a.corner or kit.CI_CORNERS
+    out = kit.cell_dir(a.cell)
     for corner in corners:
-        data = characterise(a.cell, corner, a.netlist)
-        path = out / f"{a.cell}_{corner}.lib"
-        path.write_text(liberty.write(data))
-        print(f"wrote {path}")
+        print(f"charlib {a.cell} {corner}: characterising with {workers()} workers", flush=True)
+        text = liberty.write(characterise(a.cell, corner, a.netlist))
+        if a.out:
+            a.out.mkdir(parents=True, exist_ok=True)
+            paths = [a.out / f"{a.cell}_{corner}.lib"]
+            paths[0].write_text(text)
+        elif a.netlist == "cdl":
+            paths = [kit.build_dir("charlib", a.cell, "cdl") / f"{a.cell}_{corner}.lib"]
+            paths[0].write_text(text)
+        else:
+            paths = [kit.write_built(built_lib(a.cell, corner), text, digest)]
+            if a.write:
+                paths.append(out / f"{a.cell}_{corner}.lib")
+                paths[-1].write_text(text)
+        for path in paths:
+            print(f"charlib {a.cell} {corner}: wrote {path}", flush=True)
     if a.write and liberty.SPEC_CORNER in corners:
         v = out / f"{a.cell}.v"
         liberty.update_verilog(v, out / f"{a.cell}_{liberty.SPEC_CORNER}.lib", a.cell)

@@ -5,7 +5,19 @@ the kit's sg13g2_dfrbpq_1 beside it at the same table point (interpolated in
 the kit's Liberty). Bench figures of the specification, section 5.3, are not
 in it yet (see UNMET.md).
 
-CLI: python -m yokededge.datasheet <cell>   (writes cells/<cell>/<cell>_datasheet.md)"""
+Density (the specification, section 2.7): the cell's area (LEF SIZE) per
+device (the total device count of its CDL) beside the kit's sg13g2_dfrbpq_1
+and sg13g2_dlhq_1, their sizes read from the kit's cell LEF and their device
+counts from the kit's CDL; the datasheet names the densest and the least dense
+of them and says whether the cell stays within 2.6 um2 a device.
+
+CLI: python -m yokededge.datasheet <cell>   (writes cells/<cell>/<cell>_datasheet.md
+from the views in cells/<cell>/, as `make` leaves them).
+
+The datasheet gate (tests/test_datasheet.py) writes the text afresh from the
+views of the commit under test (taken from git into build/committed/, see
+kit.committed_file) and compares it with the committed datasheet: the commit
+must hold a datasheet written from its own views, whatever the build rewrote."""
 import sys
 from pathlib import Path
 
@@ -13,10 +25,87 @@ from . import kit, lef, liberty
 
 KIT_FF = "sg13g2_dfrbpq_1"
 SLEW, LOAD = liberty.SPEC_SLEW, liberty.SPEC_LOAD
+KIT_DENSITY = ("sg13g2_dfrbpq_1", "sg13g2_dlhq_1")   # the kit's flip-flop and latch, section 2.7
+DENSITY_LIMIT = 2.6   # um2 a device above which a cell says why (the specification, section 2.7)
 
 
 class DatasheetError(RuntimeError):
     """A view the datasheet is written from is missing or does not read."""
+
+
+def subckt_devices(cdl: Path, cell: str) -> int:
+    """Devices of one flat subcircuit (`.SUBCKT cell` ... `.ENDS`), continuation
+    lines joined: its MOS lines. Any other element (a called subcircuit, a
+    diode, ...) raises: the count would not be the MOS count asked for."""
+    lines, inside, defs = [], False, 0
+    for ln in Path(cdl).read_text().splitlines():
+        f = ln.split()
+        if not f or f[0].startswith("*"):
+            continue
+        if f[0].startswith("+"):
+            if inside and lines:
+                lines[-1] += " " + ln.lstrip("+")
+            continue
+        if f[0].upper() == ".SUBCKT":
+            inside = len(f) > 1 and f[1] == cell
+            defs += inside
+        elif f[0].upper() == ".ENDS":
+            inside = False
+        elif inside:
+            lines.append(ln)
+    if defs != 1:
+        raise DatasheetError(f"{cdl}: .SUBCKT {cell} defined {defs} times")
+    other = [ln.split()[0] for ln in lines if ln.split()[0][0].upper() != "M"]
+    if other:
+        raise DatasheetError(f"{cdl}: {cell} holds elements other than MOS devices: {other}")
+    if not lines:
+        raise DatasheetError(f"{cdl}: .SUBCKT {cell} holds no device")
+    return len(lines)
+
+
+def kit_cell_figures(name: str) -> dict:
+    """{"w", "h" (nm), "devices"} of a kit cell: SIZE from the kit's cell LEF,
+    devices from the kit's CDL."""
+    macro = lef.read_lef(kit.kit_file(kit.STD_LEF))["macros"].get(name)
+    if macro is None or macro["size"] is None:
+        raise DatasheetError(f"the kit's LEF has no MACRO {name} with a SIZE")
+    w, h = macro["size"]
+    return {"w": w, "h": h, "devices": subckt_devices(kit.kit_file(kit.STD_CDL), name)}
+
+
+def density(rows: dict) -> dict:
+    """rows {name: {"w", "h" (nm), "devices"}} -> {"rows": {name: (area um2,
+    um2 a device)}, "least": name of the fewest um2 a device (the densest),
+    "most": name of the most}. A row with no device or no area raises."""
+    out = {}
+    for name, r in rows.items():
+        if r["devices"] <= 0 or r["w"] <= 0 or r["h"] <= 0:
+            raise DatasheetError(f"{name}: no area or no device ({r})")
+        area = r["w"] * r["h"] / 1e6
+        out[name] = (area, area / r["devices"])
+    if not out:
+        raise DatasheetError("no cell to compare")
+    return {"rows": out, "least": min(out, key=lambda n: out[n][1]),
+            "most": max(out, key=lambda n: out[n][1])}
+
+
+def density_lines(cell: str, rows: dict, limit: float = DENSITY_LIMIT) -> list[str]:
+    """The datasheet's density section: `cell` and the kit cells of `rows`."""
+    d = density(rows)
+    per = d["rows"]
+    least, most = d["least"], d["most"]
+    lines = ["| cell | devices | size (um) | area (um2) | um2 a device |", "|---|---|---|---|---|"]
+    for name, r in rows.items():
+        area, pd = per[name]
+        lines.append(f"| {name} | {r['devices']} | {r['w'] / 1000:.2f} x {r['h'] / 1000:.2f} | "
+                     f"{area:.2f} | {pd:.2f} |")
+    cell_pd = per[cell][1]
+    verdict = ("within" if cell_pd <= limit else "above") + \
+        f" the {limit} um2 a device of the specification, section 2.7"
+    lines += ["", f"Densest of these: {least} ({per[least][1]:.2f} um2 a device); least dense:",
+              f"{most} ({per[most][1]:.2f} um2 a device). {cell} takes {cell_pd:.2f} um2 a device,",
+              f"{cell_pd / per[least][1]:.2f} times the densest, {verdict}."]
+    return lines
 
 
 def cdl_counts(cdl: Path, cell: str) -> dict[str, int]:
@@ -100,8 +189,19 @@ def _kit(corner: str) -> dict:
             "clkq_rising_fall": liberty.table_interp(tg, "cell_fall", SLEW, LOAD)}
 
 
-def text(cell: str) -> str:
-    d = kit.cell_dir(cell)
+VIEWS = ("{cell}.cdl", "{cell}.lef") + tuple(f"{{cell}}_{c}.lib" for c in kit.CI_CORNERS)
+
+
+def committed_views(cell: str) -> Path:
+    """The views the datasheet is written from, as committed (HEAD), in
+    build/committed/HEAD/cells/<cell>/; returns that folder."""
+    paths = [kit.committed_file(f"cells/{cell}/{v.format(cell=cell)}") for v in VIEWS]
+    return paths[0].parent
+
+
+def text(cell: str, cell_dir: Path | None = None) -> str:
+    """The datasheet of `cell` from the views in cell_dir (default cells/<cell>/)."""
+    d = Path(cell_dir) if cell_dir else kit.cell_dir(cell)
     counts = cdl_counts(d / f"{cell}.cdl", cell)
     macro = lef.read_lef(d / f"{cell}.lef")["macros"].get(cell)
     if macro is None:
@@ -119,6 +219,10 @@ def text(cell: str) -> str:
              f"| devices | {counts['total']} in the cell; its subcircuits: {core} |",
              f"| size | {w / 1000:.2f} x {h / 1000:.2f} um ({w * h / 1e6:.2f} um2), site yo_dh |",
              f"| pins | {', '.join(macro['pins'])} |", "",
+             "Density: area per device beside the kit's flip-flop and latch (sizes from the",
+             "kit's LEF, device counts from the kit's CDL).", "",
+             *density_lines(cell, {cell: {"w": w, "h": h, "devices": counts["total"]},
+                                   **{k: kit_cell_figures(k) for k in KIT_DENSITY}}), "",
              "| figure | " + " | ".join(kit.CI_CORNERS) + " |",
              "|---|" + "---|" * len(kit.CI_CORNERS)]
     rows = [("CLK rising to Q rise (ps)", "clkq_rising_rise", ps), ("CLK rising to Q fall (ps)", "clkq_rising_fall", ps),
@@ -159,4 +263,4 @@ if __name__ == "__main__":
     if len(sys.argv) < 2:
         sys.exit("usage: python -m yokededge.datasheet <cell> [...]")
     for c in sys.argv[1:]:
-        print(f"wrote {write(c)}")
+        print(f"datasheet {c}: wrote {write(c)}", flush=True)

@@ -1,7 +1,18 @@
 """Where the kit and the tools are. Every lookup fails loudly: a missing kit
-file or tool is an error, never a silent skip (the specification, section 7)."""
+file or tool is an error, never a silent skip (the specification, section 7).
+
+Committed and built views. `make` rewrites the committed views in cells/, so
+a gate that compares a committed view with a regenerated one reads the
+committed side from git (`committed_text`, `committed_file`: the commit under
+test, HEAD by default), never from the work tree. The build writes a copy of
+each regenerated view under build/ (`write_built`) with a digest of the sources
+it was made from beside it (`<file>.sources`); a gate reads that copy
+(`read_built`) only while the digest matches the sources in the work tree,
+and regenerates the view itself when the copy is absent or from other sources."""
+import hashlib
 import os
 import shutil
+import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,4 +111,91 @@ def cell_dir(cell: str) -> Path:
 def build_dir(*parts: str) -> Path:
     path = BUILD.joinpath(*parts)
     path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+# ---------------------------------------------------------------- committed and built views
+
+def committed_text(relpath: str, rev: str = "HEAD", root: Path | None = None) -> str:
+    """Text of `relpath` (relative to the repository root) in commit `rev` of
+    the repository at `root` (default: this one), by `git show`. Raises
+    KitError when git, the repository, the commit or the path is missing; it
+    never falls back to the work tree."""
+    root = Path(root) if root else ROOT
+    rel = Path(relpath).as_posix()
+    proc = subprocess.run([tool("git"), "-C", str(root), "show", f"{rev}:{rel}"],
+                          stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    if proc.returncode != 0:
+        raise KitError(f"{rel} is not in commit {rev} of {root}: "
+                       f"{proc.stderr.decode(errors='replace').strip()}")
+    return proc.stdout.decode()
+
+
+def committed_file(relpath: str, rev: str = "HEAD") -> Path:
+    """`committed_text(relpath, rev)` written to build/committed/<rev>/<relpath>,
+    for the tools that read a file; returns that path."""
+    out = BUILD / "committed" / rev.replace("/", "_") / relpath
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(committed_text(relpath, rev))
+    return out
+
+
+def source_files(extra=()) -> list[Path]:
+    """The sources a built view is made from: every file of yokededge/ and each
+    cell's layout script and CDL (not the views the build writes), and the
+    files `extra` names besides (a build whose output depends on more, such as
+    the routed block). An `extra` file that is missing is an error."""
+    files = [p for p in (ROOT / "yokededge").iterdir() if p.is_file()]
+    files += list(CELLS.glob("*/layout.py")) + list(CELLS.glob("*/*.cdl"))
+    for p in extra:
+        p = Path(p).resolve()
+        if not p.is_file():
+            raise KitError(f"source file missing: {p}")
+        files.append(p)
+    return sorted(set(files))
+
+
+def source_digest(extra=()) -> str:
+    """sha256 over the paths (relative to the repository when inside it) and
+    contents of source_files(extra)."""
+    h = hashlib.sha256()
+    for p in source_files(extra):
+        name = p.relative_to(ROOT) if p.is_relative_to(ROOT) else p
+        h.update(name.as_posix().encode() + b"\0")
+        h.update(p.read_bytes() + b"\0")
+    return h.hexdigest()
+
+
+def older_than_sources(path: Path) -> list[str]:
+    """Names of the source files changed after `path` was written (a layout
+    that must be built again before views are taken from it)."""
+    t = Path(path).stat().st_mtime
+    return [p.relative_to(ROOT).as_posix() for p in source_files() if p.stat().st_mtime > t]
+
+
+def _digest_path(path: Path) -> Path:
+    return Path(path).with_name(Path(path).name + ".sources")
+
+
+def write_built(path: Path, text: str, digest: str | None = None) -> Path:
+    """Write a built view and, beside it, the digest of the sources it was
+    made from (`digest`, taken when the build started; default: now)."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    _digest_path(path).write_text((digest or source_digest()) + "\n")
+    return path
+
+
+def read_built(path: Path, extra=()) -> Path | None:
+    """The built view at `path` when it is there and was made from the sources
+    now in the work tree (source_digest(extra), `extra` as the build gave it);
+    None (with the reason printed) when the gate must regenerate it."""
+    path, dig = Path(path), _digest_path(path)
+    if not path.is_file() or not dig.is_file():
+        print(f"no built {path}: regenerating it")
+        return None
+    if dig.read_text().strip() != source_digest(extra):
+        print(f"{path} was built from other sources: regenerating it")
+        return None
     return path

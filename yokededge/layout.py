@@ -46,7 +46,7 @@ def build(cell: str, cell_dir=None, out_dir=None, rules_path=None) -> Path:
     ly.dbu = 0.001
     top = ly.create_cell(cell)
     canvas = Canvas(ly, top, Rules(rules_path), template.HEIGHT)
-    template.frame(canvas, script.WIDTH)
+    template.frame(canvas, script.WIDTH, getattr(script, "CROSSINGS", None))
     script.draw(canvas)
     gds = out_dir / f"{cell}.gds"
     ly.write(str(gds))

@@ -15,7 +15,11 @@ The project's double-height site is written to its own LEF
 (cells/yo_dh_site.lef), read before the cell LEFs.
 
 CLI: `python -m yokededge.lef <cell> [...]` reads build/<cell>/<cell>.gds and
-writes cells/<cell>/<cell>.lef and cells/yo_dh_site.lef."""
+writes the committed views cells/<cell>/<cell>.lef and cells/yo_dh_site.lef,
+and the built copies build/lef/<cell>.lef and build/lef/yo_dh_site.lef with
+the digest of their sources beside them (kit.write_built): the LEF gate
+(tests/test_lef.py) compares the committed LEFs (from git) with the built
+copies while the digest matches, and writes them afresh itself otherwise."""
 import difflib
 import re
 import sys
@@ -487,15 +491,30 @@ def track_points(rect, pitches=None) -> list[tuple[int, int]]:
     return [(x, y) for x in xs for y in ys]
 
 
+def built_lef(name: str) -> Path:
+    """Where the build writes its copy of a LEF: build/lef/<name>.lef."""
+    return kit.BUILD / "lef" / f"{name}.lef"
+
+
 def main(argv) -> int:
     if not argv:
         print("usage: python -m yokededge.lef <cell> [...]", file=sys.stderr)
         return 2
-    print(f"wrote {write_site_lef()}")
+    digest = kit.source_digest()
+    print(f"lef site: wrote {write_site_lef()}", flush=True)
+    print(f"lef site: wrote {kit.write_built(built_lef(SITE_LEF.stem), site_text(), digest)}",
+          flush=True)
     for cell in argv:
         gds = kit.BUILD / cell / f"{cell}.gds"
+        newer = kit.older_than_sources(gds) if gds.is_file() else []
+        if newer:
+            print(f"lef {cell}: {gds} is older than {', '.join(newer)}: "
+                  f"run `python -m yokededge.layout {cell}` first", file=sys.stderr)
+            return 1
         out = write_lef(gds, cell, kit.cell_dir(cell) / f"{cell}.lef")
-        print(f"wrote {out}")
+        print(f"lef {cell}: wrote {out}", flush=True)
+        built = kit.write_built(built_lef(cell), out.read_text(), digest)
+        print(f"lef {cell}: wrote {built}", flush=True)
     return 0
 
 

@@ -84,7 +84,8 @@ def check(path: Path | None = None) -> list[str]:
     """Compare every row with the kit; return one line per row that breaks its rule.
 
     A row whose kind is 'width', 'space', 'enclosure', 'extension' or 'area' must be at
-    least the kit value; the grid row must equal it."""
+    least the kit value; a 'threshold' row (a width from which a stricter rule
+    applies) at most the kit value; the grid row must equal it."""
     kv = kit_values()
     bad = []
     for name, row in load(path).items():
@@ -95,6 +96,11 @@ def check(path: Path | None = None) -> list[str]:
         elif row["kind"] in ("width", "space", "enclosure", "extension", "area"):
             if row["value"] < ref - 1e-9:
                 bad.append(f"{name} ({row['kit_rule']}): {row['value']} below kit {ref}")
+        elif row["kind"] == "threshold":
+            # a width from which a stricter rule applies: treating more lines as
+            # wide is safe, fewer is not
+            if row["value"] > ref + 1e-9:
+                bad.append(f"{name} ({row['kit_rule']}): {row['value']} above kit {ref}")
         else:
             raise RuleError(f"{name}: unknown kind {row['kind']}")
     return bad

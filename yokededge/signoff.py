@@ -84,11 +84,9 @@ def parse_lyrdb(path: Path, top: str | None = None) -> dict:
     return {"rules": dict(counts), "categories": names}
 
 
-def drc(gds, top: str, run_dir) -> list[tuple[str, int]]:
-    """Run the kit's DRC (extra rules on, no density) on `top` of `gds`.
-
-    Returns [(rule, marker count)] sorted by rule; empty means clean.
-    Raises SignoffError when the run gives no result that can be trusted."""
+def drc_run(gds, top: str, run_dir) -> int:
+    """Run the kit's DRC (extra rules on, no density) on `top` of `gds` into
+    `run_dir`; returns its exit code, for drc_verdict."""
     gds = Path(gds).resolve()
     run_dir = Path(run_dir).resolve()
     if not gds.is_file():
@@ -97,9 +95,17 @@ def drc(gds, top: str, run_dir) -> list[tuple[str, int]]:
     proc = subprocess.run(drc_command(gds, top, run_dir), cwd=run_dir,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (run_dir / "drc_stdout.txt").write_text(proc.stdout)
+    return proc.returncode
+
+
+def drc_verdict(run_dir, top: str, returncode: int) -> list[tuple[str, int]]:
+    """[(rule, marker count)] sorted by rule of the DRC run in `run_dir`
+    (exit code `returncode`); empty means clean. Raises SignoffError when the
+    run gives no result that can be trusted."""
+    run_dir = Path(run_dir).resolve()
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if len(dbs) != 1:
-        raise SignoffError(f"DRC exit {proc.returncode}: expected one .lyrdb in {run_dir}, "
+        raise SignoffError(f"DRC exit {returncode}: expected one .lyrdb in {run_dir}, "
                            f"found {[d.name for d in dbs]}; see drc_stdout.txt")
     res = parse_lyrdb(dbs[0], top)
     missing = [r for r in REQUIRED_RULES if r not in res["categories"]]
@@ -107,10 +113,18 @@ def drc(gds, top: str, run_dir) -> list[tuple[str, int]]:
         raise SignoffError(f"{dbs[0]}: rule set incomplete, no category for {missing}")
     markers = sorted(res["rules"].items())
     expected_rc = 1 if markers else 0
-    if proc.returncode != expected_rc:
-        raise SignoffError(f"DRC exit code {proc.returncode} disagrees with {len(markers)} "
+    if returncode != expected_rc:
+        raise SignoffError(f"DRC exit code {returncode} disagrees with {len(markers)} "
                            f"violated rules in {dbs[0].name}; see drc_stdout.txt")
     return markers
+
+
+def drc(gds, top: str, run_dir) -> list[tuple[str, int]]:
+    """Run the kit's DRC (extra rules on, no density) on `top` of `gds`.
+
+    Returns [(rule, marker count)] sorted by rule; empty means clean.
+    Raises SignoffError when the run gives no result that can be trusted."""
+    return drc_verdict(run_dir, top, drc_run(gds, top, run_dir))
 
 
 # ---------------------------------------------------------------- LVS

@@ -47,34 +47,42 @@
 *    yo_detff_yu12_core holds the paper's 12 devices; the cell has 14.
 *
 * Sizing (our choice for SG13G2 at 1.2 V; the paper's sizes are not in the
-* text), chosen at the slow corner on the extracted netlist: N1/N3 only rise
-* to about VDD minus an NMOS threshold through MN1/MN2, so the latch
-* inverters MN5/MP3 and MN6/MP4 have strong NMOS (two fingers) to switch at
-* that level; MP3/MP4 stay strong enough that the multiplexer node, charged
-* from N2/N4 when the multiplexer turns, does not pull the held node low and
-* flip the latch through MP1/MP2 (read disturb). MN3/MN4 and MN7 are wide,
-* MP5 narrow, so that the multiplexer node, which only rises to about VDD
-* minus an NMOS threshold, still switches the output inverter. MN3, MN4, MN5
-* and MN6 are drawn as two fingers of 0.85 um each, MN7 as two of 0.96 um.
-* L = 0.13 um for every device (the specification, section 1.2).
+* text), chosen at the slow corner (gate_mix stimulus of the simulation gate,
+* 1 Gb/s, schematic runs with 1 to 2.5 fF added on every inner node, then the
+* extracted layout): N1/N3 only rise to about VDD minus an NMOS threshold
+* through MN1/MN2, so the latch inverters MN5/MP3 and MN6/MP4 have a strong
+* NMOS (0.96 um) against a narrower PMOS to switch at that level; MP3/MP4
+* (0.55 um) must still hold N2/N4 high when the multiplexer turns on and X's
+* charge flows in, or the latch flips through MP1/MP2 (read disturb): on the
+* extracted layout 0.40 um lost bits at typ and slow, 0.80 um at slow, and
+* 0.50 to 0.65 um held. MP1/MP2 (0.40 um) restore the high level without
+* fighting the pass device's low.
+* The multiplexer devices MN3/MN4 (two fingers of 0.85 um) and the output
+* NMOS MN7 (three fingers of 0.96 um) are the widest: the multiplexer node X
+* only rises to about VDD minus an NMOS threshold, and the output inverter
+* must still pull Q low from it against MP5; narrower MN3/MN4 lost bits at
+* slow with 2 fF on the inner nodes, and MN7 at 1.92 um and at 2.40 um lost
+* bits at slow on the extracted layout (Q not below 0.1 VDD), where 2.88 um
+* holds. L = 0.13 um for every device (the specification,
+* section 1.2).
 ************************************************************************
 
 .SUBCKT yo_detff_yu12_core D CLK CLKB Q VDD VSS
 *.PININFO D:I CLK:I CLKB:I Q:O VDD:B VSS:B
 * upper path: transparent while CLK is low
 MN1 N1 CLKB D VSS sg13_lv_nmos m=1 w=0.70u l=0.13u ng=1
-MN5 N2 N1 VSS VSS sg13_lv_nmos m=1 w=1.70u l=0.13u ng=2
-MP3 N2 N1 VDD VDD sg13_lv_pmos m=1 w=0.65u l=0.13u ng=1
-MP1 N1 N2 VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MN5 N2 N1 VSS VSS sg13_lv_nmos m=1 w=0.96u l=0.13u ng=1
+MP3 N2 N1 VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MP1 N1 N2 VDD VDD sg13_lv_pmos m=1 w=0.40u l=0.13u ng=1
 MN3 X CLK N2 VSS sg13_lv_nmos m=1 w=1.70u l=0.13u ng=2
 * lower path: transparent while CLK is high
 MN2 N3 CLK D VSS sg13_lv_nmos m=1 w=0.70u l=0.13u ng=1
-MN6 N4 N3 VSS VSS sg13_lv_nmos m=1 w=1.70u l=0.13u ng=2
-MP4 N4 N3 VDD VDD sg13_lv_pmos m=1 w=0.65u l=0.13u ng=1
-MP2 N3 N4 VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MN6 N4 N3 VSS VSS sg13_lv_nmos m=1 w=0.96u l=0.13u ng=1
+MP4 N4 N3 VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MP2 N3 N4 VDD VDD sg13_lv_pmos m=1 w=0.40u l=0.13u ng=1
 MN4 X CLKB N4 VSS sg13_lv_nmos m=1 w=1.70u l=0.13u ng=2
 * output inverter
-MN7 Q X VSS VSS sg13_lv_nmos m=1 w=1.92u l=0.13u ng=2
+MN7 Q X VSS VSS sg13_lv_nmos m=1 w=2.88u l=0.13u ng=3
 MP5 Q X VDD VDD sg13_lv_pmos m=1 w=0.40u l=0.13u ng=1
 .ENDS
 

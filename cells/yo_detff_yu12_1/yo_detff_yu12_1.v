@@ -24,14 +24,14 @@ module yo_detff_yu12_1 (Q, CLK, D);
 		// Written by yokededge.liberty from yo_detff_yu12_1_typ.lib; times in ns.
 		// CLK-Q at CLK slew 0.15 ns, Q load 0.0115 pF; setup and hold at the
 		// table point nearest 0.15 ns for D and CLK slews, the larger of D rising/falling.
-		specparam tCLKQ_rise_r = 0.1892;  // CLK rising edge to Q rise
-		specparam tCLKQ_rise_f = 0.3160;  // CLK rising edge to Q fall
-		specparam tCLKQ_fall_r = 0.2678;  // CLK falling edge to Q rise
-		specparam tCLKQ_fall_f = 0.3442;  // CLK falling edge to Q fall
-		specparam tSETUP_rise = 0.2560;  // D setup to CLK rising edge
-		specparam tSETUP_fall = 0.2970;  // D setup to CLK falling edge
-		specparam tHOLD_rise = 0.1483;  // D hold after CLK rising edge
-		specparam tHOLD_fall = -0.2166;  // D hold after CLK falling edge
+		specparam tCLKQ_rise_r = 0.2180;  // CLK rising edge to Q rise
+		specparam tCLKQ_rise_f = 0.3051;  // CLK rising edge to Q fall
+		specparam tCLKQ_fall_r = 0.2861;  // CLK falling edge to Q rise
+		specparam tCLKQ_fall_f = 0.3392;  // CLK falling edge to Q fall
+		specparam tSETUP_rise = 0.2440;  // D setup to CLK rising edge
+		specparam tSETUP_fall = 0.2996;  // D setup to CLK falling edge
+		specparam tHOLD_rise = 0.1458;  // D hold after CLK rising edge
+		specparam tHOLD_fall = -0.1875;  // D hold after CLK falling edge
 		(posedge CLK => (Q : D)) = (tCLKQ_rise_r, tCLKQ_rise_f);
 		(negedge CLK => (Q : D)) = (tCLKQ_fall_r, tCLKQ_fall_f);
 		$setuphold(posedge CLK, D, tSETUP_rise, tHOLD_rise);

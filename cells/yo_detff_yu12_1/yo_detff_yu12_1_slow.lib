@@ -67,81 +67,81 @@ library (yo_detff_yu12_1_slow) {
     index_1 ("0.02, 0.06, 0.15, 0.4, 1");
   }
   cell (yo_detff_yu12_1) {
-    area : 50.8032;
-    cell_leakage_power : 8516.47;
+    area : 47.1744;
+    cell_leakage_power : 6400.75;
     leakage_power () {
-      value : 4972.36;
+      value : 5485.35;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 1672.94;
+      value : 1629.97;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 6369.28;
+      value : 6832.98;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 1007.03;
+      value : 1087.25;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 13645.8;
+      value : 8006.45;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 1874.66;
+      value : 1831.71;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 37379.5;
+      value : 25041.7;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 1210.3;
+      value : 1290.55;
       when : "CLK&D&Q";
     }
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00931898;
-      rise_capacitance : 0.00931898;
-      fall_capacitance : 0.00921585;
+      capacitance : 0.0084879;
+      rise_capacitance : 0.0084879;
+      fall_capacitance : 0.00835053;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (yo_mpw_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.366903, 0.415336, 0.525135, 0.856978, 1.66767");
+          values ("0.244529, 0.29804, 0.412407, 0.737276, 1.66767");
         }
         fall_constraint (yo_mpw_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.162946, 0.186307, 0.25954, 0.667667, 1.66767");
+          values ("0.148549, 0.167762, 0.251, 0.667667, 1.66767");
         }
       }
       internal_power () {
         rise_power (yo_passive_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.00106904, 0.000931465, 0.000756291, 0.000696871, 0.00116124");
+          values ("-6.3952e-05, -0.000130806, -0.000229395, -0.00021504, 0.000210672");
         }
         fall_power (yo_passive_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.0109439, 0.0106522, 0.010321, 0.0101638, 0.0105335");
+          values ("0.010593, 0.0103922, 0.0101428, 0.0101202, 0.0106463");
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0179213;
-      rise_capacitance : 0.00631391;
-      fall_capacitance : 0.0179213;
+      capacitance : 0.0146407;
+      rise_capacitance : 0.00692243;
+      fall_capacitance : 0.0146407;
       /* internal power at D slew 0.06 ns */
       internal_power () {
         rise_power (scalar) {
-          values ("0.00568847");
+          values ("0.00221545");
         }
         fall_power (scalar) {
-          values ("0.017313");
+          values ("0.0130278");
         }
       }
       timing () {
@@ -151,18 +151,18 @@ library (yo_detff_yu12_1_slow) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.593506, 0.55249, 0.52002", \
-            "0.567017, 0.526001, 0.492676", \
-            "0.584106, 0.542236, 0.509766" \
+            "0.549927, 0.518311, 0.497803", \
+            "0.526001, 0.494385, 0.471313", \
+            "0.556763, 0.524292, 0.501221" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.161133, 0.104736, 0.0509033", \
-            "0.235474, 0.177368, 0.114136", \
-            "0.518311, 0.457642, 0.388428" \
+            "0.119263, 0.0791016, 0.0491943", \
+            "0.192749, 0.147461, 0.104736", \
+            "0.466187, 0.416626, 0.364502" \
           );
         }
       }
@@ -173,18 +173,18 @@ library (yo_detff_yu12_1_slow) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.560181, 0.566162, 0.790039", \
-            "0.526855, 0.532837, 0.756714", \
-            "0.537964, 0.543945, 0.760132" \
+            "0.546509, 0.548218, 0.770386", \
+            "0.52771, 0.529419, 0.751587", \
+            "0.555908, 0.558472, 0.775513" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.123535, 0.184204, 0.428589", \
-            "0.200439, 0.261963, 0.509766", \
-            "0.487549, 0.548218, 0.806274" \
+            "0.0979004, 0.15686, 0.376465", \
+            "0.17395, 0.23291, 0.459351", \
+            "0.447388, 0.505493, 0.757568" \
           );
         }
       }
@@ -195,18 +195,18 @@ library (yo_detff_yu12_1_slow) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.0509033, 0.102173, 0.153442", \
-            "0.128662, 0.171387, 0.19873", \
-            "0.411499, 0.446533, 0.365356" \
+            "0.0440674, 0.0961914, 0.16626", \
+            "0.120972, 0.165405, 0.210693", \
+            "0.390991, 0.438843, 0.3927" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.00634766, 0.00646973, -0.00463867", \
-            "-0.0712891, -0.0593262, -0.0678711", \
-            "-0.266113, -0.284912, -0.324219" \
+            "0.00134277, 0.0184326, 0.0115967", \
+            "-0.0533447, -0.0439453, -0.0465088", \
+            "-0.202881, -0.237915, -0.281494" \
           );
         }
       }
@@ -217,18 +217,18 @@ library (yo_detff_yu12_1_slow) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.267822, -0.38916, -0.734375", \
-            "-0.234497, -0.356689, -0.70105", \
-            "-0.225098, -0.343018, -0.693359" \
+            "-0.123413, -0.241333, -0.59082", \
+            "-0.108032, -0.224243, -0.572876", \
+            "-0.079834, -0.20459, -0.560059" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.0943604, -0.175537, -0.427612", \
-            "-0.172119, -0.253296, -0.508789", \
-            "-0.454956, -0.538696, -0.805298" \
+            "-0.0678711, -0.148193, -0.373779", \
+            "-0.143921, -0.224243, -0.456665", \
+            "-0.403687, -0.493408, -0.755737" \
           );
         }
       }
@@ -243,44 +243,44 @@ library (yo_detff_yu12_1_slow) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.110448, 0.162513, 0.242967, 0.466849, 1.06992", \
-            "0.126445, 0.177878, 0.258697, 0.483613, 1.08726", \
-            "0.156485, 0.206925, 0.287621, 0.513234, 1.11773", \
-            "0.202951, 0.25383, 0.334032, 0.559576, 1.16441", \
-            "0.248724, 0.307013, 0.387054, 0.610742, 1.21614" \
+            "0.151256, 0.20598, 0.288653, 0.515032, 1.11993", \
+            "0.166598, 0.220522, 0.302923, 0.530004, 1.13576", \
+            "0.196253, 0.249323, 0.331368, 0.558828, 1.16578", \
+            "0.246895, 0.299021, 0.381495, 0.608228, 1.2155", \
+            "0.303283, 0.356595, 0.435803, 0.661884, 1.26878" \
           );
         }
         rise_transition (yo_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0640209, 0.13252, 0.243711, 0.55907, 1.41352", \
-            "0.063985, 0.132437, 0.243714, 0.559059, 1.41352", \
-            "0.0649733, 0.132136, 0.243543, 0.559028, 1.41347", \
-            "0.0726332, 0.135553, 0.244778, 0.559597, 1.41323", \
-            "0.103208, 0.153902, 0.251106, 0.561748, 1.41457" \
+            "0.0875299, 0.154499, 0.264413, 0.579697, 1.43397", \
+            "0.0875236, 0.154511, 0.264427, 0.579692, 1.43396", \
+            "0.0873301, 0.154467, 0.264436, 0.579654, 1.43392", \
+            "0.0910617, 0.157462, 0.2666, 0.579846, 1.43375", \
+            "0.113703, 0.167349, 0.270065, 0.583901, 1.43564" \
           );
         }
         cell_fall (yo_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.282804, 0.366311, 0.475879, 0.727305, 1.27003", \
-            "0.300057, 0.383244, 0.492573, 0.74374, 1.28624", \
-            "0.337243, 0.419073, 0.527391, 0.777383, 1.31872", \
-            "0.463037, 0.541138, 0.647183, 0.894563, 1.4331", \
-            "0.830597, 0.912496, 1.02177, 1.27505, 1.82125" \
+            "0.290708, 0.358607, 0.447319, 0.648485, 1.07698", \
+            "0.308983, 0.376816, 0.465475, 0.66665, 1.09516", \
+            "0.346111, 0.413439, 0.501703, 0.702531, 1.13078", \
+            "0.478701, 0.545878, 0.634485, 0.836098, 1.26501", \
+            "0.854483, 0.920447, 1.00958, 1.21436, 1.64836" \
           );
         }
         fall_transition (yo_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.177685, 0.267871, 0.391276, 0.684446, 1.33234", \
-            "0.176696, 0.267218, 0.390847, 0.684198, 1.33219", \
-            "0.172636, 0.263969, 0.388515, 0.682723, 1.33119", \
-            "0.164355, 0.25598, 0.382284, 0.678732, 1.32861", \
-            "0.201859, 0.282859, 0.399451, 0.688705, 1.33468" \
+            "0.199161, 0.269412, 0.367504, 0.601798, 1.11761", \
+            "0.198978, 0.269337, 0.367455, 0.601797, 1.11763", \
+            "0.197937, 0.268558, 0.366815, 0.601266, 1.11719", \
+            "0.19746, 0.268323, 0.366651, 0.60108, 1.11697", \
+            "0.229136, 0.286604, 0.376147, 0.605904, 1.11959" \
           );
         }
       }
@@ -292,44 +292,44 @@ library (yo_detff_yu12_1_slow) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.20511, 0.255913, 0.335041, 0.558404, 1.16209", \
-            "0.221611, 0.272395, 0.35146, 0.574585, 1.17818", \
-            "0.261961, 0.312797, 0.391981, 0.614955, 1.21812", \
-            "0.35945, 0.410601, 0.490274, 0.713724, 1.31628", \
-            "0.498917, 0.550135, 0.630056, 0.853408, 1.45588" \
+            "0.230191, 0.283236, 0.364547, 0.590371, 1.19686", \
+            "0.247454, 0.300501, 0.381802, 0.60745, 1.21367", \
+            "0.28834, 0.341366, 0.422726, 0.648423, 1.25417", \
+            "0.381231, 0.434214, 0.51568, 0.741787, 1.34741", \
+            "0.512713, 0.565621, 0.646932, 0.872394, 1.47823" \
           );
         }
         rise_transition (yo_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0678509, 0.134539, 0.244398, 0.559383, 1.41362", \
-            "0.0678446, 0.134523, 0.244388, 0.559381, 1.41361", \
-            "0.0678621, 0.134516, 0.244392, 0.559383, 1.41362", \
-            "0.0685509, 0.135028, 0.244602, 0.559391, 1.41361", \
-            "0.0714746, 0.13654, 0.245266, 0.559078, 1.41354" \
+            "0.0887672, 0.155173, 0.264742, 0.580042, 1.43418", \
+            "0.088784, 0.155188, 0.264742, 0.580037, 1.43418", \
+            "0.0887837, 0.155185, 0.264744, 0.580044, 1.43418", \
+            "0.0894342, 0.155636, 0.264922, 0.580053, 1.43417", \
+            "0.0916182, 0.157032, 0.265274, 0.579449, 1.43413" \
           );
         }
         cell_fall (yo_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.327784, 0.404128, 0.508036, 0.751142, 1.2842", \
-            "0.344495, 0.42063, 0.524562, 0.767913, 1.30116", \
-            "0.385123, 0.460974, 0.564865, 0.808478, 1.34197", \
-            "0.495258, 0.571048, 0.675392, 0.920172, 1.45488", \
-            "0.673656, 0.756376, 0.871834, 1.12777, 1.67348" \
+            "0.345057, 0.411199, 0.497591, 0.694875, 1.11939", \
+            "0.362372, 0.428439, 0.514937, 0.712473, 1.13718", \
+            "0.403301, 0.46916, 0.555741, 0.75361, 1.17856", \
+            "0.510288, 0.576138, 0.663217, 0.862164, 1.28803", \
+            "0.684433, 0.754193, 0.84812, 1.05489, 1.48783" \
           );
         }
         fall_transition (yo_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.162803, 0.250889, 0.376281, 0.674052, 1.32527", \
-            "0.162918, 0.250967, 0.376348, 0.674176, 1.32536", \
-            "0.162991, 0.251006, 0.376374, 0.674236, 1.32543", \
-            "0.163669, 0.251878, 0.377323, 0.675022, 1.32598", \
-            "0.181764, 0.276884, 0.402666, 0.695199, 1.3365" \
+            "0.192537, 0.263711, 0.362708, 0.598078, 1.11472", \
+            "0.192726, 0.26389, 0.362872, 0.598229, 1.11492", \
+            "0.192851, 0.264007, 0.363, 0.598341, 1.11501", \
+            "0.193453, 0.264546, 0.363461, 0.598667, 1.11522", \
+            "0.20915, 0.282868, 0.380744, 0.612427, 1.12138" \
           );
         }
       }
@@ -339,22 +339,22 @@ library (yo_detff_yu12_1_slow) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0170112, 0.0171236, 0.0171666, 0.017174, 0.0169195", \
-            "0.0168196, 0.0169169, 0.0169688, 0.0169982, 0.0167496", \
-            "0.016814, 0.0168993, 0.0169545, 0.0170002, 0.016752", \
-            "0.0172674, 0.0173568, 0.0174242, 0.0174944, 0.0172285", \
-            "0.0185626, 0.0186877, 0.0187756, 0.018874, 0.0185804" \
+            "0.0161575, 0.0163317, 0.0164582, 0.0165619, 0.0163366", \
+            "0.0160592, 0.0162117, 0.0163315, 0.0164505, 0.0162328", \
+            "0.0160601, 0.0161913, 0.0163037, 0.0164348, 0.0162198", \
+            "0.0163263, 0.0164315, 0.0165308, 0.0166655, 0.0164291", \
+            "0.0171633, 0.0172713, 0.0173708, 0.017509, 0.0172292" \
           );
         }
         fall_power (yo_power_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0303494, 0.0304492, 0.0305392, 0.0305891, 0.0304358", \
-            "0.0303668, 0.0304613, 0.0305487, 0.0306005, 0.0304497", \
-            "0.0314654, 0.0315558, 0.0316386, 0.0316913, 0.0315433", \
-            "0.0357416, 0.0358087, 0.035881, 0.0359383, 0.0358004", \
-            "0.0433207, 0.0432987, 0.0433095, 0.0433163, 0.0431408" \
+            "0.0266217, 0.0267826, 0.026925, 0.0270416, 0.0269815", \
+            "0.0266679, 0.0268239, 0.0269644, 0.0270841, 0.0270272", \
+            "0.0274208, 0.0275668, 0.0276998, 0.0278195, 0.027766", \
+            "0.0306503, 0.0307662, 0.0308888, 0.0310216, 0.0309883", \
+            "0.0372605, 0.0372702, 0.037317, 0.037392, 0.0373368" \
           );
         }
       }

@@ -67,81 +67,81 @@ library (yo_detff_yu12_1_typ) {
     index_1 ("0.02, 0.06, 0.15, 0.4, 1");
   }
   cell (yo_detff_yu12_1) {
-    area : 50.8032;
-    cell_leakage_power : 10098.2;
+    area : 47.1744;
+    cell_leakage_power : 7826.52;
     leakage_power () {
-      value : 6840.3;
+      value : 7970.3;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 417.673;
+      value : 386.899;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 7240.62;
+      value : 8327.41;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 342.903;
+      value : 308.445;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 15634.3;
+      value : 10108;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 350.22;
+      value : 319.445;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 49661.3;
+      value : 34927.6;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 298.529;
+      value : 264.071;
       when : "CLK&D&Q";
     }
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00966447;
-      rise_capacitance : 0.00966447;
-      fall_capacitance : 0.0095352;
+      capacitance : 0.00882854;
+      rise_capacitance : 0.00882854;
+      fall_capacitance : 0.0086699;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (yo_mpw_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.206137, 0.252605, 0.367572, 0.70117, 1.66767");
+          values ("0.148069, 0.198361, 0.311207, 0.667667, 1.66767");
         }
         fall_constraint (yo_mpw_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.104399, 0.132063, 0.251, 0.667667, 1.66767");
+          values ("0.0943207, 0.120009, 0.251, 0.667667, 1.66767");
         }
       }
       internal_power () {
         rise_power (yo_passive_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.00187618, 0.00165118, 0.00145004, 0.00170901, 0.00323459");
+          values ("5.24711e-05, -7.50742e-05, -0.000173699, 8.9703e-05, 0.00133607");
         }
         fall_power (yo_passive_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.0138295, 0.0133512, 0.0129176, 0.0130501, 0.0143585");
+          values ("0.0137669, 0.0134069, 0.0130818, 0.013394, 0.0149196");
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0188529;
-      rise_capacitance : 0.00638979;
-      fall_capacitance : 0.0188529;
+      capacitance : 0.0156289;
+      rise_capacitance : 0.00698499;
+      fall_capacitance : 0.0156289;
       /* internal power at D slew 0.06 ns */
       internal_power () {
         rise_power (scalar) {
-          values ("0.00743481");
+          values ("0.00290666");
         }
         fall_power (scalar) {
-          values ("0.0212");
+          values ("0.0162586");
         }
       }
       timing () {
@@ -151,18 +151,18 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.30127, 0.271362, 0.286743", \
-            "0.286743, 0.255981, 0.27478", \
-            "0.294434, 0.266235, 0.289307" \
+            "0.279907, 0.255127, 0.269653", \
+            "0.268799, 0.244019, 0.263672", \
+            "0.290161, 0.26709, 0.294434" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.103027, 0.0585938, 0.027832", \
-            "0.178223, 0.131226, 0.0953369", \
-            "0.454224, 0.404663, 0.371338" \
+            "0.0773926, 0.0457764, 0.0286865", \
+            "0.150879, 0.11499, 0.088501", \
+            "0.418335, 0.373901, 0.348267" \
           );
         }
       }
@@ -173,18 +173,18 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.285889, 0.318359, 0.595215", \
-            "0.264526, 0.296997, 0.572998", \
-            "0.267944, 0.295288, 0.562744" \
+            "0.280762, 0.310669, 0.587524", \
+            "0.269653, 0.299561, 0.577271", \
+            "0.281616, 0.307251, 0.579834" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.0799561, 0.142334, 0.361084", \
-            "0.15686, 0.220093, 0.446533", \
-            "0.426025, 0.490967, 0.759277" \
+            "0.0654297, 0.126099, 0.312378", \
+            "0.141479, 0.202148, 0.399536", \
+            "0.389282, 0.452515, 0.716553" \
           );
         }
       }
@@ -195,18 +195,18 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.0415039, 0.0799561, 0.101318", \
-            "0.126099, 0.148315, 0.141479", \
-            "0.416626, 0.406372, 0.273926" \
+            "0.0372314, 0.0765381, 0.118408", \
+            "0.120117, 0.145752, 0.159424", \
+            "0.406372, 0.408081, 0.314941" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.00634766, -0.00292969, -0.0183105", \
-            "-0.0687256, -0.0687256, -0.0823975", \
-            "-0.249023, -0.285767, -0.336182" \
+            "-0.0012207, 0.00561523, -0.00549316", \
+            "-0.0516357, -0.0559082, -0.0644531", \
+            "-0.189209, -0.243896, -0.292603" \
           );
         }
       }
@@ -217,18 +217,18 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.175537, -0.277222, -0.583984", \
-            "-0.15332, -0.255859, -0.561768", \
-            "-0.143921, -0.243042, -0.547241" \
+            "-0.0892334, -0.198608, -0.512207", \
+            "-0.0772705, -0.1875, -0.498535", \
+            "-0.0524902, -0.165283, -0.475464" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.0644531, -0.139648, -0.360107", \
-            "-0.142212, -0.216553, -0.445557", \
-            "-0.404541, -0.487427, -0.758301" \
+            "-0.0490723, -0.121704, -0.311401", \
+            "-0.125122, -0.198608, -0.39856", \
+            "-0.358398, -0.447266, -0.715576" \
           );
         }
       }
@@ -243,44 +243,44 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0714936, 0.104381, 0.155354, 0.296619, 0.676337", \
-            "0.0858953, 0.11816, 0.169177, 0.311151, 0.69148", \
-            "0.106464, 0.138611, 0.189199, 0.331284, 0.712122", \
-            "0.131873, 0.164888, 0.214616, 0.357092, 0.737595", \
-            "0.139815, 0.184968, 0.238902, 0.378233, 0.759304" \
+            "0.0966174, 0.131134, 0.183394, 0.32632, 0.707394", \
+            "0.110768, 0.144566, 0.196477, 0.339766, 0.721684", \
+            "0.133145, 0.166519, 0.218005, 0.361168, 0.743619", \
+            "0.162928, 0.195296, 0.246091, 0.389728, 0.771559", \
+            "0.181138, 0.219486, 0.270325, 0.410176, 0.792264" \
           );
         }
         rise_transition (yo_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0400603, 0.0836581, 0.154366, 0.355127, 0.899037", \
-            "0.0401507, 0.0835606, 0.154332, 0.355111, 0.899014", \
-            "0.0426836, 0.0843709, 0.154454, 0.355045, 0.898918", \
-            "0.051591, 0.0883516, 0.155997, 0.356387, 0.898632", \
-            "0.0861758, 0.116207, 0.169693, 0.357553, 0.90062" \
+            "0.0549112, 0.0973785, 0.16726, 0.367913, 0.911695", \
+            "0.0548163, 0.0973842, 0.167272, 0.367916, 0.911658", \
+            "0.0561302, 0.0982067, 0.167437, 0.367871, 0.911581", \
+            "0.0608356, 0.100215, 0.169699, 0.369617, 0.911381", \
+            "0.0908539, 0.119774, 0.17708, 0.370534, 0.914202" \
           );
         }
         cell_fall (yo_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.164052, 0.207985, 0.26542, 0.397562, 0.687682", \
-            "0.17982, 0.223298, 0.2804, 0.412181, 0.701995", \
-            "0.217993, 0.259935, 0.315983, 0.446639, 0.735397", \
-            "0.360924, 0.403167, 0.459911, 0.591889, 0.882128", \
-            "0.711313, 0.771392, 0.838375, 0.975367, 1.27083" \
+            "0.169064, 0.205176, 0.252021, 0.357588, 0.583398", \
+            "0.18446, 0.220433, 0.267139, 0.372575, 0.598303", \
+            "0.223034, 0.258664, 0.305125, 0.410331, 0.635863", \
+            "0.370947, 0.406414, 0.453482, 0.560208, 0.787449", \
+            "0.734538, 0.77964, 0.833026, 0.942599, 1.17368" \
           );
         }
         fall_transition (yo_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0903701, 0.135812, 0.198427, 0.349656, 0.695341", \
-            "0.089016, 0.134726, 0.197626, 0.349162, 0.695064", \
-            "0.0856062, 0.131342, 0.194962, 0.347516, 0.694084", \
-            "0.0900405, 0.134625, 0.197516, 0.349075, 0.694922", \
-            "0.179411, 0.210249, 0.250208, 0.370665, 0.702587" \
+            "0.102229, 0.137682, 0.18708, 0.305659, 0.572449", \
+            "0.101744, 0.137348, 0.186811, 0.305445, 0.572283", \
+            "0.100772, 0.136635, 0.18624, 0.304961, 0.571886", \
+            "0.105527, 0.13929, 0.188056, 0.306017, 0.572404", \
+            "0.185603, 0.203555, 0.233389, 0.325737, 0.578414" \
           );
         }
       }
@@ -292,44 +292,44 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.131354, 0.163579, 0.213565, 0.354019, 0.733736", \
-            "0.147681, 0.179937, 0.229936, 0.370276, 0.7498", \
-            "0.185321, 0.21758, 0.267798, 0.408384, 0.787596", \
-            "0.254588, 0.286873, 0.337123, 0.478134, 0.857361", \
-            "0.342955, 0.375277, 0.425859, 0.566944, 0.945887" \
+            "0.147419, 0.181017, 0.232412, 0.37467, 0.756249", \
+            "0.164336, 0.197924, 0.249337, 0.391571, 0.772891", \
+            "0.201104, 0.234653, 0.286105, 0.428554, 0.809748", \
+            "0.266557, 0.299914, 0.351088, 0.493692, 0.875125", \
+            "0.350334, 0.383792, 0.435324, 0.577605, 0.958595" \
           );
         }
         rise_transition (yo_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0426535, 0.0850435, 0.154868, 0.355293, 0.899021", \
-            "0.0426844, 0.0849946, 0.15485, 0.355296, 0.89902", \
-            "0.0428106, 0.0850993, 0.154883, 0.355299, 0.899025", \
-            "0.043754, 0.0854916, 0.155082, 0.35531, 0.898996", \
-            "0.047089, 0.087278, 0.156324, 0.355375, 0.898504" \
+            "0.05587, 0.0979783, 0.167573, 0.368113, 0.911729", \
+            "0.0558842, 0.0979491, 0.167563, 0.368115, 0.911728", \
+            "0.0559833, 0.0980527, 0.167597, 0.368118, 0.911728", \
+            "0.0567604, 0.0983136, 0.167624, 0.368084, 0.911717", \
+            "0.0589262, 0.100307, 0.169052, 0.367943, 0.911119" \
           );
         }
         cell_fall (yo_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.195133, 0.234974, 0.288743, 0.416155, 0.701204", \
-            "0.211765, 0.25148, 0.305265, 0.432833, 0.71804", \
-            "0.250849, 0.290387, 0.34419, 0.472014, 0.757465", \
-            "0.341846, 0.383469, 0.439159, 0.569515, 0.857641", \
-            "0.456959, 0.499559, 0.558055, 0.697572, 1.00628" \
+            "0.20362, 0.238334, 0.283501, 0.386457, 0.60975", \
+            "0.220613, 0.255242, 0.300487, 0.403627, 0.627046", \
+            "0.259304, 0.293836, 0.339194, 0.442643, 0.6663", \
+            "0.347364, 0.382989, 0.429393, 0.534521, 0.759895", \
+            "0.462113, 0.498297, 0.546318, 0.656725, 0.896573" \
           );
         }
         fall_transition (yo_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0836935, 0.126721, 0.189629, 0.343539, 0.691675", \
-            "0.0837957, 0.126799, 0.189677, 0.343593, 0.691771", \
-            "0.0839124, 0.126889, 0.189761, 0.343687, 0.691837", \
-            "0.0913055, 0.133536, 0.194976, 0.347071, 0.693788", \
-            "0.0951692, 0.140244, 0.207103, 0.37222, 0.720308" \
+            "0.0983604, 0.133919, 0.183682, 0.302889, 0.570375", \
+            "0.0985102, 0.13401, 0.183778, 0.302975, 0.570458", \
+            "0.0986473, 0.134136, 0.183884, 0.303061, 0.570517", \
+            "0.104629, 0.138984, 0.18715, 0.304728, 0.571372", \
+            "0.109164, 0.144349, 0.195106, 0.320665, 0.591057" \
           );
         }
       }
@@ -339,22 +339,22 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0212627, 0.0214176, 0.0214992, 0.0215372, 0.0215308", \
-            "0.0210755, 0.0212033, 0.0212897, 0.0213591, 0.0213763", \
-            "0.0213405, 0.0214523, 0.021542, 0.0216366, 0.0216747", \
-            "0.0224446, 0.0225696, 0.0226662, 0.022786, 0.0228576", \
-            "0.0261225, 0.0262895, 0.0264159, 0.0265528, 0.0266504" \
+            "0.0201399, 0.0203606, 0.0205393, 0.020713, 0.02081", \
+            "0.0200497, 0.0202333, 0.0203953, 0.020587, 0.0207163", \
+            "0.0202341, 0.0203841, 0.0205281, 0.0207252, 0.0208829", \
+            "0.0209092, 0.0210204, 0.0211358, 0.021314, 0.0214898", \
+            "0.0235746, 0.023751, 0.0238952, 0.0240824, 0.024267" \
           );
         }
         fall_power (yo_power_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0388062, 0.0389348, 0.0390634, 0.0391965, 0.039245", \
-            "0.0392399, 0.0393619, 0.0394861, 0.0396215, 0.0396752", \
-            "0.04179, 0.0419009, 0.0420174, 0.0421569, 0.0422214", \
-            "0.0490544, 0.0490914, 0.0491686, 0.049294, 0.0493623", \
-            "0.0628728, 0.0627016, 0.0626011, 0.0625378, 0.0624642" \
+            "0.0348414, 0.0350515, 0.0352446, 0.0354451, 0.0355671", \
+            "0.0351793, 0.035379, 0.0355659, 0.0357681, 0.035895", \
+            "0.0369262, 0.0371078, 0.0372852, 0.0374944, 0.0376356", \
+            "0.043116, 0.043209, 0.0433405, 0.0435426, 0.0437051", \
+            "0.0545302, 0.0544056, 0.0543352, 0.054314, 0.0543236" \
           );
         }
       }

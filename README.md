@@ -7,7 +7,26 @@ edge, energy and area once layout parasitics are in (the specification).
 ## Two commands
 
     make          # build the library: cell GDS, LEF, Liberty (typ, slow), datasheet, the routed block, reports
-    make test     # run every sign-off gate; this is what .ci/run runs
+    make test     # run every sign-off gate
+
+`make` draws each cell of `cells/yo_*/` into `build/<cell>/<cell>.gds`, writes
+its LEF (and the site LEF), characterises it at typ and slow into Liberty and
+the Verilog specify block, writes its datasheet, runs the routed block
+(`python -m yokededge.block`) and writes the storage-node report. It rewrites
+the committed views (`cells/<cell>/`, `cells/yo_dh_site.lef`, `reports/`) and
+keeps a copy of each fresh LEF and Liberty under `build/lef/` and
+`build/charlib/<cell>/` with a digest of the sources it was made from. Each
+step prints the cell and the stage; the characterisation prints its progress
+(cell, corner, stage, pieces done of the total, ngspice runs so far).
+
+`make test` runs the gates. A gate that compares a committed view with a
+regenerated one reads the committed side from git (the commit under test,
+`HEAD`), never from the work tree that `make` rewrote, and takes the
+regenerated side from `build/` when `make` built it from the sources now in
+the work tree; otherwise it regenerates the view itself (so `make test` alone
+also works, only slower). The datasheet gate writes the datasheet afresh from
+the commit's own CDL, LEF and Liberty, also read from git. `.ci/run` runs both on its clean clone, `make` and
+then `make test`, and fails when either fails.
 
 `make corners` runs the corners that CI does not (fast, sf, fs, slowcold of the
 specification, section 1.3): the simulation gate and storage-node report at each
@@ -17,8 +36,8 @@ Both set up what they need on a fresh machine of the project's kind (a Python
 venv in `.venv` from `$PYTHON_EXE` with the packages of `requirements.txt`);
 the EDA tools and the kit come with the machine (`$PDK_ROOT`, `$FLOW_HOME`,
 `$PYTHON_EXE`). `.ci/run` also installs the system packages the gates call,
-then runs `make test`, prints the list of what is unmet (`UNMET.md`) and its
-own wall time.
+then runs `make` and `make test`, prints the list of what is unmet (`UNMET.md`)
+and its own wall time.
 
 ## What is here
 
@@ -33,22 +52,44 @@ own wall time.
 Adding a cell means writing `cells/<cell>/<cell>.cdl` and `cells/<cell>/layout.py`;
 the stages derive the rest.
 
-## The cell template
+## The cell template (v2)
 
 Double-height cells on the project's SITE `yo_dh` (0.48 x 7.56 um): VSS rails at
-the bottom and top edges, VDD in the middle, wells, implants and tap strips as in
-the kit's cells (`yokededge/template.py`). In each half the NMOS row sits next to
-the VSS rail, the PMOS row next to the VDD rail, and four Metal1 tracks run
-between them; Metal2 runs vertically, and carries the nets that cross between the
-halves. Signal pins are Metal1 shapes that each cover a point of the kit's
-Metal2 routing grid (x = 0.48 i). Every drawn width, space and enclosure comes
-from the rule table, which a test compares with the kit's DRC decks.
+the bottom and top edges, VDD in the middle, each 0.44 um wide over the whole
+cell and never cut; wells, implants and tap strips as in the kit's cells
+(`yokededge/template.py`). In each half the NMOS row sits next to the VSS rail
+and the PMOS row above the NWell edge; devices are chains of shared diffusions
+at the contacted gate pitch (`yokededge/draw.py`).
+
+Wiring inside a cell uses GatPoly and Metal1 only (the specification, section
+2.6): no cell holds a shape on Via1, Metal2 or above, and no LEF holds an
+obstruction above Metal1, so every Metal2 track over a cell is free for the
+router and the platform's power grid may drop its via stacks onto any rail.
+A net that passes between the halves crosses the middle rail in GatPoly: a
+vertical GatPoly line through a gap in the NWell tie strip under the rail
+(GatPoly width plus Gat.d on each side), placed on a tap contact position.
+The wiring is found by the project's own maze router (`yokededge/route.py`,
+Metal1 and GatPoly joined by Cont, keep-outs from the rule table, negotiated
+rounds with a fixed order, so the same inputs give the same wiring).
+
+The tap rule every cell of N sites keeps (served kit rules: LU.a, LU.d,
+LU.d1): N substrate-tap contacts under each VSS rail at x = 0.24 + 0.48 i;
+under the VDD rail a tie contact at every such x except where a crossing
+stands, crossings at least 0.96 um apart and at most floor(N / 2) of them, so
+that every tie segment holds a contact and the cell holds at least
+ceil(N / 2). `tests/test_template.py` checks it on every cell, with the kit's
+DRC deck (`tests/test_drc.py`: a copy without tie contacts fails LU.a).
+
+Signal pins are Metal1 shapes that each hold, centred on a Metal2 track of the
+kit's technology LEF (x = 0.48 i), the Metal1 pad of its Via1. Every drawn
+width, space and enclosure comes from the rule table, which a test compares
+with the kit's DRC decks.
 
 ## The cells
 
 | cell | what | size | status |
 |---|---|---|---|
-| yo_detff_yu12_1 | Yu's 12-transistor DETFF with one local clock inverter (14 devices) | 6.72 x 7.56 um (50.80 um2) | DRC and LVS clean, extracted netlist captures on both edges at 1 Gb/s at typ and slow, LEF, Liberty typ and slow, routed in the block |
+| yo_detff_yu12_1 | Yu's 12-transistor DETFF with one local clock inverter (14 devices) | 6.24 x 7.56 um (47.17 um2, 13 sites) | template v2 (GatPoly and Metal1 only); DRC and LVS clean, extracted netlist captures on both edges at 1 Gb/s at typ and slow, LEF, Liberty typ and slow, routed in the block under the platform's power grid; 10 sites not reached (`UNMET.md`) |
 
 The other cells of the specification, section 4, are on the list of what is unmet.
 
@@ -57,12 +98,13 @@ The other cells of the specification, section 4, are on the list of what is unme
 | view or gate | made by | checked by |
 |---|---|---|
 | rule table | `yokededge/rules.csv` | `tests/test_rule_table.py`: every row against the kit's DRC deck files |
+| template v2 | `yokededge/template.py`, `yokededge/route.py` | `tests/test_template.py` (`yokededge/templategate.py`): no shape on Via1, Metal2 or above, no LEF obstruction above Metal1, rails whole, the tap rule, every pin reachable from a Metal2 track |
 | GDS | `python -m yokededge.layout <cell>` | `tests/test_drc.py` (kit `run_drc.py --no_density`, cell and abutment array), `tests/test_lvs.py` (kit `run_lvs.py`, the cell bound by position under a labelled top), `tests/test_originality.py` (XOR against every kit cell) |
 | extracted netlist | `yokededge/extract.py` (Magic with the kit's magicrc) | `tests/test_extraction.py`; `tests/test_simulation.py` runs it in ngspice at typ and slow against the Verilog model in Icarus |
 | LEF | `python -m yokededge.lef <cell>` | `tests/test_lef.py`: committed equals regenerated, pins on drawn metal |
 | Liberty, Verilog specify | `python -m yokededge.charlib <cell> --write` | `tests/test_liberty.py`: committed within 1% or 0.5 ps of a fresh run, one arc by an independent bench, OpenSTA and Yosys reads; `tests/test_liberty_xcheck.py`: one entry of every type (delays, transitions, setup, hold, pulse width, pin capacitance, leakage, internal power) against benches written apart from charlib |
 | datasheet | `python -m yokededge.datasheet <cell>` | `tests/test_datasheet.py`: committed equals regenerated; the paper's core device count |
-| block | `python -m yokededge.block` (ORFS, `block/`) | `tests/test_block.py`, `tests/test_constraints.py`: row pairs, DRC, LVS, STA at typ and slow under the specification, section 8 |
+| block | `python -m yokededge.block` (ORFS, `block/`, the platform's power grid unmodified; writes `build/block/built.json`, the record of its results with a digest of the block's sources) | `tests/test_block.py`, `tests/test_constraints.py`, on the results `make` built while that record matches the sources and the result files, else on a flow run of their own, every verdict decided afresh: row pairs; from the routed database, at least two DETFFs on whose rails a TopMetal1 stripe's via stack lands, and OpenROAD's `check_power_grid` on VDD and VSS; DRC, LVS, STA at typ and slow under the specification, section 8 |
 | report of section 4.1 | `make reports` | `reports/yo_detff_yu12_1_storage_nodes.md` |
 
 Extraction uses Magic: it is installed with the kit's set-up and extracts a cell
@@ -76,7 +118,6 @@ side of more capacitance.
 
 - The kit ships one interconnect RC set (typical); every corner pairs with it
   (the specification, section 1.3). This is a limit of the kit, written down here.
-- The cells carry Metal2 across their middle VDD rail, so the block's power grid
-  (`block/pdn.tcl`) joins the Metal1 rails at the core ring and has no stripes
-  over the core; see `UNMET.md`.
+- The block uses the platform's power grid unchanged (its pdn.tcl, with
+  TopMetal1 stripes over the core and via stacks down to the cells' rails).
 - What is not yet built or met is in `UNMET.md`, with its reason.

@@ -14,7 +14,7 @@ capturing edge. 'Held': the highest and lowest level while the node holds the 1.
 
 | corner | VDD (V) | node | through the pass device (V) | held, max (V) | held, min (V) | gate |
 |---|---|---|---|---|---|---|
-| typ | 1.20 | N1 | 1.135 | 1.230 | 1.164 | pass |
-| typ | 1.20 | N3 | 1.126 | 1.207 | 1.151 | pass |
-| slow | 1.08 | N1 | 0.532 | 1.102 | 0.530 | pass |
-| slow | 1.08 | N3 | 0.524 | 1.084 | 0.498 | pass |
+| typ | 1.20 | N1 | 1.188 | 1.223 | 1.122 | pass |
+| typ | 1.20 | N3 | 1.168 | 1.226 | 1.147 | pass |
+| slow | 1.08 | N1 | 0.552 | 1.095 | 0.563 | pass |
+| slow | 1.08 | N3 | 0.546 | 1.092 | 0.537 | pass |

@@ -7,24 +7,37 @@ extracted netlist) at a CLK slew of 0.15 ns (20-80%) and a Q load of 0.0115 pF.
 | item | value |
 |---|---|
 | devices | 14 in the cell; its subcircuits: yo_detff_yu12_core: 12 |
-| size | 6.72 x 7.56 um (50.80 um2), site yo_dh |
+| size | 6.24 x 7.56 um (47.17 um2), site yo_dh |
 | pins | Q, CLK, D, VDD, VSS |
+
+Density: area per device beside the kit's flip-flop and latch (sizes from the
+kit's LEF, device counts from the kit's CDL).
+
+| cell | devices | size (um) | area (um2) | um2 a device |
+|---|---|---|---|---|
+| yo_detff_yu12_1 | 14 | 6.24 x 7.56 | 47.17 | 3.37 |
+| sg13g2_dfrbpq_1 | 32 | 12.96 x 3.78 | 48.99 | 1.53 |
+| sg13g2_dlhq_1 | 18 | 8.16 x 3.78 | 30.84 | 1.71 |
+
+Densest of these: sg13g2_dfrbpq_1 (1.53 um2 a device); least dense:
+yo_detff_yu12_1 (3.37 um2 a device). yo_detff_yu12_1 takes 3.37 um2 a device,
+2.20 times the densest, above the 2.6 um2 a device of the specification, section 2.7.
 
 | figure | typ | slow |
 |---|---|---|
-| CLK rising to Q rise (ps) | 189.2 | 287.6 |
-| CLK rising to Q fall (ps) | 316.0 | 527.4 |
-| CLK falling to Q rise (ps) | 267.8 | 392.0 |
-| CLK falling to Q fall (ps) | 344.2 | 564.9 |
-| Q rise transition after CLK rising (ps) | 154.5 | 243.5 |
-| Q fall transition after CLK rising (ps) | 195.0 | 388.5 |
-| setup to CLK rising (ps) | 256.0 | 526.0 |
-| setup to CLK falling (ps) | 297.0 | 532.8 |
-| hold after CLK rising (ps) | 148.3 | 171.4 |
-| hold after CLK falling (ps) | -216.6 | -253.3 |
-| CLK capacitance (fF) | 9.66 | 9.32 |
-| D capacitance (fF) | 18.85 | 17.92 |
-| leakage over input states, least / mean / most (nW) | 0.30 / 10.10 / 49.66 | 1.01 / 8.52 / 37.38 |
+| CLK rising to Q rise (ps) | 218.0 | 331.4 |
+| CLK rising to Q fall (ps) | 305.1 | 501.7 |
+| CLK falling to Q rise (ps) | 286.1 | 422.7 |
+| CLK falling to Q fall (ps) | 339.2 | 555.7 |
+| Q rise transition after CLK rising (ps) | 167.4 | 264.4 |
+| Q fall transition after CLK rising (ps) | 186.2 | 366.8 |
+| setup to CLK rising (ps) | 244.0 | 494.4 |
+| setup to CLK falling (ps) | 299.6 | 529.4 |
+| hold after CLK rising (ps) | 145.8 | 165.4 |
+| hold after CLK falling (ps) | -187.5 | -224.2 |
+| CLK capacitance (fF) | 8.83 | 8.49 |
+| D capacitance (fF) | 15.63 | 14.64 |
+| leakage over input states, least / mean / most (nW) | 0.26 / 7.83 / 34.93 | 1.09 / 6.40 / 25.04 |
 
 Beside it, the kit's sg13g2_dfrbpq_1 (rising edge only, its Liberty interpolated at the same point):
 
