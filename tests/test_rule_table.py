@@ -53,7 +53,7 @@ def test_lowered_spacing_patch_is_rejected(tmp_path):
     assert "deliberate test bug" in head
     subprocess.run([kit.tool("patch"), "-p1", "--batch", "-s", "-i", str(FAULT)], cwd=root, check=True)
     bad = rules.check(root / "yokededge" / "rules.csv")
-    assert len(bad) == 1 and bad[0].startswith("m1_space (M1.b)")
+    assert len(bad) == 1 and bad[0].startswith("poly_tie_space (Gat.d)")
 
 
 @pytest.mark.parametrize("delta,fails", [(-0.005, True), (0.0, False), (0.005, False)])

@@ -616,20 +616,30 @@ def _router_for(canvas, bound) -> Router:
     return router
 
 
-def _plan_key(canvas, bound, order: list) -> str:
-    """Digest of everything the wiring depends on: this module's text, the rule
-    table values, the cell's size, the plan (Activ, Cont, every net's shapes)
-    and the order."""
+ROUTER_RULES = ("m1_width", "m1_space", "poly_width", "poly_space", "cont_size", "cont_space",
+                "cont_poly_enc", "m1_cont_endcap", "poly_activ_space", "cont_poly_activ_space",
+                "activ_space", "m1_wide_space", "m1_wide_width", "m1_area", "poly_area")
+
+
+def _plan_key(router: Router, order: list) -> str:
+    """Digest of everything the wiring depends on, as the router sees it: this
+    module's text, the rule values it uses, its grid maps (keep-outs of the
+    fixed shapes, Activ and Cont blocks, the cell's edges), each net's
+    terminals and the order. A change that leaves all of these as they are
+    (a shape moved within one grid step where no wire may go anyway) gives the
+    same wiring, and the same digest."""
     import hashlib
     h = hashlib.sha256()
     h.update(open(__file__, "rb").read())
-    h.update(repr(sorted(vars(canvas.r).items())).encode())
-    h.update(repr((bound.width(), bound.height(), list(order))).encode())
-    plan = canvas.plan
-    h.update(repr(sorted(str(b) for b in plan.activ)).encode())
-    h.update(repr(sorted(str(b) for b in plan.conts)).encode())
-    for d in (plan.nets, plan.fixed):
-        h.update(repr(sorted((n, sorted((L, str(b)) for L, b in v)) for n, v in d.items())).encode())
+    h.update(repr([(k, getattr(router.r, k)) for k in ROUTER_RULES]).encode())
+    h.update(repr((router.width, router.height, list(order))).encode())
+    for arrs in (router.fix_wire, router.fix_pad, router.edge_block):
+        for L in (M1, POLY):
+            h.update(np.ascontiguousarray(arrs[L]).tobytes())
+    for a in (router.poly_block, router.cont_block, router.via_edge):
+        h.update(np.ascontiguousarray(a).tobytes())
+    for name in sorted(router.nets):
+        h.update(repr((name, [(L, str(b)) for L, b in router.nets[name].terminals])).encode())
     return h.hexdigest()
 
 
@@ -765,10 +775,10 @@ def route_canvas(canvas, order: list, pins: dict | None = None) -> dict:
     bound = db.Region(canvas.cell.begin_shapes_rec(canvas.li["prBoundary"])).bbox()
     if bound.empty():
         raise RouteError("the cell has no prBoundary: draw the frame first")
-    key = _plan_key(canvas, bound, order)
+    router = _router_for(canvas, bound)
+    key = _plan_key(router, order)
     wiring = _from_cache(key)
     if wiring is None:
-        router = _router_for(canvas, bound)
         try:
             router.route(list(order))
         finally:

@@ -74,7 +74,8 @@ def tap_positions(width: int) -> list[int]:
 
 
 def crossing_gap(rules) -> int:
-    return rules.poly_width + 2 * rules.poly_activ_space
+    """Width of the gap in the NWell tie strip around a crossing's GatPoly."""
+    return rules.poly_width + 2 * rules.poly_tie_space
 
 
 def check_crossings(width: int, xs: list[int]):
