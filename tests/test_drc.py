@@ -298,16 +298,8 @@ def test_missing_kit_raises(monkeypatch, scratch):
 
 def _template_plant(name: str):
     """A planted case of tests/cases/template_faults/ (the template gate's)."""
-    import importlib.util
-    path = CASES / "template_faults" / name
-    if not path.is_file():
-        raise AssertionError(f"planted case missing: {path}")
-    if not any("deliberate test bug" in ln.lower() for ln in path.read_text().splitlines()[:3]):
-        raise AssertionError(f"{name}: its first lines do not say it is a deliberate test bug")
-    spec = importlib.util.spec_from_file_location(f"template_fault_{path.stem}", path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    from conftest import load_plant
+    return load_plant(CASES / "template_faults" / name)
 
 
 def _tie_contacts(gds: Path) -> list[int]:

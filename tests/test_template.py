@@ -62,17 +62,10 @@ PTAP_XS = [template.TAP_CONT_X0 + template.SITE_W * i for i in range(PROBE_SITES
 
 
 def plant(name: str):
-    """A module of tests/cases/template_faults/, after checking that its first
-    lines say it is a deliberate test bug."""
-    path = PLANTS / name
-    if not path.is_file():
-        raise AssertionError(f"planted case missing: {path}")
-    if not any("deliberate test bug" in ln.lower() for ln in path.read_text().splitlines()[:3]):
-        raise AssertionError(f"{name}: its first lines do not say it is a deliberate test bug")
-    spec = importlib.util.spec_from_file_location(f"template_fault_{path.stem}", path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    """A module of tests/cases/template_faults/ (conftest.load_plant checks that
+    its first lines say it is a deliberate test bug)."""
+    from conftest import load_plant
+    return load_plant(PLANTS / name)
 
 
 def kinds(violations) -> set:
