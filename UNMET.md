@@ -33,7 +33,7 @@ nor listed here.
 | target: four of five central cells capture on both edges at slow, 1 Gb/s | 10.2 | not met | only one central cell is built |
 | phase-2 leakage comparison | 4.2 | not built | phase 2 |
 | block with every row cell and a domino chain | 7.7 | not met | the block holds yo_detff_yu12_1 (32 instances) and kit cells only; the other row cells and the domino cells are not built |
-| yo_detff_yu12_1 at 10 sites and at most 2.6 um2 a device | 2.7 | not met | the cell is drawn at 13 sites (6.24 x 7.56 um, 47.17 um2, 3.37 um2 a device for 14 devices; the kit's sg13g2_dfrbpq_1 has 1.53). With every inner net on GatPoly and Metal1 only and D, X, CLK and CLKB crossing the middle rail in GatPoly (template v2), the project's router (yokededge/route.py) joined no placement tried at 10, 11 or 12 sites: the lower half carries four nets (CLK, CLKB, N3, N4) along most of its width, and every placement left two to six pairs of nets meeting after 80 negotiated rounds. A denser placement (the latch inverters without their PMOS in line, the clock inverter in the other half) or a hand-drawn wiring of the lower half is the next step |
+| yo_detff_yu12_1 at 10 sites and at most 2.6 um2 a device | 2.7 | not met | the cell is drawn at 13 sites (6.24 x 7.56 um, 47.17 um2, 3.37 um2 a device for 14 devices; the kit's sg13g2_dfrbpq_1 has 1.53). With every inner net on GatPoly and Metal1 only and D, X, CLK and CLKB crossing the middle rail in GatPoly (template v2), the project's router (yokededge/route.py) as it stands joined none of the placements tried at 10, 11 or 12 sites: each still had one to six pairs of nets meeting when stopped, after 20 to 80 negotiated rounds (an earlier version of the router joined one 11-site placement, but its wiring broke the width and spacing rules). The lower half carries four nets (CLK, CLKB, N3, N4) along most of its width. A denser placement (the latch inverters without their PMOS in line, the clock inverter in the other half) or a hand-drawn wiring of the lower half is the next step |
 | margin of yo_detff_yu12_1 at slow, 1 Gb/s | 5.3, 10.2 | thin | not measured on the template v2 layout by a bench; its sizing runs (the simulation gate's gate_mix stimulus at slow on this layout's extracted netlist, device widths scaled in the netlist) showed the margin: MN7 at 2.40 um lost bits where 2.88 um holds, and MP3/MP4 hold between 0.50 and 0.65 um (0.40 um lost bits at typ and slow, 0.80 um at slow). The bench of section 5.3 will measure the maximum data rate |
 | D internal power over slew | 6 | not built | one value at a D slew of 0.06 ns |
 | max_capacitance on Q | 6 | not built | no limit written; loads above 0.08 pF are extrapolated by the tools |
