@@ -1,7 +1,11 @@
 # yokededge: build the library (cells, views, block, reports) and run its gates.
 #   make          build everything into build/ and refresh the committed views
 #                 (cells/<cell>/: LEF, Liberty typ and slow, Verilog specify,
-#                 datasheet; cells/yo_dh_site.lef; reports/); .ci/run runs it
+#                 datasheet; cells/yo_dh_site.lef; reports/, among them the
+#                 bench's figures and the ranking); .ci/run runs it
+#   make bench    the bench of the specification, section 5, on every cell and
+#                 the kit's sg13g2_dfrbpq_1 at typ and slow (reports/bench/,
+#                 reports/<cell>_bench.md, reports/ranking.md)
 #   make test     run every sign-off gate; .ci/run runs it after make. Gates
 #                 compare the committed views read from git (HEAD) with what make
 #                 built under build/ (build/lef/, build/charlib/), and regenerate
@@ -23,10 +27,11 @@ CELLS := $(patsubst cells/%/,%,$(wildcard cells/yo_*/))
 TESTS := tests/test_rule_table.py tests/test_template.py tests/test_drc.py tests/test_lvs.py \
          tests/test_extraction.py tests/test_simulation.py tests/test_lef.py \
          tests/test_originality.py tests/test_constraints.py tests/test_block.py \
-         tests/test_liberty.py tests/test_liberty_xcheck.py tests/test_datasheet.py tests/test_unmet.py
+         tests/test_liberty.py tests/test_liberty_xcheck.py tests/test_bench.py tests/test_bench_xcheck.py \
+         tests/test_datasheet.py tests/test_unmet.py
 
-.PHONY: all venv cells views block reports test corners clean
-all: cells views block reports
+.PHONY: all venv cells views bench datasheets block reports test corners clean
+all: cells views bench datasheets block reports
 
 $(PY):
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
@@ -43,6 +48,14 @@ cells: $(PY)
 views: cells
 	for c in $(CELLS); do echo "== $$c: lef"; $(PY) -m yokededge.lef $$c || exit 1; done
 	for c in $(CELLS); do echo "== $$c: charlib (typ, slow)"; $(PY) -m yokededge.charlib $$c --write || exit 1; done
+
+# The bench (the specification, section 5): one ngspice session per cell and
+# corner, side by side; each prints when it is done (sessions done of the total).
+bench: cells
+	@echo "== bench: $(CELLS) sg13g2_dfrbpq_1 at typ and slow"
+	$(PY) -m yokededge.bench
+
+datasheets: views bench
 	for c in $(CELLS); do echo "== $$c: datasheet"; $(PY) -m yokededge.datasheet $$c || exit 1; done
 
 block: views
@@ -58,8 +71,9 @@ test: $(PY)
 	$(PY) -m pytest -v -p no:cacheprovider $(TESTS)
 
 # The corners of the specification, section 1.3, that CI does not run: the
-# simulation gate and the storage-node report at each, and Liberty at fast, sf
-# and fs into build/charlib/ (not committed; see UNMET.md). A corner whose
+# simulation gate and the storage-node report at each, Liberty at fast, sf
+# and fs into build/charlib/ (not committed; see UNMET.md), and the bench at
+# all four (reports/bench/, the reports and the ranking gain those corners). A corner whose
 # simulation gate fails is written in the report, and make goes on.
 corners: cells
 	for c in $(CELLS); do \
@@ -68,6 +82,8 @@ corners: cells
 	    || echo "$$c: the simulation gate failed at a corner (reports/$${c}_corners.md)"; \
 	  $(PY) -m yokededge.charlib $$c --corner fast --corner sf --corner fs || exit 1; \
 	done
+	@echo "== bench: $(CELLS) sg13g2_dfrbpq_1 at fast, sf, fs and slowcold"
+	$(PY) -m yokededge.bench --corner fast --corner sf --corner fs --corner slowcold
 
 clean:
 	rm -rf build

@@ -155,3 +155,33 @@ def test_datasheet_holds_density():
     assert "| sg13g2_dfrbpq_1 | 32 | 12.96 x 3.78 | 48.99 | 1.53 |" in text
     assert "| sg13g2_dlhq_1 | 18 | 8.16 x 3.78 | 30.84 | 1.71 |" in text
     assert re.search(rf"^\| {CELL} \| 14 \| [0-9.]+ x 7\.56 \| [0-9.]+ \| [0-9.]+ \|$", text, re.M), text
+
+
+# ---------------------------------------------------------------- bench figures (the specification, section 5.3)
+
+def test_datasheet_holds_bench_figures():
+    text = kit.committed_text(f"cells/{CELL}/{CELL}_datasheet.md")
+    for label in ("D-Q delay, mean", "maximum data rate (Gb/s)", "maximum clock frequency", "PDP at activity 0.5",
+                  "energy per captured bit, 00000000", "energy per captured bit, 10101010", "Section 5.6 (bench truth)"):
+        assert label in text, label
+
+
+def test_datasheet_needs_its_bench_figures(tmp_path):
+    d = datasheet.committed_views(CELL)
+    copy = tmp_path / CELL
+    shutil.copytree(d, copy)
+    (copy / "bench" / f"{CELL}_slow.json").unlink()
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.text(CELL, copy)
+
+
+def test_datasheet_bench_figure_moved_differs(tmp_path):
+    import json
+    d = datasheet.committed_views(CELL)
+    copy = tmp_path / CELL
+    shutil.copytree(d, copy)
+    p = copy / "bench" / f"{CELL}_typ.json"
+    res = json.loads(p.read_text())
+    res["rate"]["gbps"] *= 1.02
+    p.write_text(json.dumps(res))
+    assert datasheet.text(CELL, copy) != kit.committed_text(f"cells/{CELL}/{CELL}_datasheet.md")

@@ -2,8 +2,10 @@
 committed views: device counts from the hand-written CDL, size from the LEF,
 timing, capacitance and leakage from the Liberty files of the CI corners, and
 the kit's sg13g2_dfrbpq_1 beside it at the same table point (interpolated in
-the kit's Liberty). Bench figures of the specification, section 5.3, are not
-in it yet (see UNMET.md).
+the kit's Liberty), and the bench figures of the specification, section 5.3,
+from the bench's committed JSON files (reports/bench/<cell>_<corner>.json,
+written by `python -m yokededge.bench`), with the section 5.6 verdict read
+from the kit flip-flop's files beside them.
 
 Density (the specification, section 2.7): the cell's area (LEF SIZE) per
 device (the total device count of its CDL) beside the kit's sg13g2_dfrbpq_1
@@ -190,18 +192,69 @@ def _kit(corner: str) -> dict:
 
 
 VIEWS = ("{cell}.cdl", "{cell}.lef") + tuple(f"{{cell}}_{c}.lib" for c in kit.CI_CORNERS)
+BENCH_DIR = kit.ROOT / "reports" / "bench"
 
 
 def committed_views(cell: str) -> Path:
     """The views the datasheet is written from, as committed (HEAD), in
-    build/committed/HEAD/cells/<cell>/; returns that folder."""
+    build/committed/HEAD/cells/<cell>/, the bench's JSON files of the cell and
+    of the kit's flip-flop in its subfolder bench/; returns that folder."""
     paths = [kit.committed_file(f"cells/{cell}/{v.format(cell=cell)}") for v in VIEWS]
+    bench = paths[0].parent / "bench"
+    bench.mkdir(exist_ok=True)
+    for name in (cell, KIT_FF):
+        for c in kit.CI_CORNERS:
+            rel = f"reports/bench/{name}_{c}.json"
+            (bench / f"{name}_{c}.json").write_text(kit.committed_text(rel))
     return paths[0].parent
 
 
+def bench_lines(cell: str, bench_dir: Path) -> list[str]:
+    """The datasheet's bench section from the JSON files in bench_dir."""
+    import json
+    from . import benchtruth
+    res = {}
+    for name in (cell, KIT_FF):
+        for c in kit.CI_CORNERS:
+            p = Path(bench_dir) / f"{name}_{c}.json"
+            if not p.is_file():
+                raise DatasheetError(f"no bench figures {p}: run `python -m yokededge.bench`")
+            res[(name, c)] = json.loads(p.read_text())
+    mine = [res[(cell, c)] for c in kit.CI_CORNERS]
+    fmt = lambda x, f="{:.1f}": "none" if x is None else f.format(x)
+    lines = ["Bench (the specification, section 5; `python -m yokededge.bench`, extracted netlist,",
+             "sg13g2_buf_1 drivers, 11.5 fF): full figures in reports/" + cell + "_bench.md.", "",
+             "| figure | " + " | ".join(kit.CI_CORNERS) + " |", "|---|" + "---|" * len(kit.CI_CORNERS)]
+
+    def row(label, get, f="{:.1f}"):
+        lines.append(f"| {label} | " + " | ".join(fmt(get(r), f) for r in mine) + " |")
+    row("D-Q delay, mean of the minimum per edge and Q direction (ps)", lambda r: r["dq_mean_ps"])
+    row("maximum data rate (Gb/s)", lambda r: r["rate"]["gbps"], "{:.3f}")
+    row("  set by (stream/first edge)", lambda r: r["rate"]["set_by"], "{}")
+    row("  maximum clock frequency (GHz)", lambda r: r["rate"]["f_clk_ghz"], "{:.3f}")
+    row("power at activity 0.5, cell + local clock and data (uW)", lambda r: r["power"]["11001100"]["total_uw"], "{:.2f}")
+    row("PDP at activity 0.5 (fJ)", lambda r: r["pdp_fj"], "{:.2f}")
+    for p, a in (("00000000", "0"), ("11111111", "0"), ("11001100", "0.5"), ("10101010", "1")):
+        row(f"energy per captured bit, {p} (a={a}) (fJ)", lambda r, p=p: r["power"][p]["energy_fj_per_bit"], "{:.2f}")
+    try:
+        rows = benchtruth.verdict({c: res[(KIT_FF, c)] for c in benchtruth.CORNERS},
+                                  {c: benchtruth.kit_liberty_text(c) for c in benchtruth.CORNERS})
+        met = all(r.ok for r in rows)
+        worst = max(rows, key=lambda r: (abs(r.ratio - 1), r.corner, r.qdir))
+        lines += ["", ("Section 5.6 (bench truth) is met" if met else "Section 5.6 (bench truth) is NOT met") +
+                  f": on the kit's {KIT_FF} the bench's CLK-Q is at most {abs(worst.ratio - 1) * 100:.1f}% from the",
+                  f"kit's Liberty ({worst.corner}, Q {worst.qdir}); the limit is 10%." +
+                  ("" if met else " Until it is met these figures are not read as results.")]
+    except benchtruth.TruthError as e:
+        lines += ["", f"Section 5.6 (bench truth) not decided: {e}."]
+    return lines
+
+
 def text(cell: str, cell_dir: Path | None = None) -> str:
-    """The datasheet of `cell` from the views in cell_dir (default cells/<cell>/)."""
+    """The datasheet of `cell` from the views in cell_dir (default cells/<cell>/)
+    and the bench's JSON files (cell_dir/bench/, default reports/bench/)."""
     d = Path(cell_dir) if cell_dir else kit.cell_dir(cell)
+    bench_dir = (d / "bench") if cell_dir else BENCH_DIR
     counts = cdl_counts(d / f"{cell}.cdl", cell)
     macro = lef.read_lef(d / f"{cell}.lef")["macros"].get(cell)
     if macro is None:
@@ -248,8 +301,7 @@ def text(cell: str, cell_dir: Path | None = None) -> str:
               f"| area (um2) | " + " | ".join(f"{k['area']:.2f}" for k in kits.values()) + " |",
               "", "Setup and hold are the larger of the D-rising and D-falling entries at the constraint",
               "table point nearest the slew above, for both D and CLK slews; a negative hold lets D",
-              "change before the edge. Bench figures (D-Q delay, power, energy per bit, maximum data",
-              "rate) are not yet in the datasheet: see UNMET.md.", ""]
+              "change before the edge.", "", *bench_lines(cell, bench_dir), ""]
     return "\n".join(lines)
 
 

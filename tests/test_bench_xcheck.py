@@ -1,0 +1,232 @@
+"""Independent cross-check of the bench figures (the specification, sections
+5.1 to 5.4 and 5.6): yokededge/benchx.py, written apart from
+yokededge/bench.py, reruns every figure of build/bench/<cell>/<corner>/bench.json
+with decks of its own and compares (CLK-Q and CLK slew within 1% or 1 ps, D-Q
+minima within 2% or 2 ps on a fixed grid of D arrivals, power parts, total and
+energy per bit within 3%, PDP within 5%, the data rate placed within one
+bisection step).
+
+Planted faults: tests/cases/bench_faults/*.patch are unified diffs against
+yokededge/bench.py, each a deliberate test bug. A copy of bench.py with the
+patch applied (by `patch`) is imported as its own module and its
+parse(log_text, cell, corner) reads the saved session log
+build/bench/<cell>/<corner>/bench.log; its figures must fail the comparison,
+on a row of the figure the patch's `expect-fail:` header line names, while the
+unpatched parse on the same log passes."""
+import importlib.util
+import json
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from yokededge import bench, benchx, kit
+
+CASES = [(cell, corner) for cell in ("yo_detff_yu12_1", "sg13g2_dfrbpq_1") for corner in ("typ", "slow")]
+FAULTS = kit.ROOT / "tests" / "cases" / "bench_faults"
+BENCH_PY = kit.ROOT / "yokededge" / "bench.py"
+# Planted faults run on every (cell, corner) pair; a patch that can have no
+# effect on a single-edge cell (the rise/fall edge swap: it has no falling
+# capturing edge; the shortest stream: it has one stream) says so with
+# `cells: detff`, and on such a cell the test checks that the parse is unchanged.
+PLANT_CASES = CASES
+
+
+def bench_dir(cell, corner) -> Path:
+    return kit.BUILD / "bench" / cell / corner
+
+
+def bench_json(cell, corner) -> Path:
+    """The bench's figures as `make` left them when made from the sources in
+    the work tree; otherwise the bench runs here first (bench.built_or_run)."""
+    bench.built_or_run([cell], [corner])
+    path = bench_dir(cell, corner) / "bench.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing after the bench ran")
+    return path
+
+
+class _Cache:
+    """Independent rows per (cell, corner), and per planted result, for the session."""
+
+    def __init__(self):
+        self.rows = {}
+        self.times = {}
+
+    def rows_for(self, cell, corner):
+        if (cell, corner) not in self.rows:
+            t = time.time()
+            self.rows[(cell, corner)] = benchx.check(benchx.load_result(bench_json(cell, corner)),
+                                                     kit.BUILD / "benchx" / cell / corner)
+            self.times[(cell, corner)] = time.time() - t
+            print(f"benchx {cell} {corner}: {self.times[(cell, corner)]:.0f} s")
+        return self.rows[(cell, corner)]
+
+
+_CACHE = _Cache()
+
+
+@pytest.fixture(scope="module")
+def xcheck():
+    return _CACHE
+
+
+def _report(rows) -> str:
+    return "\n".join(r.line() for r in rows)
+
+
+@pytest.mark.parametrize("cell,corner", CASES)
+def test_bench_figures_match_independent_runs(xcheck, cell, corner):
+    rows = xcheck.rows_for(cell, corner)
+    print(_report(rows))
+    bad = benchx.failures(rows)
+    assert rows and not bad, f"{cell} {corner}: bench figures disagree with the independent check:\n{_report(bad)}"
+
+
+# ---------------------------------------------------------------- planted faults
+
+def patches() -> list:
+    return sorted(FAULTS.glob("*.patch"))
+
+
+def patch_header(path: Path) -> dict:
+    """The header lines before `---`: the first lines must say it is a deliberate
+    test bug; `expect-fail: <figure prefix>` names the rows that must fail."""
+    head = []
+    for ln in path.read_text().splitlines():
+        if ln.startswith("--- "):
+            break
+        head.append(ln)
+    if not any("deliberate test bug" in ln.lower() for ln in head[:3]):
+        raise AssertionError(f"{path.name}: its first lines do not say it is a deliberate test bug")
+    info = {"expect": [], "cells": None}
+    for ln in head:
+        body = ln.lstrip("#").strip()
+        if body.lower().startswith("expect-fail:"):
+            info["expect"] += body.split(":", 1)[1].split()
+        if body.lower().startswith("cells:"):
+            info["cells"] = body.split(":", 1)[1].split()[0]
+    if not info["expect"]:
+        raise AssertionError(f"{path.name}: no `expect-fail:` line")
+    return info
+
+
+def load_bench(scratch: Path, patch_file: Path | None, tag: str):
+    """bench.py copied into scratch (patched when patch_file is given), imported
+    as a module of the yokededge package under its own name."""
+    scratch.mkdir(parents=True, exist_ok=True)
+    copy = scratch / "bench.py"
+    shutil.copyfile(BENCH_PY, copy)
+    if patch_file is not None:
+        proc = subprocess.run([kit.tool("patch"), "--batch", "--forward", "-p1", "-i", str(patch_file.resolve()),
+                               str(copy)], cwd=scratch, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        if proc.returncode != 0:
+            raise AssertionError(f"{patch_file.name} does not apply to yokededge/bench.py:\n{proc.stdout}")
+        if copy.read_text() == BENCH_PY.read_text():
+            raise AssertionError(f"{patch_file.name} changed nothing")
+    name = f"yokededge._benchx_plant_{tag}"
+    spec = importlib.util.spec_from_file_location(name, copy)
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[name] = mod
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def parsed(mod, cell, corner) -> dict:
+    log = bench_dir(cell, corner) / "bench.log"
+    if not log.is_file():
+        pytest.fail(f"{log} is missing: run `python -m yokededge.bench` first")
+    saved = benchx.load_result(bench_json(cell, corner))
+    res = json.loads(json.dumps(mod.parse(log.read_text(), cell, corner)))  # as bench.json would hold it
+    # parse gives the figures; the netlist path is added by the bench's run
+    for key in ("netlist",):
+        res.setdefault(key, saved.get(key))
+    return res
+
+
+def _scratch(tag) -> Path:
+    path = kit.BUILD / "benchx" / "plants" / tag
+    if path.exists():
+        shutil.rmtree(path)
+    return path
+
+
+@pytest.mark.parametrize("cell,corner", PLANT_CASES)
+def test_unpatched_parse_passes(xcheck, cell, corner):
+    mod = load_bench(_scratch(f"clean_{cell}_{corner}"), None, f"clean_{cell}_{corner}")
+    res = parsed(mod, cell, corner)
+    xcheck.rows_for(cell, corner)  # the shared runs first
+    rows = benchx.check(res, kit.BUILD / "benchx" / cell / corner)
+    bad = benchx.failures(rows)
+    assert not bad, f"unpatched parse of bench.log fails the check:\n{_report(bad)}"
+
+
+def test_planted_faults_present():
+    names = {p.stem for p in patches()}
+    want = {"delay_doubled", "edges_swapped", "qdir_swapped", "dq_max_not_min", "drive_twice", "drive_left_out",
+            "rate_shortest"}
+    assert want <= names, f"planted patches missing: {sorted(want - names)}"
+
+
+@pytest.mark.parametrize("cell,corner", PLANT_CASES)
+@pytest.mark.parametrize("patch_file", patches(), ids=lambda p: p.stem)
+def test_planted_fault_is_caught(xcheck, patch_file, cell, corner):
+    info = patch_header(patch_file)
+    kind = benchx.expected_kind(cell)
+    if info["cells"] and info["cells"] != kind:
+        # the fault has no effect on this kind of cell (e.g. no falling capturing edge):
+        # check that it indeed leaves the parse unchanged, rather than skipping
+        clean = parsed(load_bench(_scratch(f"clean_{cell}_{corner}"), None, f"clean_{cell}_{corner}"), cell, corner)
+        mod = load_bench(_scratch(f"{patch_file.stem}_{cell}_{corner}"), patch_file,
+                         f"{patch_file.stem}_{cell}_{corner}")
+        assert parsed(mod, cell, corner) == clean
+        return
+    xcheck.rows_for(cell, corner)
+    mod = load_bench(_scratch(f"{patch_file.stem}_{cell}_{corner}"), patch_file, f"{patch_file.stem}_{cell}_{corner}")
+    res = parsed(mod, cell, corner)
+    rows = benchx.check(res, kit.BUILD / "benchx" / cell / corner)
+    bad = benchx.failures(rows)
+    assert bad, f"{patch_file.name}: the planted fault passes the independent check on {cell} {corner}"
+    hit = [r for r in bad if any(r.figure.startswith(e) for e in info["expect"])]
+    assert hit, (f"{patch_file.name}: no failing row of {info['expect']} on {cell} {corner}; failing rows:\n"
+                 f"{_report(bad)}")
+
+
+# ---------------------------------------------------------------- missing or garbled inputs
+
+def test_garbled_missing_result_or_netlist_raises():
+    cell, corner = "yo_detff_yu12_1", "typ"
+    tmp_path = _scratch("garbled")
+    tmp_path.mkdir(parents=True)
+    with pytest.raises(benchx.BenchxError):
+        benchx.check(tmp_path / "absent" / "bench.json", tmp_path / "w")
+    bad = tmp_path / "bench.json"
+    bad.write_text('{"cell": "yo_detff_yu12_1", "corner": "typ", "clkq_ps": {')
+    with pytest.raises(benchx.BenchxError):
+        benchx.check(bad, tmp_path / "w")
+    bad.write_text("[1, 2, 3]")
+    with pytest.raises(benchx.BenchxError):
+        benchx.check(bad, tmp_path / "w")
+    res = benchx.load_result(bench_json(cell, corner))
+    with pytest.raises(benchx.BenchxError):
+        benchx.check({k: v for k, v in res.items() if k != "power"}, tmp_path / "w")
+    garbled = json.loads(json.dumps(res))
+    garbled["clkq_ps"]["fall"] = {"rise": "n/a"}
+    with pytest.raises(benchx.BenchxError):
+        benchx.check(garbled, tmp_path / "w")
+    gone = dict(res, netlist=str(tmp_path / "no_such_netlist.spice"))
+    with pytest.raises(benchx.BenchxError):
+        benchx.check(gone, tmp_path / "w")
+    empty = tmp_path / "empty.spice"
+    empty.write_text("")
+    with pytest.raises(benchx.BenchxError):
+        benchx.check(dict(res, netlist=str(empty)), tmp_path / "w")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt something_else A B\n.ends\n")
+    with pytest.raises(benchx.BenchxError):
+        benchx.check(dict(res, netlist=str(other)), tmp_path / "w")
+    # nothing was simulated for any of these
+    assert not (tmp_path / "w").exists()

@@ -6,12 +6,16 @@ edge, energy and area once layout parasitics are in (the specification).
 
 ## Two commands
 
-    make          # build the library: cell GDS, LEF, Liberty (typ, slow), datasheet, the routed block, reports
+    make          # build the library: cell GDS, LEF, Liberty (typ, slow), the bench, datasheet, the routed block, reports
     make test     # run every sign-off gate
+
+The bench of the specification, section 5, alone (it is part of `make`):
+
+    make bench    # = .venv/bin/python -m yokededge.bench: every cell and the kit's sg13g2_dfrbpq_1 at typ and slow
 
 `make` draws each cell of `cells/yo_*/` into `build/<cell>/<cell>.gds`, writes
 its LEF (and the site LEF), characterises it at typ and slow into Liberty and
-the Verilog specify block, writes its datasheet, runs the routed block
+the Verilog specify block, runs the bench (below), writes its datasheet, runs the routed block
 (`python -m yokededge.block`) and writes the storage-node report. It rewrites
 the committed views (`cells/<cell>/`, `cells/yo_dh_site.lef`, `reports/`) and
 keeps a copy of each fresh LEF and Liberty under `build/lef/` and
@@ -30,7 +34,45 @@ then `make test`, and fails when either fails.
 
 `make corners` runs the corners that CI does not (fast, sf, fs, slowcold of the
 specification, section 1.3): the simulation gate and storage-node report at each
-(`reports/<cell>_corners.md`), and Liberty at fast, sf and fs into `build/charlib/`.
+(`reports/<cell>_corners.md`), Liberty at fast, sf and fs into `build/charlib/`,
+and the bench at all four (added to `reports/bench/`, the bench reports and the
+ranking).
+
+## The bench (the specification, section 5)
+
+`python -m yokededge.bench [--corner C ...] [cell ...]` (default: every cell
+folder and the kit's sg13g2_dfrbpq_1 at typ and slow) runs, for each cell and
+corner, one ngspice session with one thread, the sessions side by side; it
+prints each session as it ends (sessions done of the total). The kit's
+flip-flop is extracted from the kit's GDS by the project's extractor at run
+time (RESET_B tied to VDD); nothing of it is copied into the project. In each
+session (`yokededge/bench.py`): CLK and D driven through the kit's
+sg13g2_buf_1 from their own supply, a second pair of the same drivers with
+nothing attached on a third supply (the no-cell reference of the local clock
+and data power), Q loaded with 11.5 fF; the rate and the D arrival are changed
+inside the session by `alterparam` and `reset`. It measures CLK-Q per edge and
+Q direction (D moving midway between edges), the minimum D-Q delay per edge
+and Q direction (9 bisection steps on the slope over D's arrival, from 150 ps after to 900 ps before the edge), power in
+two parts and energy per captured bit from the 128-cycle runs of the four
+patterns (`tests/cases/stimuli/`, written by `python -m yokededge.stimulus`),
+PDP at activity 0.5, and the maximum data rate (11 bisection steps on the bit
+period per stream; a DETFF's figure is the lowest of 10101010 and 11001100,
+each with its first bit on a rising and on a falling edge; every stream must
+then pass at that period and at 1.02, 1.1, 1.25, 1.6 and 2.5 times it, or the
+bench fails). It writes `reports/bench/<cell>_<corner>.json`,
+`reports/<cell>_bench.md` and `reports/ranking.md` (section 10.1, with the
+section 5.6 verdict at its head and the paper's Tables 2 and 3 beside as
+context, read from the reference text).
+
+Gates: `tests/test_bench.py` (stimuli, the deck, garbled session lines, a
+planted cell whose rising-edge latch cannot follow D, which the plain
+10101010 stream passes and the section 5.3 streams do not; bench truth of
+section 5.6 with cases just past 10% on each side, one corner and Q
+direction at a time, and a missing or damaged kit Liberty; committed figures
+within 1% or 0.5 ps of the bench's run; the reports rebuilt from the committed
+figures; the ranking's order on unequal rows in both orders) and
+`tests/test_bench_xcheck.py` (every figure against independent simulations,
+`yokededge/benchx.py`, with planted bugs in a copy of the bench's parser).
 
 Both set up what they need on a fresh machine of the project's kind (a Python
 venv in `.venv` from `$PYTHON_EXE` with the packages of `requirements.txt`);
@@ -103,7 +145,8 @@ The other cells of the specification, section 4, are on the list of what is unme
 | extracted netlist | `yokededge/extract.py` (Magic with the kit's magicrc) | `tests/test_extraction.py`; `tests/test_simulation.py` runs it in ngspice at typ and slow against the Verilog model in Icarus |
 | LEF | `python -m yokededge.lef <cell>` | `tests/test_lef.py`: committed equals regenerated, pins on drawn metal |
 | Liberty, Verilog specify | `python -m yokededge.charlib <cell> --write` | `tests/test_liberty.py`: committed within 1% or 0.5 ps of a fresh run, one arc by an independent bench, OpenSTA and Yosys reads; `tests/test_liberty_xcheck.py`: one entry of every type (delays, transitions, setup, hold, pulse width, pin capacitance, leakage, internal power) against benches written apart from charlib |
-| datasheet | `python -m yokededge.datasheet <cell>` | `tests/test_datasheet.py`: committed equals regenerated; the paper's core device count |
+| bench figures, ranking | `python -m yokededge.bench` (`make bench`) | `tests/test_bench.py`, `tests/test_bench_xcheck.py` (see above) |
+| datasheet | `python -m yokededge.datasheet <cell>` (with the cell's bench figures) | `tests/test_datasheet.py`: committed equals regenerated; the paper's core device count |
 | block | `python -m yokededge.block` (ORFS, `block/`, the platform's power grid unmodified; writes `build/block/built.json`, the record of its results with a digest of the block's sources) | `tests/test_block.py`, `tests/test_constraints.py`, on the results `make` built while that record matches the sources and the result files, else on a flow run of their own, every verdict decided afresh: row pairs; from the routed database, at least two DETFFs on whose rails a TopMetal1 stripe's via stack lands, and OpenROAD's `check_power_grid` on VDD and VSS; DRC, LVS, STA at typ and slow under the specification, section 8 |
 | report of section 4.1 | `make reports` | `reports/yo_detff_yu12_1_storage_nodes.md` |
 

@@ -20,21 +20,18 @@ nor listed here.
 | yo_dand2_1, yo_dor2_1, yo_dand4_1 | 4 | not built | domino cells, after the central cells |
 | yo_dand2_2, yo_dor2_2, yo_dand4_2 | 4 | not built | drive-2 domino cells; decided from the drive-1 Liberty, which does not exist yet |
 | yo_detff_ctc20_ds_1 | 4, 4.2 | not built | phase 2 |
-| corner fast | 1.3 | partly built | `make corners` runs the simulation gate (passes; reports/yo_detff_yu12_1_corners.md) and writes Liberty into build/charlib/; that Liberty is not committed and no CI gate checks it; no bench figures; reports/yo_detff_yu12_1_corners.md was made on the layout before template v2 and has not been run again |
-| corner sf | 1.3 | partly built | as for fast; reports/yo_detff_yu12_1_corners.md was made on the layout before template v2 and has not been run again |
-| corner fs | 1.3 | partly built | as for fast; reports/yo_detff_yu12_1_corners.md was made on the layout before template v2 and has not been run again |
-| corner slowcold | 1.3 | not met | the simulation gate fails: on the extracted netlist at mos_ss, 1.08 V, -40 C, 22 of 45 bits are wrong or undecided at 1 Gb/s (reports/yo_detff_yu12_1_corners.md, `make corners`); N1/N3 rise only to about 0.5 V through the NMOS pass devices. No Liberty; reports/yo_detff_yu12_1_corners.md was made on the layout before template v2 and has not been run again |
-| bench figures of section 5.3 | 5.3 | not built | D-Q delay, CLK-Q per edge, power parts, PDP, energy per captured bit and maximum data rate: the next issue |
-| 128-cycle runs at activities 0, 0.5, 1 | 5.1 | not built | belong to the bench of section 5.3 |
+| corner fast | 1.3 | partly built | `make corners` runs the simulation gate (passes; reports/yo_detff_yu12_1_corners.md) and writes Liberty into build/charlib/; that Liberty is not committed and no CI gate checks it; the bench runs there from `make corners` (reports/bench/, not run for this commit); reports/yo_detff_yu12_1_corners.md was made on the layout before template v2 and has not been run again |
+| corner sf | 1.3 | partly built | as for fast (the bench from `make corners`, not run for this commit); reports/yo_detff_yu12_1_corners.md was made on the layout before template v2 and has not been run again |
+| corner fs | 1.3 | partly built | as for fast (the bench from `make corners`, not run for this commit); reports/yo_detff_yu12_1_corners.md was made on the layout before template v2 and has not been run again |
+| corner slowcold | 1.3 | not met | the simulation gate fails: on the extracted netlist at mos_ss, 1.08 V, -40 C, 22 of 45 bits are wrong or undecided at 1 Gb/s (reports/yo_detff_yu12_1_corners.md, `make corners`); N1/N3 rise only to about 0.5 V through the NMOS pass devices. No Liberty; the bench from `make corners` not run for this commit; reports/yo_detff_yu12_1_corners.md was made on the layout before template v2 and has not been run again |
+| bench truth on sg13g2_dfrbpq_1 | 5.6 | not met | on the kit's sg13g2_dfrbpq_1 extracted by the project's extractor (Magic, with its coupling capacitance between nets), the bench's CLK-Q lies 11 to 13% (Q rise) and 19 to 20% (Q fall) above the kit's typ and slow Liberty at the CLK slew measured at the pin and 11.5 fF (reports/ranking.md, make's run). The same CLK-Q runs on a copy of that netlist without the coupling capacitors (Magic's capacitance to the substrate kept) lie within 0.6% of the Liberty at both corners, and 2.6 to 3.1% below it at typ with no capacitor at all (one run of the same test before it kept the substrate capacitance) (tests/test_bench.py, test_bench_method_on_the_kit_netlist_without_coupling, checks the first within 2% on every CI run): the bench measures as the kit's characterisation did, and the kit's Liberty holds little or no coupling capacitance. klayout-pex (0.6.12, 2.5D, CC mode; one run while the bench was written, not part of CI) gave +8 to +9% (Q rise) and +12 to +13% (Q fall). Until this is met no DETFF figure of the bench is read as a result (section 5.6); the ranking and the datasheets say so. tests/test_bench.py fails CI if this row and the verdict disagree |
 | domino noise margin | 5.5 | not built | no domino cell yet |
 | fault: a domino keeper removed | 9.2 | not built | needs a domino cell and the noise-margin bench of section 5.5, neither built yet |
-| datasheet bench figures | 6 | not built | cells/<cell>/<cell>_datasheet.md holds the views' figures (devices, size, Liberty timing, capacitance, leakage, the kit's flip-flop beside it); the bench figures of section 5.3 are not in it yet |
-| ranking report | 10.1 | not built | needs the bench figures of every topology |
 | target: four of five central cells capture on both edges at slow, 1 Gb/s | 10.2 | not met | only one central cell is built |
 | phase-2 leakage comparison | 4.2 | not built | phase 2 |
 | block with every row cell and a domino chain | 7.7 | not met | the block holds yo_detff_yu12_1 (32 instances) and kit cells only; the other row cells and the domino cells are not built |
 | yo_detff_yu12_1 at 10 sites and at most 2.6 um2 a device | 2.7 | not met | the cell is drawn at 13 sites (6.24 x 7.56 um, 47.17 um2, 3.37 um2 a device for 14 devices; the kit's sg13g2_dfrbpq_1 has 1.53). With every inner net on GatPoly and Metal1 only and D, X, CLK and CLKB crossing the middle rail in GatPoly (template v2), the project's router (yokededge/route.py) as it stands joined none of the placements tried at 10, 11 or 12 sites: each still had one to six pairs of nets meeting when stopped, after 20 to 80 negotiated rounds (an earlier version of the router joined one 11-site placement, but its wiring broke the width and spacing rules). The lower half carries four nets (CLK, CLKB, N3, N4) along most of its width. A denser placement (the latch inverters without their PMOS in line, the clock inverter in the other half) or a hand-drawn wiring of the lower half is the next step |
-| margin of yo_detff_yu12_1 at slow, 1 Gb/s | 5.3, 10.2 | thin | not measured on the template v2 layout by a bench; its sizing runs (the simulation gate's gate_mix stimulus at slow on this layout's extracted netlist, device widths scaled in the netlist) showed the margin: MN7 at 2.40 um lost bits where 2.88 um holds, and MP3/MP4 hold between 0.50 and 0.65 um (0.40 um lost bits at typ and slow, 0.80 um at slow). The bench of section 5.3 will measure the maximum data rate |
+| margin of yo_detff_yu12_1 at slow, 1 Gb/s | 5.3, 10.2 | thin | the bench of section 5.3 (make's run, reports/yo_detff_yu12_1_bench.md) gives a maximum data rate of 1.02 Gb/s at slow (bit period 978.9 ps, set by the 11001100 stream with its first bit on a falling edge; 10101010 passes down to 933 to 978 ps): 2% above the base rate. Its sizing runs showed MN7 at 2.40 um lost bits where 2.88 um holds, and MP3/MP4 hold between 0.50 and 0.65 um |
 | D internal power over slew | 6 | not built | one value at a D slew of 0.06 ns |
 | max_capacitance on Q | 6 | not built | no limit written; loads above 0.08 pF are extrapolated by the tools |
 | Liberty at the corners outside CI | 1.3, 6 | not committed | `make corners` writes fast, sf and fs Liberty into build/charlib/ (run for fast when this list was written; sf and fs not yet run); none is committed or checked in CI; no slowcold Liberty (the cell fails there) |

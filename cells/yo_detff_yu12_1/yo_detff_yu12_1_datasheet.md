@@ -49,5 +49,23 @@ Beside it, the kit's sg13g2_dfrbpq_1 (rising edge only, its Liberty interpolated
 
 Setup and hold are the larger of the D-rising and D-falling entries at the constraint
 table point nearest the slew above, for both D and CLK slews; a negative hold lets D
-change before the edge. Bench figures (D-Q delay, power, energy per bit, maximum data
-rate) are not yet in the datasheet: see UNMET.md.
+change before the edge.
+
+Bench (the specification, section 5; `python -m yokededge.bench`, extracted netlist,
+sg13g2_buf_1 drivers, 11.5 fF): full figures in reports/yo_detff_yu12_1_bench.md.
+
+| figure | typ | slow |
+|---|---|---|
+| D-Q delay, mean of the minimum per edge and Q direction (ps) | 460.7 | 811.0 |
+| maximum data rate (Gb/s) | 1.743 | 1.022 |
+|   set by (stream/first edge) | 11001100/fall | 11001100/fall |
+|   maximum clock frequency (GHz) | 0.872 | 0.511 |
+| power at activity 0.5, cell + local clock and data (uW) | 37.05 | 29.47 |
+| PDP at activity 0.5 (fJ) | 17.07 | 23.90 |
+| energy per captured bit, 00000000 (a=0) (fJ) | 11.48 | 9.07 |
+| energy per captured bit, 11111111 (a=0) (fJ) | 12.00 | 9.42 |
+| energy per captured bit, 11001100 (a=0.5) (fJ) | 37.05 | 29.47 |
+| energy per captured bit, 10101010 (a=1) (fJ) | 58.68 | 40.18 |
+
+Section 5.6 (bench truth) is NOT met: on the kit's sg13g2_dfrbpq_1 the bench's CLK-Q is at most 19.8% from the
+kit's Liberty (slow, Q fall); the limit is 10%. Until it is met these figures are not read as results.
