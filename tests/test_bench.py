@@ -14,7 +14,7 @@ from pathlib import Path
 import pytest
 
 from conftest import load_plant
-from yokededge import bench, benchreport, benchtruth, kit, spice, stimulus
+from yokededge import bench, benchreport, benchtruth, kit, liberty, spice, stimulus
 
 CELL = "yo_detff_yu12_1"
 KIT_FF = bench.KIT_REFERENCE
@@ -362,11 +362,13 @@ def flat(x, prefix=""):
 
 
 def close(key: str, a, b) -> bool:
-    """Within 1% of the run, or 0.5 ps for a time (the Liberty gate's rule);
-    anything not a number must be equal."""
+    """Within 1% of the run, or 0.5 ps for a time (the Liberty gate's rule,
+    liberty.within, which takes ns); anything not a number must be equal."""
     if isinstance(a, bool) or isinstance(b, bool) or not isinstance(a, (int, float)) or not isinstance(b, (int, float)):
         return a == b
-    return abs(a - b) <= 0.01 * abs(b) or ("_ps" in key and abs(a - b) <= 0.5)
+    if "_ps" in key:
+        return liberty.within(a / 1000, b / 1000, True)
+    return liberty.within(a, b, False)
 
 
 @pytest.mark.parametrize("cell", CELLS)

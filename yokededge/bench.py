@@ -60,16 +60,13 @@ from pathlib import Path
 
 from . import extract as ex
 from . import kit, spice
-from .stimulus import PATTERNS, load as load_stimulus
+# Load, capture rule and the first bits left unchecked: the simulation gate's
+# (sections 5.2 and 5.3); base rate, edges and lead: the stimuli's (section 5.1).
+from .simgate import CAPTURE_FRACTION as CAPTURE, LOAD_F, SKIP_BITS
+from .stimulus import BIT_PS as BASE_BIT_PS, EDGE_PS, LEAD_PS, PATTERNS, load as load_stimulus
 
 KIT_REFERENCE = "sg13g2_dfrbpq_1"   # the kit's flip-flop, the reference row (section 5.6)
 TIES = {KIT_REFERENCE: {"RESET_B": "vdd"}}
-LOAD_F = 11.5e-15                   # section 5.2
-CAPTURE = 0.1                       # within 10% of VDD of the right rail (section 5.3)
-SKIP_BITS = 2                       # every bit after the first two
-BASE_BIT_PS = 1000                  # 1 Gb/s (section 5.1)
-EDGE_PS = 100
-LEAD_PS = 1000
 STREAM_BITS = 16                    # the 16-bit sequences of section 5.1
 DQ_STEPS = 9                        # bisection steps for the minimum D-Q delay
 DQ_DELTA_PS = 2                     # slope probe
@@ -83,8 +80,6 @@ TMAX_TIMING = "5p"                  # ngspice maximum step, delay and rate runs
 TMAX_POWER = "10p"                  # the 128-cycle runs (+0.15% power against 1 ps, toolchain notes)
 CORNERS_CI = tuple(kit.CI_CORNERS)
 PORTS = ("CLK", "D", "Q", "VDD", "VSS")
-REPORTS = kit.ROOT / "reports"
-BENCH_JSON = REPORTS / "bench"
 
 
 class BenchError(RuntimeError):
@@ -436,13 +431,10 @@ def control(cell: str, corner: str) -> str:
     # 4. maximum data rate
     lo_ps = RATE_LO_PS if kind == "detff" else RATE_LO_SETFF_PS
 
-    def rate_eval(p: str, ph: str, period_expr: str):
-        stream_run(c, sel, p, ph, period_expr)
-
     c.add("let pmax = 0")
     for p, ph in streams(kind):
         c.add(f"let lo = {lo_ps}e-12", f"let hi = {RATE_HI_PS}e-12")
-        rate_eval(p, ph, "hi")
+        stream_run(c, sel, p, ph, "hi")
         c.add(f'echo "YO ratehi {p} {ph} $&hi $&okv"',
               "if okv < 0.5",
               f'  echo "YO rate {p} {ph} 0 0"',
@@ -450,7 +442,7 @@ def control(cell: str, corner: str) -> str:
               "let step = 0",
               f"while step < {RATE_STEPS}",
               "let mid = (lo + hi) / 2")
-        rate_eval(p, ph, "mid")
+        stream_run(c, sel, p, ph, "mid")
         c.add(f'echo "YO ratestep {p} {ph} $&step $&mid $&okv"',
               "if okv > 0.5", "  let hi = mid", "else", "  let lo = mid", "end",
               "let step = step + 1",
@@ -462,7 +454,7 @@ def control(cell: str, corner: str) -> str:
     for f in (1.0,) + CHECK_FACTORS:
         for p, ph in streams(kind):
             c.add(f"let pchk = pmax * {f}")
-            rate_eval(p, ph, "pchk")
+            stream_run(c, sel, p, ph, "pchk")
             c.add(f'echo "YO check {f:g} {p} {ph} $&pchk $&okv"')
     c.add("end")
     return c.text()

@@ -43,22 +43,9 @@ class Row:
 
 
 def kit_cell(lib_text: str, cell: str = KIT_FF) -> liberty.Group:
-    """The cell group of `cell` in a kit Liberty text (only its own group is parsed)."""
-    start = lib_text.find(f"cell ({cell})")
-    if start < 0:
-        start = lib_text.find(f'cell ("{cell}")')
-    if start < 0:
-        raise TruthError(f"the kit's Liberty has no cell {cell}")
-    i = lib_text.find("{", start)
-    depth = 0
-    for j in range(i, len(lib_text)):
-        depth += {"{": 1, "}": -1}.get(lib_text[j], 0)
-        if depth == 0:
-            break
-    else:
-        raise TruthError(f"the kit's Liberty ends inside cell {cell}")
+    """The cell group of `cell` in a kit Liberty text."""
     try:
-        return liberty.cell_group(liberty.parse("library (k) {\n" + lib_text[start:j + 1] + "\n}\n"), cell)
+        return liberty.cell_in(lib_text, cell)
     except liberty.LibertyError as e:
         raise TruthError(f"the kit's Liberty, cell {cell}: {e}") from None
 

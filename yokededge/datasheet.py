@@ -177,14 +177,7 @@ def _timing(lib_text: str, cell: str) -> dict:
 
 
 def _kit(corner: str) -> dict:
-    text = kit.std_lib(kit.CORNERS[corner]["kit_lib"]).read_text()
-    start = text.index(f"cell ({KIT_FF})")
-    depth, i = 0, text.index("{", start)
-    for j in range(i, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[j], 0)
-        if depth == 0:
-            break
-    cg = liberty.cell_group(liberty.parse("library (k) {\n" + text[start:j + 1] + "\n}\n"), KIT_FF)
+    cg = liberty.cell_in(kit.std_lib(kit.CORNERS[corner]["kit_lib"]).read_text(), KIT_FF)
     tg = liberty.timing(liberty.pin(cg, "Q"), "rising_edge")
     return {"area": float(cg.attr("area")),
             "clkq_rising_rise": liberty.table_interp(tg, "cell_rise", SLEW, LOAD),
@@ -211,15 +204,15 @@ def committed_views(cell: str) -> Path:
 
 def bench_lines(cell: str, bench_dir: Path) -> list[str]:
     """The datasheet's bench section from the JSON files in bench_dir."""
-    import json
-    from . import benchtruth
-    res = {}
+    from . import benchreport, benchtruth   # they read the datasheet's kit figures: imported here
+    try:
+        res = benchreport.read_all(bench_dir)
+    except benchreport.ReportError as e:
+        raise DatasheetError(str(e)) from None
     for name in (cell, KIT_FF):
         for c in kit.CI_CORNERS:
-            p = Path(bench_dir) / f"{name}_{c}.json"
-            if not p.is_file():
-                raise DatasheetError(f"no bench figures {p}: run `python -m yokededge.bench`")
-            res[(name, c)] = json.loads(p.read_text())
+            if (name, c) not in res or "error" in res[(name, c)]:
+                raise DatasheetError(f"no bench figures of {name} at {c} in {bench_dir}: run `python -m yokededge.bench`")
     mine = [res[(cell, c)] for c in kit.CI_CORNERS]
     fmt = lambda x, f="{:.1f}": "none" if x is None else f.format(x)
     lines = ["Bench (the specification, section 5; `python -m yokededge.bench`, extracted netlist,",

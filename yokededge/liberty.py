@@ -406,6 +406,25 @@ def compare(committed: str, regen: str) -> list[str]:
 
 # ---------------------------------------------------------------- table look-ups
 
+def cell_in(text: str, cell: str) -> Group:
+    """The group of `cell` in a whole Liberty text, parsing that group alone
+    (a kit Liberty holds hundreds of cells). Missing or cut off is an error."""
+    start = text.find(f"cell ({cell})")
+    if start < 0:
+        start = text.find(f'cell ("{cell}")')
+    if start < 0:
+        raise LibertyError(f"no cell {cell}")
+    i = text.find("{", start)
+    depth = 0
+    for j in range(i, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[j], 0)
+        if depth == 0:
+            break
+    else:
+        raise LibertyError(f"the file ends inside cell {cell}")
+    return cell_group(parse("library (k) {\n" + text[start:j + 1] + "\n}\n"), cell)
+
+
 def cell_group(lib: Group, cell: str) -> Group:
     cells = [g for g in lib.groups("cell") if g.args == [cell]]
     if len(cells) != 1:

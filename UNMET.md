@@ -32,8 +32,9 @@ nor listed here.
 | block with every row cell and a domino chain | 7.7 | not met | the block holds yo_detff_yu12_1 (32 instances) and kit cells only; the other row cells and the domino cells are not built |
 | yo_detff_yu12_1 at 10 sites and at most 2.6 um2 a device | 2.7 | not met | the cell is drawn at 13 sites (6.24 x 7.56 um, 47.17 um2, 3.37 um2 a device for 14 devices; the kit's sg13g2_dfrbpq_1 has 1.53). With every inner net on GatPoly and Metal1 only and D, X, CLK and CLKB crossing the middle rail in GatPoly (template v2), the project's router (yokededge/route.py) as it stands joined none of the placements tried at 10, 11 or 12 sites: each still had one to six pairs of nets meeting when stopped, after 20 to 80 negotiated rounds (an earlier version of the router joined one 11-site placement, but its wiring broke the width and spacing rules). The lower half carries four nets (CLK, CLKB, N3, N4) along most of its width. A denser placement (the latch inverters without their PMOS in line, the clock inverter in the other half) or a hand-drawn wiring of the lower half is the next step |
 | margin of yo_detff_yu12_1 at slow, 1 Gb/s | 5.3, 10.2 | thin | the bench of section 5.3 (make's run, reports/yo_detff_yu12_1_bench.md) gives a maximum data rate of 1.02 Gb/s at slow (bit period 978.9 ps, set by the 11001100 stream with its first bit on a falling edge; 10101010 passes down to 933 to 978 ps): 2% above the base rate. Its sizing runs showed MN7 at 2.40 um lost bits where 2.88 um holds, and MP3/MP4 hold between 0.50 and 0.65 um |
+| setup and hold with the kit's sg13g2_buf_1 driving D and CLK | 6.1 | not built | the Liberty's setup and hold come from benches whose D and CLK are ideal PWL sources (yokededge/charlib.py); no bench yet drives D and CLK through sg13g2_buf_1 at the slews it gives and compares setup and hold with the table point of those slews (no more than 5% or 5 ps above); the specification, section 6.1, names the reason on yo_detff_yu12_1: a falling D hangs below 50% while the driver fights the restore device |
 | D internal power over slew | 6 | not built | one value at a D slew of 0.06 ns |
 | max_capacitance on Q | 6 | not built | no limit written; loads above 0.08 pF are extrapolated by the tools |
 | Liberty at the corners outside CI | 1.3, 6 | not committed | `make corners` writes fast, sf and fs Liberty into build/charlib/ (run for fast when this list was written; sf and fs not yet run); none is committed or checked in CI; no slowcold Liberty (the cell fails there) |
 | stored 0 of yo_detff_yu12_1 with the clock stopped | 4.1, 6 | a property of the topology, written down | the low level on N1 (N3) is held only by charge while its pass device is off: on the extracted netlist with CLK held high, D = 1 and Q = 0, Q flipped to 1 after 3 to 10 us at slow and 30 to 100 us at typ (charlib runs). The cell needs a running clock; its leakage in the Q = 0 states is a snapshot after a 1 us hold, as the state drifts |
-| CI wall time within 60 minutes | 7.8 | reported | printed by .ci/run at the end of each run; the figure of the last run is in the CI output |
+| CI wall time within 60 minutes on two cores, and its projection | 7.8 | not met | .ci/run prints its own wall time only: the last run on a clean clone of the bench's commit took 2425 s on 8 cores for the one built cell (make about 22 minutes, of which the Liberty regeneration at typ and slow is the larger part and the four bench sessions about 8 minutes side by side; make test 17.5 minutes, its 725 tests one at a time). Not measured on two cores; with eighteen cells it would be far above 60 minutes. The measured cost per cell and stage and the projected time of the full library on two and on eight cores are not printed yet (the next issue) |
