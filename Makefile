@@ -14,23 +14,41 @@
 #                 record built.json) likewise, or runs the flow itself
 #   make corners  the corners of the specification, section 1.3, that CI does not run
 SHELL := /bin/bash
+# Steps run side by side where their inputs allow: after the layouts, the
+# views (LEF, Liberty), the bench and the storage-node report together; the
+# block after the views. Their progress lines interleave, each naming its
+# cell and stage.
+MAKEFLAGS += --jobs=$(shell nproc)
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 export PYTHON_EXE
 VENV := .venv
 PY := $(VENV)/bin/python
+# Each build step runs under the CI cost recorder (yokededge/cicost.py): it
+# passes the step's output and exit code through and writes the step's
+# CPU-seconds, with its stage and cell, under build/cost/make/.
+COST := $(PY) -m yokededge.cicost run
 # Cell folders only (cells/yo_*/), never the site LEF cells/yo_dh_site.lef.
 CELLS := $(patsubst cells/%/,%,$(wildcard cells/yo_*/))
-# Test files in the order of the specification, section 7: the central cells,
-# then the routed block, then sequential cells with their Liberty arcs.
-TESTS := tests/test_rule_table.py tests/test_template.py tests/test_drc.py tests/test_lvs.py \
-         tests/test_extraction.py tests/test_simulation.py tests/test_lef.py \
-         tests/test_originality.py tests/test_constraints.py tests/test_block.py \
-         tests/test_liberty.py tests/test_liberty_xcheck.py tests/test_bench.py tests/test_bench_xcheck.py \
-         tests/test_datasheet.py tests/test_unmet.py
+# Test files, one gate of the specification, section 7, each. make test runs
+# them side by side (pytest-xdist): --dist loadfile hands each file whole to
+# one of TEST_WORKERS worker processes (default: the machine's cores, nproc;
+# set TEST_WORKERS in the environment to change it), in this order
+# (--no-loadscope-reorder: xdist would otherwise sort the files by their
+# number of tests). The long files come first, so that they start at once:
+# the routed block, the Liberty and bench gates and their cross-checks (the
+# flow and ngspice benches), then DRC, LVS and the simulation gate; then the
+# short ones in the order of section 7.
+TEST_WORKERS ?= $(shell nproc)
+TESTS := tests/test_block.py tests/test_liberty.py tests/test_liberty_xcheck.py tests/test_charlib_accuracy.py \
+         tests/test_bench.py tests/test_bench_xcheck.py \
+         tests/test_drc.py tests/test_lvs.py tests/test_simulation.py \
+         tests/test_rule_table.py tests/test_template.py tests/test_extraction.py tests/test_lef.py \
+         tests/test_originality.py tests/test_constraints.py \
+         tests/test_datasheet.py tests/test_unmet.py tests/test_cicost.py
 
-.PHONY: all venv cells views bench datasheets block reports test corners clean
+.PHONY: all venv cells views bench datasheets block reports test corners clean ci-cost
 all: cells views bench datasheets block reports
 
 $(PY):
@@ -43,32 +61,46 @@ venv: $(PY)
 # progress (cell, corner, stage, pieces done of the total, ngspice runs so far).
 cells: $(PY)
 	@test -n "$(CELLS)" || { echo "no cell folders cells/yo_*/"; exit 1; }
-	for c in $(CELLS); do echo "== $$c: layout"; $(PY) -m yokededge.layout $$c || exit 1; done
+	for c in $(CELLS); do echo "== $$c: layout"; $(COST) --stage layout --cell $$c -- $(PY) -m yokededge.layout $$c || exit 1; done
 
 views: cells
-	for c in $(CELLS); do echo "== $$c: lef"; $(PY) -m yokededge.lef $$c || exit 1; done
-	for c in $(CELLS); do echo "== $$c: charlib (typ, slow)"; $(PY) -m yokededge.charlib $$c --write || exit 1; done
+	for c in $(CELLS); do echo "== $$c: lef"; $(COST) --stage views --cell $$c -- $(PY) -m yokededge.lef $$c || exit 1; done
+	for c in $(CELLS); do echo "== $$c: charlib (typ, slow)"; $(COST) --stage characterisation --cell $$c -- $(PY) -m yokededge.charlib $$c --write || exit 1; done
 
 # The bench (the specification, section 5): one ngspice session per cell and
 # corner, side by side; each prints when it is done (sessions done of the total).
+# Its CPU is recorded in equal shares, one per cell it runs (every cell at the
+# same corners): the cells' shares count per cell, the kit flip-flop's is fixed.
 bench: cells
 	@echo "== bench: $(CELLS) sg13g2_dfrbpq_1 at typ and slow"
-	$(PY) -m yokededge.bench
+	$(COST) --stage bench --cell all $(addprefix --share ,$(CELLS)) --share sg13g2_dfrbpq_1 -- $(PY) -m yokededge.bench
 
 datasheets: views bench
-	for c in $(CELLS); do echo "== $$c: datasheet"; $(PY) -m yokededge.datasheet $$c || exit 1; done
+	for c in $(CELLS); do echo "== $$c: datasheet"; $(COST) --stage views --cell $$c -- $(PY) -m yokededge.datasheet $$c || exit 1; done
 
 block: views
 	@echo "== block"
-	$(PY) -m yokededge.block
+	$(COST) --stage block --cell block -- $(PY) -m yokededge.block
 
 # The report of the specification, section 4.1 (storage nodes of the Yu cell).
 reports: cells
 	@echo "== yo_detff_yu12_1: storage-node report"
-	$(PY) -m yokededge.simgate yo_detff_yu12_1 --report reports/yo_detff_yu12_1_storage_nodes.md
+	$(COST) --stage "simulation gate" --cell yo_detff_yu12_1 --once -- $(PY) -m yokededge.simgate yo_detff_yu12_1 --report reports/yo_detff_yu12_1_storage_nodes.md
 
 test: $(PY)
-	$(PY) -m pytest -v -p no:cacheprovider $(TESTS)
+	$(PY) -m pytest -v -p no:cacheprovider -p yokededge.cicost_plugin \
+	  -n $(TEST_WORKERS) --dist loadfile --no-loadscope-reorder $(TESTS)
+
+# The CI cost benchmark (the specification, section 7.8), after a CI run in
+# this tree (.ci/run, which writes the records of make and make test under
+# build/cost/): characterises yo_detff_yu12_1 at typ and slow once more,
+# counting the CPU-seconds of its ngspice processes (build/cost/charbench.json),
+# and writes reports/ci_cost.md from both.
+ci-cost: $(PY)
+	@echo "== yo_detff_yu12_1: characterisation benchmark (typ, slow)"
+	$(PY) -m yokededge.charlib yo_detff_yu12_1 --out build/cost/charbench \
+	  --cost-json build/cost/charbench.json
+	$(PY) -m yokededge.cicost report
 
 # The corners of the specification, section 1.3, that CI does not run: the
 # simulation gate and the storage-node report at each, Liberty at fast, sf

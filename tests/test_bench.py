@@ -7,6 +7,7 @@ bench's run, and the reports built from them (10.1).
 The independent simulations that check each figure are in
 tests/test_bench_xcheck.py."""
 import json
+import os
 import re
 import shutil
 from pathlib import Path
@@ -93,9 +94,21 @@ def test_deck_rules(results):
     assert "==" not in d.split(".control")[-2]   # the data mux: see bench.circuit
 
 
+def _project_paths():
+    """Every path under the repository, without going into a folder named
+    .git, build or .venv (whose files the test below leaves out): gates
+    running beside this one make and remove folders under build/, and a walk
+    into a folder that is gone stops with an error."""
+    def fail(err):
+        raise err
+    for root, dirs, files in os.walk(kit.ROOT, onerror=fail):
+        dirs[:] = [d for d in dirs if d not in (".git", "build", ".venv")]
+        yield from (Path(root) / n for n in dirs + files)
+
+
 def test_kit_cell_not_in_project():
     """The kit's flip-flop is extracted at run time from the kit's GDS, never copied in."""
-    hits = [p for p in kit.ROOT.rglob("*") if p.is_file() and ".git" not in p.parts and "build" not in p.parts
+    hits = [p for p in _project_paths() if p.is_file() and ".git" not in p.parts and "build" not in p.parts
             and ".venv" not in p.parts and p.suffix in (".gds", ".spice", ".cdl", ".sp")
             and "sg13g2_dfrbpq_1" in p.read_text(errors="ignore") and ".subckt" in p.read_text(errors="ignore").lower()]
     assert not hits

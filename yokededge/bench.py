@@ -53,6 +53,7 @@ import argparse
 import json
 import os
 import re
+import shutil
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -118,6 +119,23 @@ def extracted(cell: str, out_dir: Path) -> Path:
         if not gds.is_file():
             raise BenchError(f"no layout {gds}: run `python -m yokededge.layout {cell}` first")
     return ex.extract(gds, cell, out_dir)
+
+
+def extracted_whole(cell: str, out_dir: Path) -> Path:
+    """extracted(cell) into a folder of this process beside out_dir, its files
+    then moved into out_dir one by one (os.replace): a gate running beside
+    this one that reads the netlist out_dir/<cell>.spice (the `netlist` of a
+    bench.json) finds the old file or the whole new one, never none."""
+    out_dir = Path(out_dir)
+    tmp = out_dir.parent / f".{out_dir.name}.{os.getpid()}.tmp"
+    if tmp.exists():
+        shutil.rmtree(tmp)
+    path = extracted(cell, tmp)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for f in sorted(tmp.iterdir()):
+        os.replace(f, out_dir / f.name)
+    tmp.rmdir()
+    return out_dir / path.name
 
 
 def dut_text(netlist: Path, cell: str) -> tuple[str, list[str]]:
@@ -591,17 +609,29 @@ def run(cell: str, corner: str, netlist: Path, run_dir: Path | None = None) -> d
 
 def built_or_run(cells: list[str], corners: list[str]) -> dict:
     """{(cell, corner): figures}: what `make` left in build/bench/ when it was
-    made from the sources now in the work tree, the other sessions run here."""
-    out, todo = {}, []
-    for c in cells:
-        for k in corners:
-            path = kit.read_built(kit.BUILD / "bench" / c / k / "bench.json", stimulus_files())
-            if path is None:
-                todo.append((c, k))
-            else:
-                out[(c, k)] = json.loads(path.read_text())
-    for c in sorted({c for c, _ in todo}):
-        out.update(run_all([c], [k for cc, k in todo if cc == c]))
+    made from the sources now in the work tree, the other sessions run here.
+
+    Gates that run side by side (the bench gate and its cross-check) both ask
+    for these figures: the look and the runs happen under one lock
+    (build/bench.lock), so a session runs once and the other gate, waiting,
+    then finds its bench.json current. A project cell's layout missing or
+    older than the sources is built first (layout.build), as the gates that
+    run before the bench's in the test list would have built it."""
+    with kit.build_lock("bench"):
+        out, todo = {}, []
+        for c in cells:
+            for k in corners:
+                path = kit.read_built(kit.BUILD / "bench" / c / k / "bench.json", stimulus_files())
+                if path is None:
+                    todo.append((c, k))
+                else:
+                    out[(c, k)] = json.loads(path.read_text())
+        for c in sorted({c for c, _ in todo}):
+            gds = kit.BUILD / c / f"{c}.gds"
+            if c != KIT_REFERENCE and (not gds.is_file() or kit.older_than_sources(gds)):
+                from . import layout
+                print(f"== {c}: layout for the bench: wrote {layout.build(c)}", flush=True)
+            out.update(run_all([c], [k for cc, k in todo if cc == c]))
     return out
 
 
@@ -620,7 +650,7 @@ def run_all(cells: list[str], corners: list[str], jobs: int | None = None, keep_
     nets = {}
     for cell in cells:
         print(f"== {cell}: extraction for the bench", flush=True)
-        nets[cell] = extracted(cell, kit.build_dir("bench", cell, "extract"))
+        nets[cell] = extracted_whole(cell, kit.build_dir("bench", cell, "extract"))
     todo = [(c, k) for c in cells for k in corners]
     jobs = jobs or max(1, min(len(todo), os.cpu_count() or 1))
     out, errors = {}, {}

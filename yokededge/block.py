@@ -146,7 +146,11 @@ def results_dir(work: Path) -> Path:
 
 
 def flow_env(v: dict) -> dict:
-    env = dict(os.environ)
+    # The flow's make runs one step at a time, as ORFS expects: the options of
+    # a make that called this one (make's own --jobs, passed down in MAKEFLAGS)
+    # are not handed on to it.
+    env = {k: x for k, x in os.environ.items()
+           if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEFILES", "MAKEOVERRIDES")}
     env.update(YO_ROOT=str(kit.ROOT), YO_CELL_LEF=str(v["lef"]), YO_CELL_GDS=str(v["gds"]),
                YO_CELL_TYP=str(v["typ"]), YO_CELL_SLOW=str(v["slow"]),
                YO_SITE_LEF=str(v["site"] or ""))

@@ -44,13 +44,17 @@ error, never a figure.
 One ngspice session per run, one thread each, at most YO_CHAR_WORKERS (default
 3) sessions at a time."""
 import argparse
+import itertools
+import json
 import os
 import re
 import shutil
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -70,9 +74,46 @@ HALF = 4.0                       # half clock period in the setup/hold and pulse
 DELAY_HALF = 7.0                 # half clock period in the delay bench, ns
 D_LEAD = 2.5                     # D moves this long before each CLK edge in the delay bench, ns
 # (at slow, 1.0 ns CLK slew and 80 fF, Q takes about 3.1 ns after the CLK edge to settle)
-MAXSTEP = "5p"                    # ngspice maximum time step
+MAXSTEP = "5p"                    # ngspice maximum time step of the fine method
 SLEW_LO, SLEW_HI = 0.2, 0.8      # the kit's slew thresholds
 PORTS = ("CLK", "D", "Q", "VDD", "VSS")
+
+
+class Method(NamedTuple):
+    """How the transients are run and the constraints searched.
+
+    maxstep: ngspice's maximum time step of the delay, setup, hold and pulse
+    width transients; options: deck options; session: one ngspice process per
+    worker holding the circuit, each run changing only the sources (else one
+    ngspice process per run); search: "bisect" (the whole bracket BISECT_LO..
+    BISECT_HI, or the pulse width's, by exactly bisect_steps steps) or "near"
+    (near_search: from the neighbouring table point to a bracket within the
+    NEAR_TOL tolerances, in at most NEAR_RUNS runs).
+
+    The benches keep their fixed timing (HALF, DELAY_HALF, D_LEAD) in both
+    methods: the nodes that only a pass device drives settle over
+    nanoseconds, and benches timed from their slews and loads instead (D 1 ns
+    before the CLK edge, 1 ns from a pre-edge to the next move) moved CLK-Q by
+    about 2 ps and setup times by up to 11 ps at typ."""
+    name: str
+    maxstep: str
+    options: str
+    session: bool
+    search: str
+    bisect_steps: int = BISECT_STEPS
+
+
+# The method the Liberty had before the characterisation was made fast: a
+# 5 ps step, a fresh ngspice per run and the whole bracket by 12 bisection
+# steps. tests/test_charlib_accuracy.py compares FAST with it (with 14 steps,
+# a 0.21 ps bracket, so that its own resolution stays inside the tolerance).
+FINE = Method("fine", MAXSTEP, "", False, "bisect")
+# The method of the Liberty (see tests/test_charlib_accuracy.py for how its
+# step was chosen): no initial Newton iteration at the operating point
+# (ngspice goes straight to gmin stepping, which settles the two latches in
+# about 160 iterations instead of 2,600; each bench sets the state by its
+# pre-edges anyway), one session per worker, near_search.
+FAST = Method("fast", "5p", ".option noopiter", True, "near")
 
 
 class CharError(RuntimeError):
@@ -154,8 +195,8 @@ def ramp_points(t50: float, v0: float, v1: float, slew: float) -> list[tuple[flo
     return [(t50 - full / 2, v0), (t50 + full / 2, v1)]
 
 
-def pwl(start: float, events: list[tuple[float, int, float]], vdd: float) -> str:
-    """PWL text: start level (0/1) then events (t50 ns, new level 0/1, slew ns)."""
+def pwl_points(start: int, events: list[tuple[float, int, float]], vdd: float) -> list[tuple[float, float]]:
+    """PWL corners (ns, V): start level (0/1) then events (t50 ns, new level 0/1, slew ns)."""
     pts = [(0.0, start * vdd)]
     level = start
     for t50, new, slew in sorted(events):
@@ -166,23 +207,38 @@ def pwl(start: float, events: list[tuple[float, int, float]], vdd: float) -> str
                 raise CharError(f"PWL events overlap at {t} ns")
             pts.append((t, v))
         level = new
+    return pts
+
+
+def pwl(start: float, events: list[tuple[float, int, float]], vdd: float) -> str:
+    """PWL text: start level (0/1) then events (t50 ns, new level 0/1, slew ns)."""
+    return pwl_text(pwl_points(start, events, vdd))
+
+
+def pwl_text(pts) -> str:
     return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in pts) + ")"
 
 
 def deck(corner: str, net: str, ports: list[str], cell: str, clk: str, d: str,
-         load: float, tstop: float, data: str, maxstep: str = MAXSTEP,
+         load: float, tstop: float | None, data: str, maxstep: str = MAXSTEP,
          options: str = "") -> str:
+    """One bench deck; with tstop None, a session deck (no analysis: the
+    session's runs set the sources and run the transients)."""
     bind = {"CLK": "clk", "D": "d", "Q": "q", "VDD": "vdd", "VSS": "0"}
     dut = "XDUT " + " ".join(bind[p.upper()] for p in ports) + f" {cell}"
-    return "\n".join([
+    lines = [
         spice.header(corner, f"charlib {cell}"),
+        options,
         net,
         dut,
         "VDD vdd 0 {vdd}",
         f"VCLK clk 0 {clk}",
         f"VD d 0 {d}",
         f"CLOAD q 0 {load:.6g}p",
-        options,
+    ]
+    if tstop is None:
+        return "\n".join(lines + [".control", "set num_threads=1", ".endc", ".end", ""])
+    return "\n".join(lines + [
         f".tran 1p {tstop:.6g}n 0 {maxstep}",
         ".control",
         "set num_threads=1",
@@ -258,16 +314,75 @@ def runs_done() -> int:
         return _RUNS[0]
 
 
-def simulate(corner: str, cell: str, net, job: str, clk: str, d: str, load: float,
-             tstop: float, maxstep: str = MAXSTEP, options: str = "") -> Wave:
+_SESSIONS: dict = {}              # open sessions by (thread, corner, run root, method)
+_SESSIONS_LOCK = threading.Lock()
+_SESSION_NO = itertools.count()   # each session its own folder
+
+
+def _session(corner: str, cell: str, net, method: Method) -> "spice.Session":
+    """This worker thread's session of the circuit `net` at `corner`."""
     text, ports, root = net
-    run_dir = Path(root) / job
-    run_dir.mkdir(parents=True, exist_ok=True)
-    spice.run(deck(corner, text, ports, cell, clk, d, load, tstop, "wave.txt", maxstep,
-                   options), run_dir)
+    key = (threading.get_ident(), corner, str(root), method.name)
+    with _SESSIONS_LOCK:
+        sess = _SESSIONS.get(key)
+        n = next(_SESSION_NO)
+    if sess is None:
+        flat = pwl_text([(0.0, 0.0), (1.0, 0.0)])
+        sess = spice.Session(deck(corner, text, ports, cell, flat, flat, CON_LOAD, None, "",
+                                  options=method.options),
+                             Path(root) / f"session{n}")
+        with _SESSIONS_LOCK:
+            _SESSIONS[key] = sess
+    return sess
+
+
+def close_sessions(root=None) -> None:
+    """End the sessions of the run folder `root` (all of them with None);
+    their CPU time is then counted in spice.cpu_seconds()."""
+    with _SESSIONS_LOCK:
+        keys = [k for k in _SESSIONS if root is None or k[2] == str(root)]
+        todo = [_SESSIONS.pop(k) for k in keys]
+    for sess in todo:
+        sess.close()
+
+
+def _vector(pts) -> str:
+    return "[ " + " ".join(f"{t:.6g}n {v:.6g}" for t, v in pts) + " ]"
+
+
+def simulate(corner: str, cell: str, net, job: str, clk, d, load: float, tstop: float,
+             method: Method = FINE, maxstep: str | None = None, options: str = "") -> Wave:
+    """One transient of the bench: CLK and D the PWL corners `clk` and `d`
+    ((ns, V) lists), Q loaded by `load` pF, `tstop` ns. In a session (method.
+    session, and no deck options of the run's own) only the sources, the load
+    and the analysis change; otherwise a deck of its own in a fresh ngspice."""
+    text, ports, root = net
+    step = maxstep or method.maxstep
+    if method.session and not options:
+        sess = _session(corner, cell, net, method)
+        sess.command([
+            f"* run {job}",
+            f"alter @vclk[pwl] = {_vector(clk)}",
+            f"alter @vd[pwl] = {_vector(d)}",
+            f"alter cload {load:.6g}p",
+            f"tran 1p {tstop:.6g}n 0 {step}",
+            "wrdata wave.txt v(clk) v(d) v(q) i(vdd) i(vclk) i(vd)",
+            "destroy all",
+        ])
+        path = sess.dir / "wave.txt"
+    else:
+        run_dir = Path(root) / job
+        run_dir.mkdir(parents=True, exist_ok=True)
+        spice.run(deck(corner, text, ports, cell, pwl_text(clk), pwl_text(d), load, tstop,
+                       "wave.txt", step, "\n".join(x for x in (method.options, options) if x)),
+                  run_dir)
+        path = run_dir / "wave.txt"
     with _RUNS_LOCK:
         _RUNS[0] += 1
-    return Wave(run_dir / "wave.txt", kit.CORNERS[corner]["vdd"])
+    w = Wave(path, kit.CORNERS[corner]["vdd"])
+    if w.t[-1] < tstop * (1 - 1e-5):
+        raise CharError(f"{job}: the transient ended at {w.t[-1]} ns, not {tstop} ns")
+    return w
 
 
 # ---------------------------------------------------------------- delay tables
@@ -284,7 +399,7 @@ QUIET_EDGES = {True: 4, False: 7}   # CLK rising / falling, Q unchanged
 D_SLEW = 0.06                       # D slew in the delay bench, ns (20-80%)
 
 
-def delay_point(corner, cell, net, slew, load):
+def delay_point(corner, cell, net, slew, load, method=FAST):
     """At one (slew, load): CLK-Q delay and Q transition of the four arcs
     {(clk_rise, q_rise): (delay, transition)}, and the VDD energy (pJ) of
     every CLK edge and every D move of the bench {("clk", k) or ("d", k): E}.
@@ -295,8 +410,8 @@ def delay_point(corner, cell, net, slew, load):
     clk_ev = [(t, 1 if k % 2 == 0 else 0, slew) for k, t in enumerate(edges)]
     d_ev = [(t - D_LEAD, v, D_SLEW) for t, v in zip(edges, _D_AT_EDGE)]
     tstop = edges[-1] + DELAY_HALF - D_LEAD
-    w = simulate(corner, cell, net, f"delay_s{slew}_l{load}", pwl(0, clk_ev, vdd),
-                 pwl(0, d_ev, vdd), load, tstop)
+    w = simulate(corner, cell, net, f"delay_s{slew}_l{load}", pwl_points(0, clk_ev, vdd),
+                 pwl_points(0, d_ev, vdd), load, tstop, method)
     quiet_after = DELAY_HALF - D_LEAD - 0.05    # last instant before D moves again
     out = {}
     for (crise, qrise), k in DELAY_ARCS.items():
@@ -320,7 +435,7 @@ def delay_point(corner, cell, net, slew, load):
 
 # ---------------------------------------------------------------- setup and hold
 
-def constraint_run(corner, cell, net, kind, clk_rise, d_rise, dslew, cslew, offset):
+def constraint_run(corner, cell, net, kind, clk_rise, d_rise, dslew, cslew, offset, method=FAST):
     """CLK-Q delay (ns) for one D-to-CLK offset, or None if capture fails.
 
     setup: D moves to the new value `offset` ns before the capturing edge
@@ -329,27 +444,26 @@ def constraint_run(corner, cell, net, kind, clk_rise, d_rise, dslew, cslew, offs
     `offset` ns after the edge (the constrained transition is the leaving
     one: rising if d_rise, so the captured value is its opposite)."""
     vdd = kit.CORNERS[corner]["vdd"]
-    t_pre, t_cap = 1.0, 1.0 + HALF
     clk_start = 1 if clk_rise else 0          # the pre-edge goes the other way
-    clk_ev = [(t_pre, 1 - clk_start, cslew), (t_cap, clk_start, cslew)]
+    new = (1 if d_rise else 0) if kind == "setup" else (0 if d_rise else 1)
+    d_start = 1 - new
+    t_pre, t_cap = 1.0, 1.0 + HALF
+    t_chk = t_pre + 1.5
     if kind == "setup":
-        new = 1 if d_rise else 0
-        d_start = 1 - new
         d_ev = [(t_cap - offset, new, dslew)]
     else:
-        new = 0 if d_rise else 1
-        d_start = 1 - new
         d_ev = [(t_pre + 1.0, new, dslew), (t_cap + offset, 1 - new, dslew)]
-    job = f"{kind}_{'r' if clk_rise else 'f'}{'r' if d_rise else 'f'}_d{dslew}_c{cslew}"
     tstop = t_cap + HALF - 1.5
-    w = simulate(corner, cell, net, job, pwl(clk_start, clk_ev, vdd),
-                 pwl(d_start, d_ev, vdd), CON_LOAD, tstop)
+    clk_ev = [(t_pre, 1 - clk_start, cslew), (t_cap, clk_start, cslew)]
+    job = f"{kind}_{'r' if clk_rise else 'f'}{'r' if d_rise else 'f'}_d{dslew}_c{cslew}"
+    w = simulate(corner, cell, net, job, pwl_points(clk_start, clk_ev, vdd),
+                 pwl_points(d_start, d_ev, vdd), CON_LOAD, tstop, method)
     # the pre-edge must have left Q at the old value
-    if not settled(w, t_pre + 1.5, new == 0):
+    if not settled(w, t_chk, new == 0):
         raise CharError(f"{job}: the pre-edge did not set Q")
     # Q must reach the new value and still hold it at the end (a hold
     # violation shows as Q turning back once D has left)
-    r = q_edge(w, t_cap, t_cap - 1.0, tstop, new == 1)
+    r = q_edge(w, t_cap, max(t_cap - 1.0, t_chk), tstop, new == 1)
     return None if r is None else r[0]
 
 
@@ -370,19 +484,135 @@ def bisect(passes, lo: float, hi: float, steps: int) -> float:
     return hi
 
 
-def constraint(corner, cell, net, kind, clk_rise, d_rise, dslew, cslew) -> float:
+# near_search: the first step of the walk from a neighbouring point's figure
+# (and from 0 when there is none), the final bracket width and the most runs
+# one search may take.
+NEAR_STEP = 0.02                 # ns, from a neighbour's figure
+NEAR_STEP_COLD = 0.1             # ns, from 0 (the first point of a table)
+NEAR_TOL_ABS = 0.00025           # ns: the bracket is at most this wide ...
+NEAR_TOL_REL = 0.0025            # ... or this fraction of the figure, whichever is larger
+NEAR_RUNS = 24                   # runs at most in one search; more is an error
+
+
+def near_search(probe, lo_lim: float, hi_lim: float, guess: float, step: float,
+                first=None, max_runs: int = NEAR_RUNS) -> float:
+    """Smallest passing x in [lo_lim, hi_lim], as the passing end of a
+    bracket [lo, hi] whose ends were both run (lo fails, hi passes) and which
+    is no wider than max(NEAR_TOL_ABS, NEAR_TOL_REL |hi|).
+
+    probe(x) -> (passes, g): g is a measure that is <= 0 where x passes and
+    > 0 where it fails, or None where there is none (a capture that failed).
+    `first` is probe(guess) when the caller has run it already.
+    1. Walk from the guess by `step`, doubled at each run, away from it until
+       the outcome changes; a limit is run at most once, and lo_lim passing or
+       hi_lim failing is an error (an undecided bracket is never a figure).
+    2. Narrow: where both ends have a measure, run tol/2 either side of the
+       point where the line through them crosses zero; else, or when the last
+       round did not halve the bracket, run its middle.
+    More than max_runs runs is an error: the search is limited by count."""
+    runs = [0]
+
+    def run(x):
+        runs[0] += 1
+        if runs[0] > max_runs:
+            raise CharError(f"search: no bracket within {max_runs} runs (now [{lo}, {hi}])")
+        return probe(x)
+
+    lo = hi = None
+    glo = ghi = None
+    x = min(max(guess, lo_lim), hi_lim)
+    ok, g = first if first is not None else run(x)
+    d = step
+    if ok:
+        hi, ghi = x, g
+        while lo is None:
+            if hi <= lo_lim:
+                raise CharError(f"search: the lower limit {lo_lim} passes")
+            x = max(hi - d, lo_lim)
+            ok, g = run(x)
+            if ok:
+                hi, ghi = x, g
+            else:
+                lo, glo = x, g
+            d *= 2
+    else:
+        lo, glo = x, g
+        while hi is None:
+            if lo >= hi_lim:
+                raise CharError(f"search: the upper limit {hi_lim} does not pass")
+            x = min(lo + d, hi_lim)
+            ok, g = run(x)
+            if ok:
+                hi, ghi = x, g
+            else:
+                lo, glo = x, g
+            d *= 2
+
+    def tol():
+        return max(NEAR_TOL_ABS, NEAR_TOL_REL * abs(hi))
+
+    halved = True
+    while hi - lo > tol():
+        width = hi - lo
+        if halved and glo is not None and ghi is not None and glo > 0 >= ghi:
+            xs = lo + width * glo / (glo - ghi)
+            cands = [xs - tol() / 2, xs + tol() / 2]
+        else:
+            cands = [0.5 * (lo + hi)]
+        for x in cands:
+            if not lo < x < hi:
+                continue
+            ok, g = run(x)
+            if ok:
+                hi, ghi = x, g
+            else:
+                lo, glo = x, g
+        halved = hi - lo <= 0.5 * width
+    return hi
+
+
+def constraint(corner, cell, net, kind, clk_rise, d_rise, dslew, cslew, method=FAST,
+               guess: float | None = None) -> float:
     """Setup or hold time (ns): the offset at which CLK-Q grows 10% above its
-    long-offset value or capture fails (the specification, section 6.1)."""
+    long-offset value or capture fails (the specification, section 6.1),
+    searched between BISECT_LO (must fail) and BISECT_HI (must pass): by
+    method.bisect_steps bisection steps, or by near_search from `guess` (a
+    neighbouring table point's figure) with the measure CLK-Q / reference - 1.1."""
     args = (corner, cell, net, kind, clk_rise, d_rise, dslew, cslew)
-    ref = constraint_run(*args, LONG_OFFSET)
+    ref = constraint_run(*args, LONG_OFFSET, method)
     if ref is None:
         raise CharError(f"{kind} {args[4:]}: no capture at the long offset")
 
-    def passes(offset):
-        dly = constraint_run(*args, offset)
-        return dly is not None and dly <= DELAY_GROWTH * ref
+    def probe(offset):
+        dly = constraint_run(*args, offset, method)
+        if dly is None:
+            return False, None
+        g = dly / ref - DELAY_GROWTH
+        return g <= 0, g
 
-    return bisect(passes, BISECT_LO, BISECT_HI, BISECT_STEPS)
+    if method.search == "bisect":
+        return bisect(lambda x: probe(x)[0], BISECT_LO, BISECT_HI, method.bisect_steps)
+    if guess is None:
+        return near_search(probe, BISECT_LO, BISECT_HI, 0.0, NEAR_STEP_COLD)
+    return near_search(probe, BISECT_LO, BISECT_HI, guess, NEAR_STEP)
+
+
+def constraint_table(corner, cell, net, kind, clk_rise, d_rise, method=FAST) -> dict:
+    """The CON_SLEWS x CON_SLEWS table of one setup or hold arc {(dslew, cslew): ns},
+    point by point, each searched from its neighbour's figure (the previous CLK
+    slew, or the previous D slew at the first CLK slew)."""
+    out = {}
+    for i, ds in enumerate(CON_SLEWS):
+        for j, cs in enumerate(CON_SLEWS):
+            if j > 0:
+                guess = out[(ds, CON_SLEWS[j - 1])]
+            elif i > 0:
+                guess = out[(CON_SLEWS[i - 1], cs)]
+            else:
+                guess = None
+            out[(ds, cs)] = constraint(corner, cell, net, kind, clk_rise, d_rise, ds, cs,
+                                       method, guess)
+    return out
 
 
 # ---------------------------------------------------------------- minimum pulse width
@@ -390,7 +620,8 @@ def constraint(corner, cell, net, kind, clk_rise, d_rise, dslew, cslew) -> float
 MPW_HI = 2.0                   # widest pulse tried, ns: it must pass
 
 
-def pulse_run(corner, cell, net, high: bool, new: int, slew: float, width: float) -> bool:
+def pulse_run(corner, cell, net, high: bool, new: int, slew: float, width: float,
+              method=FAST) -> bool:
     """Does a CLK pulse (high if `high`) of `width` ns (50% to 50%) leave Q at
     `new`? The edge opening the pulse shows the latch that sampled D=new for a
     long time; the latch made transparent by that edge held the old value and
@@ -398,35 +629,50 @@ def pulse_run(corner, cell, net, high: bool, new: int, slew: float, width: float
     edge. Pass: Q crosses 50% towards `new` once, never back, and ends within
     10% of VDD of its rail."""
     vdd = kit.CORNERS[corner]["vdd"]
-    t_pre, t_open = 1.0, 1.0 + HALF
     c0 = 1 if high else 0            # CLK level before the pre-edge
-    clk_ev = [(t_pre, 1 - c0, slew), (t_open, c0, slew), (t_open + width, 1 - c0, slew)]
-    d_ev = [(t_pre + 1.0, new, D_SLEW)]
+    t_pre, t_open = 1.0, 1.0 + HALF
+    t_d, t_chk = t_pre + 1.0, t_pre + 1.5
     tstop = t_open + width + HALF / 2
+    clk_ev = [(t_pre, 1 - c0, slew), (t_open, c0, slew), (t_open + width, 1 - c0, slew)]
+    d_ev = [(t_d, new, D_SLEW)]
     job = f"mpw_{'h' if high else 'l'}{new}_s{slew}"
-    w = simulate(corner, cell, net, job, pwl(c0, clk_ev, vdd), pwl(1 - new, d_ev, vdd),
-                 CON_LOAD, tstop)
-    if not settled(w, t_pre + 1.5 * 1.0, new == 0):
+    w = simulate(corner, cell, net, job, pwl_points(c0, clk_ev, vdd),
+                 pwl_points(1 - new, d_ev, vdd), CON_LOAD, tstop, method)
+    if not settled(w, t_chk, new == 0):
         raise CharError(f"{job}: the pre-edge did not set Q")
     if not settled(w, tstop, new == 1):
         return False
-    towards = w.crossings(w.q, 0.5 * vdd, t_pre + 1.5, tstop, new == 1)
-    back = w.crossings(w.q, 0.5 * vdd, t_pre + 1.5, tstop, new == 0)
+    towards = w.crossings(w.q, 0.5 * vdd, t_chk, tstop, new == 1)
+    back = w.crossings(w.q, 0.5 * vdd, t_chk, tstop, new == 0)
     return len(towards) == 1 and not back
 
 
-def min_pulse(corner, cell, net, high: bool, slew: float) -> float:
+def min_pulse(corner, cell, net, high: bool, slew: float, method=FAST) -> float:
     """Minimum CLK pulse width (ns, 50% to 50%), high or low, at one CLK slew:
-    the larger over D=0 and D=1, each by BISECT_STEPS bisection steps between
-    the narrowest pulse that still reaches both rails (its ramps meet; if that
-    pulse passes, it is the figure) and MPW_HI, which must pass."""
+    the larger over D=0 and D=1, between the narrowest pulse that still reaches
+    both rails (its ramps meet; if that pulse passes, it is the figure) and
+    MPW_HI, which must pass. "bisect": each D value by method.bisect_steps
+    bisection steps over that whole bracket. "near": D=0 by near_search
+    walking up from the narrowest pulse; D=1 first at D=0's figure, which is
+    then the larger (the figure) if it passes, else searched above it."""
     lo = slew / (SLEW_HI - SLEW_LO) + 0.001
-    out = []
+
+    def probe(new):
+        return lambda wd: (pulse_run(corner, cell, net, high, new, slew, wd, method), None)
+
+    if method.search == "bisect":
+        out = []
+        for new in (0, 1):
+            def passes(wd, new=new):
+                return probe(new)(wd)[0]
+            out.append(lo if passes(lo) else bisect(passes, lo, MPW_HI, method.bisect_steps))
+        return worst_of(out)
+    figure = lo
     for new in (0, 1):
-        def passes(wd, new=new):
-            return pulse_run(corner, cell, net, high, new, slew, wd)
-        out.append(lo if passes(lo) else bisect(passes, lo, MPW_HI, BISECT_STEPS))
-    return worst_of(out)
+        first = probe(new)(figure)
+        if not first[0]:
+            figure = near_search(probe(new), lo, MPW_HI, figure, NEAR_STEP, first=first)
+    return figure
 
 
 def worst_of(xs) -> float:
@@ -453,7 +699,7 @@ LEAK_MAXSTEP = "2n"
 LEAK_FINE = (0.5, 3.5, 0.005)   # ns: from, to, step of forced time points around the edges that set the state
 
 
-def leakage_state(corner, cell, net, clk, d, q) -> float:
+def leakage_state(corner, cell, net, clk, d, q, method=FAST) -> float:
     """VDD leakage power (pW) with CLK=clk, D=d held and Q=q stored: the mean
     VDD current over the last LEAK_WINDOW ns of a LEAK_HOLD ns hold, with
     Gear integration so that no trapezoidal ringing enters the current.
@@ -464,12 +710,12 @@ def leakage_state(corner, cell, net, clk, d, q) -> float:
     that; Q is checked to hold its state at the end."""
     vdd = kit.CORNERS[corner]["vdd"]
     # an edge into CLK=clk captures q, then D moves to d
-    clk_w = pwl(1 - clk, [(1.0, clk, 0.02)], vdd)
-    d_w = pwl(q, [(2.0, d, 0.02)], vdd)
+    clk_w = pwl_points(1 - clk, [(1.0, clk, 0.02)], vdd)
+    d_w = pwl_points(q, [(2.0, d, 0.02)], vdd)
     t0, t1, dt = LEAK_FINE
     fine = " ".join(f"{t0 + i * dt:.4f}n 0" for i in range(int(round((t1 - t0) / dt)) + 1))
     w = simulate(corner, cell, net, f"leak_c{clk}d{d}q{q}", clk_w, d_w, CON_LOAD, LEAK_HOLD,
-                 maxstep=LEAK_MAXSTEP,
+                 method, maxstep=LEAK_MAXSTEP,
                  options=f".option method=gear\n* time points only: forced steps around the edges\nVFINE fine 0 PWL(0n 0 {fine})")
     if not settled(w, 10.0, q == 1) or not settled(w, LEAK_HOLD, q == 1):
         raise CharError(f"leakage state CLK={clk} D={d} Q={q} not held")
@@ -479,7 +725,7 @@ def leakage_state(corner, cell, net, clk, d, q) -> float:
     return i * vdd * 1e12
 
 
-def pin_caps(corner, cell, net) -> dict:
+def pin_caps(corner, cell, net, method=FAST) -> dict:
     """Input capacitance (pF) of CLK and D, rise and fall, from the charge each
     ideal source delivers over its ramp and 1 ns after, over VDD, for each
     state of the other input. Returns {(pin, 'rise'|'fall'): [values...]}."""
@@ -488,8 +734,8 @@ def pin_caps(corner, cell, net) -> dict:
     # CLK toggles with D low, then with D high; D toggles with CLK low, then high
     clk_ev = [(2.0, 1, s), (4.0, 0, s), (8.0, 1, s), (10.0, 0, s), (16.0, 1, s)]
     d_ev = [(6.0, 1, s), (12.0, 0, s), (14.0, 1, s), (18.0, 0, s), (20.0, 1, s)]
-    w = simulate(corner, cell, net, "pincap", pwl(0, clk_ev, vdd), pwl(0, d_ev, vdd),
-                 CON_LOAD, 22.0)
+    w = simulate(corner, cell, net, "pincap", pwl_points(0, clk_ev, vdd),
+                 pwl_points(0, d_ev, vdd), CON_LOAD, 22.0, method)
     half = s / (SLEW_HI - SLEW_LO) / 2
     out = {}
     for pin, cur, events in (("CLK", w.iclk, clk_ev), ("D", w.id, d_ev)):
@@ -503,30 +749,43 @@ def pin_caps(corner, cell, net) -> dict:
 
 # ---------------------------------------------------------------- all of it
 
-def characterise(cell: str, corner: str, source: str = "extracted") -> dict:
+def characterise(cell: str, corner: str, source: str = "extracted", method: Method = FAST) -> dict:
     """Every figure of one corner, ready for liberty.write()."""
     # one run folder per characterisation process, removed when it succeeds
-    root = kit.build_dir("charlib", cell, corner, f"run{os.getpid()}")
+    root = kit.build_dir("charlib", cell, corner, f"run{os.getpid()}_{method.name}")
     net = netlist(cell, source) + (root,)
     jobs = {}
-    with ThreadPoolExecutor(max_workers=workers()) as pool:
-        for s in SLEWS:
-            for ld in LOADS:
-                jobs[("delay", s, ld)] = pool.submit(delay_point, corner, cell, net, s, ld)
-        for kind in ("setup", "hold"):
-            for cr in (True, False):
-                for dr in (True, False):
-                    for ds in CON_SLEWS:
-                        for cs in CON_SLEWS:
-                            jobs[(kind, cr, dr, ds, cs)] = pool.submit(
-                                constraint, corner, cell, net, kind, cr, dr, ds, cs)
-        for high in (True, False):
+    try:
+        with ThreadPoolExecutor(max_workers=workers()) as pool:
+            # the longest jobs first: the setup and hold tables, then pulse widths
+            for kind in ("setup", "hold"):
+                for cr in (True, False):
+                    for dr in (True, False):
+                        if method.search == "near":
+                            jobs[(kind, cr, dr)] = pool.submit(
+                                constraint_table, corner, cell, net, kind, cr, dr, method)
+                            continue
+                        for ds in CON_SLEWS:
+                            for cs in CON_SLEWS:
+                                jobs[(kind, cr, dr, ds, cs)] = pool.submit(
+                                    constraint, corner, cell, net, kind, cr, dr, ds, cs, method)
+            for high in (True, False):
+                for s in SLEWS:
+                    jobs[("mpw", high, s)] = pool.submit(min_pulse, corner, cell, net, high, s,
+                                                         method)
             for s in SLEWS:
-                jobs[("mpw", high, s)] = pool.submit(min_pulse, corner, cell, net, high, s)
-        for st in LEAK_STATES:
-            jobs[("leak",) + st] = pool.submit(leakage_state, corner, cell, net, *st)
-        jobs[("caps",)] = pool.submit(pin_caps, corner, cell, net)
-        res = collect(jobs, f"charlib {cell} {corner}")
+                for ld in LOADS:
+                    jobs[("delay", s, ld)] = pool.submit(delay_point, corner, cell, net, s, ld,
+                                                         method)
+            for st in LEAK_STATES:
+                jobs[("leak",) + st] = pool.submit(leakage_state, corner, cell, net, *st, method)
+            jobs[("caps",)] = pool.submit(pin_caps, corner, cell, net, method)
+            res = collect(jobs, f"charlib {cell} {corner}")
+    finally:
+        close_sessions(root)
+    for key in [k for k in res if len(k) == 3 and k[0] in ("setup", "hold")]:
+        for (ds, cs), v in res.pop(key).items():
+            res[key + (ds, cs)] = v
     c = kit.CORNERS[corner]
     data = dict(cell=cell, corner=corner, source=source, vdd=c["vdd"], temp=c["temp"],
                 area=cell_area(cell), slews=SLEWS, loads=LOADS, con_slews=CON_SLEWS,
@@ -557,26 +816,42 @@ def characterise(cell: str, corner: str, source: str = "extracted") -> dict:
         t = np.zeros((len(SLEWS), len(LOADS)))
         for i, s in enumerate(SLEWS):
             for j, ld in enumerate(LOADS):
-                e = res[("delay", s, ld)][1]
-                ks = [DELAY_ARCS[(cr, qr)] for cr in (True, False)]
-                t[i, j] = mean_of([e[("clk", k)] for k in ks]) - (ld * vdd * vdd if qr else 0.0)
+                t[i, j] = q_power(res[("delay", s, ld)][1], ld, vdd, qr)
         data["power"][("Q", qr)] = t
     for cr in (True, False):
         data["power"][("CLK", cr)] = np.array(
-            [res[("delay", s, LOADS[0])][1][("clk", QUIET_EDGES[cr])] for s in SLEWS])
+            [clk_power(res[("delay", s, LOADS[0])][1], cr) for s in SLEWS])
     e0 = res[("delay", SLEWS[0], LOADS[0])][1]
-    d_moves = {}  # D value before -> after for each edge's D move
-    prev = _D_AT_EDGE[0]
-    for k, v in enumerate(_D_AT_EDGE):
-        if v != prev:
-            d_moves.setdefault(v == 1, []).append(e0[("d", k)])
-        prev = v
-    data["power"][("D", True)] = mean_of(d_moves[True])
-    data["power"][("D", False)] = mean_of(d_moves[False])
+    data["power"][("D", True)] = d_power(e0, True)
+    data["power"][("D", False)] = d_power(e0, False)
     data["d_slew"] = D_SLEW
     data["mpw"] = {high: np.array([res[("mpw", high, s)] for s in SLEWS]) for high in (True, False)}
     shutil.rmtree(root)
     return data
+
+
+def q_power(energy: dict, load: float, vdd: float, q_rise: bool) -> float:
+    """Internal energy (pJ) of a Q move, from one delay point's energies: the
+    VDD energy of a capturing edge less what VDD gives the load on a Q rise
+    (C*VDD^2), the mean of the rising- and falling-edge arcs of that Q direction."""
+    ks = [DELAY_ARCS[(cr, q_rise)] for cr in (True, False)]
+    return mean_of([energy[("clk", k)] for k in ks]) - (load * vdd * vdd if q_rise else 0.0)
+
+
+def clk_power(energy: dict, clk_rise: bool) -> float:
+    """Internal energy (pJ) of a CLK edge that leaves Q unchanged (taken at the smallest load)."""
+    return energy[("clk", QUIET_EDGES[clk_rise])]
+
+
+def d_power(energy: dict, d_rise: bool) -> float:
+    """Internal energy (pJ) of a D move: the mean over the bench's D moves of that
+    direction (CLK low and CLK high), taken at the smallest slew and load."""
+    moves, prev = [], _D_AT_EDGE[0]
+    for k, v in enumerate(_D_AT_EDGE):
+        if v != prev and (v == 1) == d_rise:
+            moves.append(energy[("d", k)])
+        prev = v
+    return mean_of(moves)
 
 
 def collect(jobs: dict, label: str) -> dict:
@@ -617,6 +892,9 @@ def main(argv=None) -> int:
     ap.add_argument("--netlist", choices=("extracted", "cdl"), default="extracted")
     ap.add_argument("--out", type=Path, help="write DIR/CELL_<corner>.lib only "
                     "(default: build/charlib/CELL/, the built Liberty)")
+    ap.add_argument("--cost-json", type=Path,
+                    help="write the ngspice CPU seconds and wall seconds of each corner to this "
+                         "JSON file (the characterisation benchmark, reports/ci_cost.md)")
     ap.add_argument("--write", action="store_true",
                     help="also write the committed views: cells/CELL/CELL_<corner>.lib and, "
                          "with typ, the specify block of cells/CELL/CELL.v")
@@ -634,9 +912,15 @@ def main(argv=None) -> int:
                  f"run `python -m yokededge.layout {a.cell}` first")
     corners = a.corner or kit.CI_CORNERS
     out = kit.cell_dir(a.cell)
+    cost = {}
     for corner in corners:
         print(f"charlib {a.cell} {corner}: characterising with {workers()} workers", flush=True)
+        cpu0, wall0 = spice.cpu_seconds(), time.time()
         text = liberty.write(characterise(a.cell, corner, a.netlist))
+        cost[corner] = {"ngspice_cpu_s": round(spice.cpu_seconds() - cpu0, 1),
+                        "wall_s": round(time.time() - wall0, 1), "ngspice_runs": runs_done()}
+        print(f"charlib {a.cell} {corner}: {cost[corner]['ngspice_cpu_s']} ngspice CPU-s, "
+              f"{cost[corner]['wall_s']} s wall", flush=True)
         if a.out:
             a.out.mkdir(parents=True, exist_ok=True)
             paths = [a.out / f"{a.cell}_{corner}.lib"]
@@ -651,6 +935,13 @@ def main(argv=None) -> int:
                 paths[-1].write_text(text)
         for path in paths:
             print(f"charlib {a.cell} {corner}: wrote {path}", flush=True)
+    if a.cost_json:
+        a.cost_json.parent.mkdir(parents=True, exist_ok=True)
+        a.cost_json.write_text(json.dumps({
+            "cell": a.cell, "corners": cost, "workers": workers(),
+            "commit": kit.git_head(), "command": "python -m yokededge.charlib " + " ".join(
+                argv if argv is not None else sys.argv[1:])}, indent=1) + "\n")
+        print(f"charlib {a.cell}: wrote {a.cost_json}", flush=True)
     if a.write and liberty.SPEC_CORNER in corners:
         v = out / f"{a.cell}.v"
         liberty.update_verilog(v, out / f"{a.cell}_{liberty.SPEC_CORNER}.lib", a.cell)

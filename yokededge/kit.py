@@ -9,10 +9,14 @@ each regenerated view under build/ (`write_built`) with a digest of the sources
 it was made from beside it (`<file>.sources`); a gate reads that copy
 (`read_built`) only while the digest matches the sources in the work tree,
 and regenerates the view itself when the copy is absent or from other sources."""
+import contextlib
+import fcntl
 import hashlib
 import os
 import shutil
 import subprocess
+import threading
+import uuid
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -114,7 +118,64 @@ def build_dir(*parts: str) -> Path:
     return path
 
 
+def temp_name(path: Path, tmp_dir: Path | None = None) -> Path:
+    """A name no other process or thread uses, for a file that will replace
+    `path` (os.replace): hidden, in tmp_dir (default: path's own folder; it
+    must be on path's file system), made of path's name, the process, the
+    thread and a random part."""
+    path = Path(path)
+    folder = Path(tmp_dir) if tmp_dir else path.parent
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder / f".{path.name}.{os.getpid()}.{threading.get_ident()}.{uuid.uuid4().hex[:8]}.tmp"
+
+
+def write_atomic(path: Path, data: str | bytes, tmp_dir: Path | None = None) -> Path:
+    """Write `data` to `path` so that a reader in this or another process (the
+    gates run side by side) sees the old file or the whole new one, never a
+    half-written or missing one: into a file of temp_name(path, tmp_dir) that
+    then replaces path."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = temp_name(path, tmp_dir)
+    try:
+        with open(tmp, "xb") as f:
+            f.write(data.encode() if isinstance(data, str) else data)
+        os.replace(tmp, path)
+    finally:
+        if tmp.exists():
+            tmp.unlink()
+    return path
+
+
+@contextlib.contextmanager
+def build_lock(name: str):
+    """Hold the lock build/<name>.lock against every other process that asks
+    for it (fcntl.flock; released when the block ends or the process dies):
+    for a build step whose outputs two gates running side by side could both
+    want to make."""
+    path = BUILD / f"{name}.lock"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "a") as f:
+        fcntl.flock(f, fcntl.LOCK_EX)
+        try:
+            yield path
+        finally:
+            fcntl.flock(f, fcntl.LOCK_UN)
+
+
 # ---------------------------------------------------------------- committed and built views
+
+def git_head(root: Path | None = None) -> str:
+    """The commit the work tree is at, with "+changes" when it differs from it."""
+    root = Path(root) if root else ROOT
+    head = subprocess.run([tool("git"), "-C", str(root), "rev-parse", "HEAD"],
+                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    if head.returncode != 0:
+        raise KitError(f"git rev-parse HEAD in {root}: {head.stderr.strip()}")
+    dirty = subprocess.run([tool("git"), "-C", str(root), "status", "--porcelain",
+                            "--untracked-files=no"], stdout=subprocess.PIPE, text=True)
+    return head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
+
 
 def committed_text(relpath: str, rev: str = "HEAD", root: Path | None = None) -> str:
     """Text of `relpath` (relative to the repository root) in commit `rev` of
@@ -135,9 +196,10 @@ def committed_file(relpath: str, rev: str = "HEAD") -> Path:
     """`committed_text(relpath, rev)` written to build/committed/<rev>/<relpath>,
     for the tools that read a file; returns that path."""
     out = BUILD / "committed" / rev.replace("/", "_") / relpath
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(committed_text(relpath, rev))
-    return out
+    # Written whole (write_atomic): gates running side by side write and read
+    # the same file, and the datasheet gate copies its whole folder, so the
+    # temporary file stands in build/committed/.tmp/, outside that folder.
+    return write_atomic(out, committed_text(relpath, rev), BUILD / "committed" / ".tmp")
 
 
 def source_files(extra=()) -> list[Path]:
@@ -181,9 +243,11 @@ def write_built(path: Path, text: str, digest: str | None = None) -> Path:
     """Write a built view and, beside it, the digest of the sources it was
     made from (`digest`, taken when the build started; default: now)."""
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    _digest_path(path).write_text((digest or source_digest()) + "\n")
+    # Each file written whole (write_atomic), the view before its digest: a
+    # reader elsewhere sees a view with the digest of its own sources or of
+    # older ones (and then regenerates), never a half-written file.
+    write_atomic(path, text)
+    write_atomic(_digest_path(path), (digest or source_digest()) + "\n")
     return path
 
 

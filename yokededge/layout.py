@@ -5,6 +5,7 @@ A layout script defines `WIDTH` (nm, a multiple of the site width) and
 CLI: python -m yokededge.layout <cell> [--out DIR] [--rules CSV]"""
 import argparse
 import importlib.util
+import os
 from pathlib import Path
 
 import klayout.db as db
@@ -49,7 +50,19 @@ def build(cell: str, cell_dir=None, out_dir=None, rules_path=None) -> Path:
     template.frame(canvas, script.WIDTH, getattr(script, "CROSSINGS", None))
     script.draw(canvas)
     gds = out_dir / f"{cell}.gds"
-    ly.write(str(gds))
+    # Written whole: into a file of its own that then replaces gds, so that a
+    # gate reading build/<cell>/<cell>.gds while another one running beside
+    # it rebuilds the cell never reads half a stream (the format is named,
+    # since the temporary name does not end in .gds).
+    tmp = kit.temp_name(gds)
+    opt = db.SaveLayoutOptions()
+    opt.format = "GDS2"
+    try:
+        ly.write(str(tmp), opt)
+        os.replace(tmp, gds)
+    finally:
+        if tmp.exists():
+            tmp.unlink()
     return gds
 
 

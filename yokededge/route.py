@@ -680,11 +680,10 @@ def _to_cache(key: str, router: "Router"):
         nets[name] = {"m1": [str(p) for p in layers[M1].each()],
                       "poly": [str(p) for p in layers[POLY].each()],
                       "cont": [[c.left, c.bottom, c.right, c.top] for c in router.nets[name].contacts]}
-    path = _cache_path(key)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".tmp")
-    tmp.write_text(json.dumps({"key": key, "nets": nets}))
-    tmp.replace(path)
+    # A temporary name of this process and thread (kit.write_atomic): gates
+    # running side by side route the same cell and write the same entry.
+    from . import kit
+    kit.write_atomic(_cache_path(key), json.dumps({"key": key, "nets": nets}))
 
 
 PIN_SIZE = 310            # a pin square holds the technology LEF's Via1 Metal1 pads (0.29 x 0.21, 0.21 x 0.29) and meets M1.d alone

@@ -3,9 +3,17 @@
 A deck is text; `run` writes it into its own run folder, runs one ngspice
 session with one thread, and fails on anything that would make a figure
 wrong: a non-zero exit, "Timestep too small", a failed measure, or a
-missing output (the specification, section 5.4)."""
+missing output (the specification, section 5.4).
+
+`Session` keeps one ngspice process (pipe mode, one thread) for many
+transients of one circuit: the models and the netlist are read once, and each
+run changes only the sources (`alter`). Every finished ngspice process adds
+its CPU time (user + system, from the operating system) to `cpu_seconds()`,
+which the characterisation benchmark reads (reports/ci_cost.md)."""
+import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 from . import kit
@@ -57,25 +65,125 @@ def check_log(text: str) -> None:
             raise SpiceError(f"ngspice log: {line.strip()}")
 
 
-def run(deck: str, run_dir: Path, name: str = "deck", max_lines: int | None = None) -> str:
-    """Run one ngspice session (one thread) in run_dir; return its log text."""
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
+_CPU = [0.0]                      # CPU seconds of the ngspice processes finished here
+_CPU_LOCK = threading.Lock()
+
+
+def cpu_seconds() -> float:
+    """CPU seconds (user + system) of every ngspice process this Python process ran to the end."""
+    with _CPU_LOCK:
+        return _CPU[0]
+
+
+def _reap(proc: subprocess.Popen) -> int:
+    """Wait for proc, add its CPU time to cpu_seconds(), return its exit code."""
+    _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    with _CPU_LOCK:
+        _CPU[0] += usage.ru_utime + usage.ru_stime
+    return proc.returncode
+
+
+def _check_deck(deck: str) -> None:
     if "num_threads=1" not in deck:
         raise SpiceError("every deck must set num_threads=1 in its .control section")
     if "minbreak=1e-15" not in deck:
         raise SpiceError("every deck must set .option minbreak=1e-15")
+
+
+def run(deck: str, run_dir: Path, name: str = "deck", max_lines: int | None = None) -> str:
+    """Run one ngspice session (one thread) in run_dir; return its log text."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    _check_deck(deck)
     path = run_dir / f"{name}.sp"
     path.write_text(deck)
     log = run_dir / f"{name}.log"
-    proc = subprocess.run([kit.tool("ngspice"), "-b", path.name], cwd=run_dir,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    text = proc.stdout
+    proc = subprocess.Popen([kit.tool("ngspice"), "-b", path.name], cwd=run_dir,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    text = proc.stdout.read()
+    proc.stdout.close()
+    rc = _reap(proc)
     log.write_text(text)
-    if proc.returncode != 0:
-        raise SpiceError(f"ngspice exited {proc.returncode}; see {log}")
+    if rc != 0:
+        raise SpiceError(f"ngspice exited {rc}; see {log}")
     check_log(text)
     return text
+
+
+class Session:
+    """One ngspice process in pipe mode (`ngspice -p`) holding one circuit.
+
+    The deck (written to run_dir/name.sp) is read once; `command(lines)`
+    sends control commands and returns their output, read up to an echoed
+    marker line, and fails on the patterns of check_log, on an ngspice that
+    exits, and on output it cannot place. The deck must set num_threads=1 and
+    minbreak like every other deck. A session is used by one thread at a
+    time. `close()` ends it and counts its CPU time."""
+
+    MARK = "@@yokededge-done@@"
+
+    def __init__(self, deck: str, run_dir: Path, name: str = "session"):
+        _check_deck(deck)
+        self.dir = Path(run_dir)
+        self.dir.mkdir(parents=True, exist_ok=True)
+        (self.dir / f"{name}.sp").write_text(deck)
+        self.log = self.dir / f"{name}.log"
+        self._log = self.log.open("w")
+        self.proc = subprocess.Popen([kit.tool("ngspice"), "-p", f"{name}.sp"], cwd=self.dir,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, text=True, bufsize=1)
+        try:
+            self.command([])          # the deck is read and parsed
+        except SpiceError:
+            self.close()
+            raise
+
+    def command(self, lines: list[str]) -> str:
+        if self.proc.poll() is not None:
+            raise SpiceError(f"ngspice session ended (exit {self.proc.returncode}); see {self.log}")
+        try:
+            for ln in lines:
+                if "\n" in ln:
+                    raise SpiceError(f"one command per line: {ln!r}")
+                self.proc.stdin.write(ln + "\n")
+            self.proc.stdin.write(f"echo {self.MARK}\n")
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            raise SpiceError(f"ngspice session ended; see {self.log}") from None
+        out = []
+        while True:
+            ln = self.proc.stdout.readline()
+            if not ln:
+                self._log.write("".join(out))
+                self._log.flush()
+                raise SpiceError(f"ngspice session ended before {lines!r} finished; see {self.log}")
+            if ln.strip() == self.MARK:
+                break
+            out.append(ln)
+        text = "".join(out)
+        self._log.write(text)
+        self._log.flush()
+        check_log(text)
+        return text
+
+    def close(self) -> None:
+        if self.proc.returncode is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.close()
+            except (BrokenPipeError, ValueError):
+                pass
+            self._log.write(self.proc.stdout.read())
+            self.proc.stdout.close()
+            _reap(self.proc)
+        self._log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
 
 
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)

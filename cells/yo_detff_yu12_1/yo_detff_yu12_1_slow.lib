@@ -68,7 +68,7 @@ library (yo_detff_yu12_1_slow) {
   }
   cell (yo_detff_yu12_1) {
     area : 47.1744;
-    cell_leakage_power : 6400.75;
+    cell_leakage_power : 6400.91;
     leakage_power () {
       value : 5485.35;
       when : "!CLK&!D&!Q";
@@ -86,7 +86,7 @@ library (yo_detff_yu12_1_slow) {
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 8006.45;
+      value : 8028.42;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
@@ -94,7 +94,7 @@ library (yo_detff_yu12_1_slow) {
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 25041.7;
+      value : 25021.1;
       when : "CLK&D&!Q";
     }
     leakage_power () {
@@ -104,41 +104,41 @@ library (yo_detff_yu12_1_slow) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0084879;
-      rise_capacitance : 0.0084879;
+      capacitance : 0.00848791;
+      rise_capacitance : 0.00848791;
       fall_capacitance : 0.00835053;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (yo_mpw_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.244529, 0.29804, 0.412407, 0.737276, 1.66767");
+          values ("0.244646, 0.298344, 0.412875, 0.737667, 1.66767");
         }
         fall_constraint (yo_mpw_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.148549, 0.167762, 0.251, 0.667667, 1.66767");
+          values ("0.148396, 0.167562, 0.251, 0.667667, 1.66767");
         }
       }
       internal_power () {
         rise_power (yo_passive_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("-6.3952e-05, -0.000130806, -0.000229395, -0.00021504, 0.000210672");
+          values ("-6.39045e-05, -0.000130759, -0.000229346, -0.000214988, 0.000210732");
         }
         fall_power (yo_passive_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.010593, 0.0103922, 0.0101428, 0.0101202, 0.0106463");
+          values ("0.010593, 0.0103923, 0.0101429, 0.0101203, 0.0106463");
         }
       }
     }
     pin (D) {
       direction : input;
       capacitance : 0.0146407;
-      rise_capacitance : 0.00692243;
+      rise_capacitance : 0.00692244;
       fall_capacitance : 0.0146407;
       /* internal power at D slew 0.06 ns */
       internal_power () {
         rise_power (scalar) {
-          values ("0.00221545");
+          values ("0.00221549");
         }
         fall_power (scalar) {
           values ("0.0130278");
@@ -151,18 +151,18 @@ library (yo_detff_yu12_1_slow) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.549927, 0.518311, 0.497803", \
-            "0.526001, 0.494385, 0.471313", \
-            "0.556763, 0.524292, 0.501221" \
+            "0.55, 0.518323, 0.497631", \
+            "0.526282, 0.494189, 0.47186", \
+            "0.556575, 0.524118, 0.50169" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.119263, 0.0791016, 0.0491943", \
-            "0.192749, 0.147461, 0.104736", \
-            "0.466187, 0.416626, 0.364502" \
+            "0.119397, 0.0787008, 0.0490133", \
+            "0.192296, 0.147296, 0.104171", \
+            "0.466183, 0.417142, 0.364017" \
           );
         }
       }
@@ -173,18 +173,18 @@ library (yo_detff_yu12_1_slow) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.546509, 0.548218, 0.770386", \
-            "0.52771, 0.529419, 0.751587", \
-            "0.555908, 0.558472, 0.775513" \
+            "0.546423, 0.548837, 0.770133", \
+            "0.52755, 0.529964, 0.751584", \
+            "0.555783, 0.558474, 0.776459" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.0979004, 0.15686, 0.376465", \
-            "0.17395, 0.23291, 0.459351", \
-            "0.447388, 0.505493, 0.757568" \
+            "0.0978108, 0.156561, 0.375936", \
+            "0.17374, 0.232993, 0.459243", \
+            "0.447784, 0.50612, 0.75737" \
           );
         }
       }
@@ -195,18 +195,18 @@ library (yo_detff_yu12_1_slow) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.0440674, 0.0961914, 0.16626", \
-            "0.120972, 0.165405, 0.210693", \
-            "0.390991, 0.438843, 0.3927" \
+            "0.0440892, 0.0959073, 0.165697", \
+            "0.120537, 0.165011, 0.210481", \
+            "0.390807, 0.439249, 0.393198" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.00134277, 0.0184326, 0.0115967", \
-            "-0.0533447, -0.0439453, -0.0465088", \
-            "-0.202881, -0.237915, -0.281494" \
+            "0.000999315, 0.0178452, 0.0113391", \
+            "-0.0537716, -0.0440787, -0.0467109", \
+            "-0.202911, -0.238081, -0.281279" \
           );
         }
       }
@@ -217,18 +217,18 @@ library (yo_detff_yu12_1_slow) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.123413, -0.241333, -0.59082", \
-            "-0.108032, -0.224243, -0.572876", \
-            "-0.079834, -0.20459, -0.560059" \
+            "-0.12386, -0.241981, -0.59083", \
+            "-0.107905, -0.224741, -0.572768", \
+            "-0.0799934, -0.204725, -0.559589" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.0678711, -0.148193, -0.373779", \
-            "-0.143921, -0.224243, -0.456665", \
-            "-0.403687, -0.493408, -0.755737" \
+            "-0.068005, -0.148005, -0.373622", \
+            "-0.144106, -0.224106, -0.456606", \
+            "-0.403513, -0.493513, -0.756013" \
           );
         }
       }
@@ -244,10 +244,10 @@ library (yo_detff_yu12_1_slow) {
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
             "0.151256, 0.20598, 0.288653, 0.515032, 1.11993", \
-            "0.166598, 0.220522, 0.302923, 0.530004, 1.13576", \
-            "0.196253, 0.249323, 0.331368, 0.558828, 1.16578", \
-            "0.246895, 0.299021, 0.381495, 0.608228, 1.2155", \
-            "0.303283, 0.356595, 0.435803, 0.661884, 1.26878" \
+            "0.166598, 0.220521, 0.302923, 0.530003, 1.13576", \
+            "0.196253, 0.249322, 0.331368, 0.558828, 1.16578", \
+            "0.246895, 0.29902, 0.381495, 0.608227, 1.2155", \
+            "0.303283, 0.356595, 0.435803, 0.661883, 1.26878" \
           );
         }
         rise_transition (yo_delay_5x5) {
@@ -258,7 +258,7 @@ library (yo_detff_yu12_1_slow) {
             "0.0875236, 0.154511, 0.264427, 0.579692, 1.43396", \
             "0.0873301, 0.154467, 0.264436, 0.579654, 1.43392", \
             "0.0910617, 0.157462, 0.2666, 0.579846, 1.43375", \
-            "0.113703, 0.167349, 0.270065, 0.583901, 1.43564" \
+            "0.113704, 0.167349, 0.270065, 0.583901, 1.43564" \
           );
         }
         cell_fall (yo_delay_5x5) {
@@ -267,7 +267,7 @@ library (yo_detff_yu12_1_slow) {
           values ( \
             "0.290708, 0.358607, 0.447319, 0.648485, 1.07698", \
             "0.308983, 0.376816, 0.465475, 0.66665, 1.09516", \
-            "0.346111, 0.413439, 0.501703, 0.702531, 1.13078", \
+            "0.346111, 0.413439, 0.501703, 0.702532, 1.13078", \
             "0.478701, 0.545878, 0.634485, 0.836098, 1.26501", \
             "0.854483, 0.920447, 1.00958, 1.21436, 1.64836" \
           );
@@ -277,7 +277,7 @@ library (yo_detff_yu12_1_slow) {
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
             "0.199161, 0.269412, 0.367504, 0.601798, 1.11761", \
-            "0.198978, 0.269337, 0.367455, 0.601797, 1.11763", \
+            "0.198978, 0.269337, 0.367456, 0.601797, 1.11763", \
             "0.197937, 0.268558, 0.366815, 0.601266, 1.11719", \
             "0.19746, 0.268323, 0.366651, 0.60108, 1.11697", \
             "0.229136, 0.286604, 0.376147, 0.605904, 1.11959" \
@@ -293,10 +293,10 @@ library (yo_detff_yu12_1_slow) {
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
             "0.230191, 0.283236, 0.364547, 0.590371, 1.19686", \
-            "0.247454, 0.300501, 0.381802, 0.60745, 1.21367", \
+            "0.247454, 0.300501, 0.381801, 0.60745, 1.21367", \
             "0.28834, 0.341366, 0.422726, 0.648423, 1.25417", \
-            "0.381231, 0.434214, 0.51568, 0.741787, 1.34741", \
-            "0.512713, 0.565621, 0.646932, 0.872394, 1.47823" \
+            "0.381231, 0.434213, 0.51568, 0.741786, 1.34741", \
+            "0.512713, 0.565621, 0.646931, 0.872393, 1.47823" \
           );
         }
         rise_transition (yo_delay_5x5) {
@@ -316,20 +316,20 @@ library (yo_detff_yu12_1_slow) {
           values ( \
             "0.345057, 0.411199, 0.497591, 0.694875, 1.11939", \
             "0.362372, 0.428439, 0.514937, 0.712473, 1.13718", \
-            "0.403301, 0.46916, 0.555741, 0.75361, 1.17856", \
-            "0.510288, 0.576138, 0.663217, 0.862164, 1.28803", \
-            "0.684433, 0.754193, 0.84812, 1.05489, 1.48783" \
+            "0.403301, 0.469161, 0.555741, 0.75361, 1.17856", \
+            "0.510288, 0.576138, 0.663218, 0.862164, 1.28803", \
+            "0.684433, 0.754193, 0.848121, 1.05489, 1.48783" \
           );
         }
         fall_transition (yo_delay_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.192537, 0.263711, 0.362708, 0.598078, 1.11472", \
-            "0.192726, 0.26389, 0.362872, 0.598229, 1.11492", \
+            "0.192537, 0.263712, 0.362708, 0.598078, 1.11473", \
+            "0.192726, 0.263891, 0.362872, 0.598229, 1.11492", \
             "0.192851, 0.264007, 0.363, 0.598341, 1.11501", \
             "0.193453, 0.264546, 0.363461, 0.598667, 1.11522", \
-            "0.20915, 0.282868, 0.380744, 0.612427, 1.12138" \
+            "0.209151, 0.282868, 0.380744, 0.612428, 1.12138" \
           );
         }
       }
@@ -339,22 +339,22 @@ library (yo_detff_yu12_1_slow) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0161575, 0.0163317, 0.0164582, 0.0165619, 0.0163366", \
-            "0.0160592, 0.0162117, 0.0163315, 0.0164505, 0.0162328", \
-            "0.0160601, 0.0161913, 0.0163037, 0.0164348, 0.0162198", \
-            "0.0163263, 0.0164315, 0.0165308, 0.0166655, 0.0164291", \
-            "0.0171633, 0.0172713, 0.0173708, 0.017509, 0.0172292" \
+            "0.0161576, 0.0163317, 0.0164582, 0.016562, 0.0163366", \
+            "0.0160592, 0.0162117, 0.0163316, 0.0164505, 0.0162328", \
+            "0.0160601, 0.0161913, 0.0163037, 0.0164349, 0.0162198", \
+            "0.0163264, 0.0164315, 0.0165308, 0.0166655, 0.0164291", \
+            "0.0171634, 0.0172714, 0.0173709, 0.0175091, 0.0172292" \
           );
         }
         fall_power (yo_power_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0266217, 0.0267826, 0.026925, 0.0270416, 0.0269815", \
-            "0.0266679, 0.0268239, 0.0269644, 0.0270841, 0.0270272", \
-            "0.0274208, 0.0275668, 0.0276998, 0.0278195, 0.027766", \
-            "0.0306503, 0.0307662, 0.0308888, 0.0310216, 0.0309883", \
-            "0.0372605, 0.0372702, 0.037317, 0.037392, 0.0373368" \
+            "0.0266218, 0.0267826, 0.026925, 0.0270416, 0.0269815", \
+            "0.0266679, 0.026824, 0.0269644, 0.0270841, 0.0270273", \
+            "0.0274209, 0.0275668, 0.0276999, 0.0278196, 0.0277661", \
+            "0.0306503, 0.0307662, 0.0308889, 0.0310216, 0.0309884", \
+            "0.0372605, 0.0372702, 0.037317, 0.0373921, 0.0373369" \
           );
         }
       }

@@ -68,7 +68,7 @@ library (yo_detff_yu12_1_typ) {
   }
   cell (yo_detff_yu12_1) {
     area : 47.1744;
-    cell_leakage_power : 7826.52;
+    cell_leakage_power : 7829.37;
     leakage_power () {
       value : 7970.3;
       when : "!CLK&!D&!Q";
@@ -86,7 +86,7 @@ library (yo_detff_yu12_1_typ) {
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 10108;
+      value : 10066;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
@@ -94,7 +94,7 @@ library (yo_detff_yu12_1_typ) {
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 34927.6;
+      value : 34992.3;
       when : "CLK&D&!Q";
     }
     leakage_power () {
@@ -112,21 +112,21 @@ library (yo_detff_yu12_1_typ) {
         timing_type : min_pulse_width;
         rise_constraint (yo_mpw_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.148069, 0.198361, 0.311207, 0.667667, 1.66767");
+          values ("0.148083, 0.198188, 0.311625, 0.667667, 1.66767");
         }
         fall_constraint (yo_mpw_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.0943207, 0.120009, 0.251, 0.667667, 1.66767");
+          values ("0.0943333, 0.119594, 0.251, 0.667667, 1.66767");
         }
       }
       internal_power () {
         rise_power (yo_passive_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("5.24711e-05, -7.50742e-05, -0.000173699, 8.9703e-05, 0.00133607");
+          values ("5.23957e-05, -7.51501e-05, -0.000173776, 8.96205e-05, 0.00133598");
         }
         fall_power (yo_passive_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.0137669, 0.0134069, 0.0130818, 0.013394, 0.0149196");
+          values ("0.0137668, 0.0134068, 0.0130817, 0.0133938, 0.0149195");
         }
       }
     }
@@ -138,7 +138,7 @@ library (yo_detff_yu12_1_typ) {
       /* internal power at D slew 0.06 ns */
       internal_power () {
         rise_power (scalar) {
-          values ("0.00290666");
+          values ("0.00290659");
         }
         fall_power (scalar) {
           values ("0.0162586");
@@ -151,18 +151,18 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.279907, 0.255127, 0.269653", \
-            "0.268799, 0.244019, 0.263672", \
-            "0.290161, 0.26709, 0.294434" \
+            "0.27942, 0.255176, 0.269043", \
+            "0.268839, 0.24391, 0.263302", \
+            "0.28947, 0.266735, 0.294544" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.0773926, 0.0457764, 0.0286865", \
-            "0.150879, 0.11499, 0.088501", \
-            "0.418335, 0.373901, 0.348267" \
+            "0.0769435, 0.0454732, 0.0281294", \
+            "0.150737, 0.114415, 0.0880085", \
+            "0.418824, 0.373824, 0.348199" \
           );
         }
       }
@@ -173,18 +173,18 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.280762, 0.310669, 0.587524", \
-            "0.269653, 0.299561, 0.577271", \
-            "0.281616, 0.307251, 0.579834" \
+            "0.28038, 0.310187, 0.587931", \
+            "0.269593, 0.299694, 0.577401", \
+            "0.281534, 0.307251, 0.579934" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.0654297, 0.126099, 0.312378", \
-            "0.141479, 0.202148, 0.399536", \
-            "0.389282, 0.452515, 0.716553" \
+            "0.0651052, 0.125418, 0.312293", \
+            "0.14073, 0.201668, 0.399793", \
+            "0.389195, 0.45232, 0.71732" \
           );
         }
       }
@@ -195,18 +195,18 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.0372314, 0.0765381, 0.118408", \
-            "0.120117, 0.145752, 0.159424", \
-            "0.406372, 0.408081, 0.314941" \
+            "0.0366264, 0.0764922, 0.117898", \
+            "0.119384, 0.145542, 0.159292", \
+            "0.406545, 0.408424, 0.314674" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.0012207, 0.00561523, -0.00549316", \
-            "-0.0516357, -0.0559082, -0.0644531", \
-            "-0.189209, -0.243896, -0.292603" \
+            "-0.00140958, 0.00517713, -0.00612543", \
+            "-0.0520144, -0.0560249, -0.0648168", \
+            "-0.188907, -0.244318, -0.292534" \
           );
         }
       }
@@ -217,18 +217,18 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.0892334, -0.198608, -0.512207", \
-            "-0.0772705, -0.1875, -0.498535", \
-            "-0.0524902, -0.165283, -0.475464" \
+            "-0.0898862, -0.198967, -0.511467", \
+            "-0.0779078, -0.187908, -0.498533", \
+            "-0.0531706, -0.165671, -0.475671" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.0490723, -0.121704, -0.311401", \
-            "-0.125122, -0.198608, -0.39856", \
-            "-0.358398, -0.447266, -0.715576" \
+            "-0.0494006, -0.122142, -0.311517", \
+            "-0.12581, -0.198664, -0.398664", \
+            "-0.358975, -0.447256, -0.716006" \
           );
         }
       }
@@ -243,9 +243,9 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0966174, 0.131134, 0.183394, 0.32632, 0.707394", \
-            "0.110768, 0.144566, 0.196477, 0.339766, 0.721684", \
-            "0.133145, 0.166519, 0.218005, 0.361168, 0.743619", \
+            "0.0966175, 0.131134, 0.183394, 0.32632, 0.707394", \
+            "0.110768, 0.144566, 0.196477, 0.339766, 0.721685", \
+            "0.133145, 0.16652, 0.218005, 0.361168, 0.74362", \
             "0.162928, 0.195296, 0.246091, 0.389728, 0.771559", \
             "0.181138, 0.219486, 0.270325, 0.410176, 0.792264" \
           );
@@ -258,7 +258,7 @@ library (yo_detff_yu12_1_typ) {
             "0.0548163, 0.0973842, 0.167272, 0.367916, 0.911658", \
             "0.0561302, 0.0982067, 0.167437, 0.367871, 0.911581", \
             "0.0608356, 0.100215, 0.169699, 0.369617, 0.911381", \
-            "0.0908539, 0.119774, 0.17708, 0.370534, 0.914202" \
+            "0.0908537, 0.119774, 0.17708, 0.370534, 0.914202" \
           );
         }
         cell_fall (yo_delay_5x5) {
@@ -278,9 +278,9 @@ library (yo_detff_yu12_1_typ) {
           values ( \
             "0.102229, 0.137682, 0.18708, 0.305659, 0.572449", \
             "0.101744, 0.137348, 0.186811, 0.305445, 0.572283", \
-            "0.100772, 0.136635, 0.18624, 0.304961, 0.571886", \
+            "0.100772, 0.136635, 0.18624, 0.304961, 0.571885", \
             "0.105527, 0.13929, 0.188056, 0.306017, 0.572404", \
-            "0.185603, 0.203555, 0.233389, 0.325737, 0.578414" \
+            "0.185603, 0.203555, 0.233389, 0.325737, 0.578413" \
           );
         }
       }
@@ -293,9 +293,9 @@ library (yo_detff_yu12_1_typ) {
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
             "0.147419, 0.181017, 0.232412, 0.37467, 0.756249", \
-            "0.164336, 0.197924, 0.249337, 0.391571, 0.772891", \
+            "0.164336, 0.197924, 0.249337, 0.391572, 0.772892", \
             "0.201104, 0.234653, 0.286105, 0.428554, 0.809748", \
-            "0.266557, 0.299914, 0.351088, 0.493692, 0.875125", \
+            "0.266557, 0.299914, 0.351089, 0.493692, 0.875125", \
             "0.350334, 0.383792, 0.435324, 0.577605, 0.958595" \
           );
         }
@@ -327,8 +327,8 @@ library (yo_detff_yu12_1_typ) {
           values ( \
             "0.0983604, 0.133919, 0.183682, 0.302889, 0.570375", \
             "0.0985102, 0.13401, 0.183778, 0.302975, 0.570458", \
-            "0.0986473, 0.134136, 0.183884, 0.303061, 0.570517", \
-            "0.104629, 0.138984, 0.18715, 0.304728, 0.571372", \
+            "0.0986473, 0.134136, 0.183884, 0.303061, 0.570516", \
+            "0.104629, 0.138984, 0.18715, 0.304728, 0.571371", \
             "0.109164, 0.144349, 0.195106, 0.320665, 0.591057" \
           );
         }
@@ -339,22 +339,22 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0201399, 0.0203606, 0.0205393, 0.020713, 0.02081", \
-            "0.0200497, 0.0202333, 0.0203953, 0.020587, 0.0207163", \
-            "0.0202341, 0.0203841, 0.0205281, 0.0207252, 0.0208829", \
-            "0.0209092, 0.0210204, 0.0211358, 0.021314, 0.0214898", \
-            "0.0235746, 0.023751, 0.0238952, 0.0240824, 0.024267" \
+            "0.0201398, 0.0203606, 0.0205392, 0.020713, 0.0208099", \
+            "0.0200496, 0.0202333, 0.0203953, 0.020587, 0.0207162", \
+            "0.0202341, 0.020384, 0.020528, 0.0207252, 0.0208828", \
+            "0.0209091, 0.0210203, 0.0211357, 0.0213139, 0.0214897", \
+            "0.0235745, 0.023751, 0.0238951, 0.0240823, 0.024267" \
           );
         }
         fall_power (yo_power_5x5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.005, 0.0115, 0.03, 0.08");
           values ( \
-            "0.0348414, 0.0350515, 0.0352446, 0.0354451, 0.0355671", \
-            "0.0351793, 0.035379, 0.0355659, 0.0357681, 0.035895", \
-            "0.0369262, 0.0371078, 0.0372852, 0.0374944, 0.0376356", \
-            "0.043116, 0.043209, 0.0433405, 0.0435426, 0.0437051", \
-            "0.0545302, 0.0544056, 0.0543352, 0.054314, 0.0543236" \
+            "0.0348413, 0.0350514, 0.0352445, 0.0354451, 0.035567", \
+            "0.0351792, 0.0353789, 0.0355658, 0.0357681, 0.0358949", \
+            "0.0369261, 0.0371078, 0.0372852, 0.0374943, 0.0376355", \
+            "0.0431159, 0.043209, 0.0433405, 0.0435426, 0.043705", \
+            "0.0545301, 0.0544055, 0.0543352, 0.0543139, 0.0543235" \
           );
         }
       }

@@ -23,7 +23,14 @@ keeps a copy of each fresh LEF and Liberty under `build/lef/` and
 step prints the cell and the stage; the characterisation prints its progress
 (cell, corner, stage, pieces done of the total, ngspice runs so far).
 
-`make test` runs the gates. A gate that compares a committed view with a
+`make test` runs the gates, the test files side by side (pytest-xdist,
+`--dist loadfile`: each file whole in one worker process, `TEST_WORKERS` of
+them, by default the machine's cores). A build product that two gates may
+both make (the cell's GDS under `build/<cell>/`, the route cache, the views
+read from git under `build/committed/`, the built views with their digests)
+is written whole under a name of its own and then moved into place, and the
+bench's sessions for its gate and its cross-check run once, under a lock
+(`build/bench.lock`). A gate that compares a committed view with a
 regenerated one reads the committed side from git (the commit under test,
 `HEAD`), never from the work tree that `make` rewrote, and takes the
 regenerated side from `build/` when `make` built it from the sources now in
@@ -78,8 +85,50 @@ Both set up what they need on a fresh machine of the project's kind (a Python
 venv in `.venv` from `$PYTHON_EXE` with the packages of `requirements.txt`);
 the EDA tools and the kit come with the machine (`$PDK_ROOT`, `$FLOW_HOME`,
 `$PYTHON_EXE`). `.ci/run` also installs the system packages the gates call,
-then runs `make` and `make test`, prints the list of what is unmet (`UNMET.md`)
+then runs `make` and `make test`, prints the list of what is unmet (`UNMET.md`),
+the CI cost per cell and stage with the projection of the full library (below)
 and its own wall time.
+
+## How the characterisation runs
+
+`yokededge.charlib` (the specification, sections 6.1 and 7.5) keeps one ngspice
+process per worker thread (`spice.Session`, ngspice in pipe mode with one
+thread): the models and the extracted netlist are read once, and each run
+changes only the CLK and D sources and the load (`alter`) before its
+transient. The operating point skips ngspice's first Newton iteration
+(`.option noopiter`: the two latches settle by gmin stepping in about 160
+iterations instead of 2,600; the state is then set by each bench's pre-edges).
+Setup, hold and pulse width are searched by `near_search`: from the
+neighbouring table point's figure, a walk by doubling steps until the outcome
+changes, then narrowing, where both ends captured, by the line through their
+CLK-Q growth, to a bracket whose two ends were both run and which is no wider
+than 0.25 ps or 0.25% (at most 24 runs, more is an error; an undecided bracket
+is an error). The benches and their 5 ps step are those of the method before
+(`charlib.FINE`: a fresh ngspice per run, 12 bisection steps over the whole
+bracket), which `tests/test_charlib_accuracy.py` runs beside it. At 10 ps the
+hold with D falling at its slowest slew moves by about 3 ps at typ, and
+benches timed from their slews and loads (shorter waits) moved CLK-Q by about
+2 ps and setup by up to 11 ps: the nodes that only a pass device drives settle
+over nanoseconds. `--cost-json` writes the ngspice CPU-seconds of each corner.
+
+## CI cost (the specification, section 7.8)
+
+Every build step of `make` runs under `python -m yokededge.cicost run --stage S --cell C -- COMMAND`
+(the Makefile's `$(COST)`), which passes the output and exit code through and
+writes the CPU-seconds of the command and its waited-for descendants under
+`build/cost/make/`; `make test` loads the pytest plugin `yokededge.cicost_plugin`,
+which writes each test's CPU with its stage (from its file, or "faults" for a
+test that runs a planted fault or patch; the table is in the module) and its
+cell under `build/cost/test/`, one file per pytest process. At the end of every
+run `.ci/run` prints `python -m yokededge.cicost project`: CPU-seconds per cell
+for each stage and per block run, and the projected wall time of the
+specification's library (the cell count read from its section 4) on two and
+on eight cores, CPU per cell x cells + block + library-wide work, over the
+cores, never below the longest piece that cannot be split. A missing or
+garbled record fails the run. The bench's CPU is split in equal shares, one per
+cell it runs; the kit flip-flop's share is a fixed cost. `make ci-cost` writes
+`reports/ci_cost.md` from the records and the characterisation benchmark's
+`build/cost/charbench.json`, and refuses without it.
 
 ## What is here
 
@@ -144,7 +193,7 @@ The other cells of the specification, section 4, are on the list of what is unme
 | GDS | `python -m yokededge.layout <cell>` | `tests/test_drc.py` (kit `run_drc.py --no_density`, cell and abutment array), `tests/test_lvs.py` (kit `run_lvs.py`, the cell bound by position under a labelled top), `tests/test_originality.py` (XOR against every kit cell) |
 | extracted netlist | `yokededge/extract.py` (Magic with the kit's magicrc) | `tests/test_extraction.py`; `tests/test_simulation.py` runs it in ngspice at typ and slow against the Verilog model in Icarus |
 | LEF | `python -m yokededge.lef <cell>` | `tests/test_lef.py`: committed equals regenerated, pins on drawn metal |
-| Liberty, Verilog specify | `python -m yokededge.charlib <cell> --write` | `tests/test_liberty.py`: committed within 1% or 0.5 ps of a fresh run, one arc by an independent bench, OpenSTA and Yosys reads; `tests/test_liberty_xcheck.py`: one entry of every type (delays, transitions, setup, hold, pulse width, pin capacitance, leakage, internal power) against benches written apart from charlib |
+| Liberty, Verilog specify | `python -m yokededge.charlib <cell> --write` | `tests/test_liberty.py`: committed within 1% or 0.5 ps of a fresh run, one arc by an independent bench, OpenSTA and Yosys reads; `tests/test_liberty_xcheck.py`: one entry of every type (delays, transitions, setup, hold, pulse width, pin capacitance, leakage, internal power) against benches written apart from charlib; `tests/test_charlib_accuracy.py`: the method of the Liberty (below) against the method it replaced on fixed points of every table type at typ and slow, within 1% or 0.5 ps, and a planted 10 ps step that must fail |
 | bench figures, ranking | `python -m yokededge.bench` (`make bench`) | `tests/test_bench.py`, `tests/test_bench_xcheck.py` (see above) |
 | datasheet | `python -m yokededge.datasheet <cell>` (with the cell's bench figures) | `tests/test_datasheet.py`: committed equals regenerated; the paper's core device count |
 | block | `python -m yokededge.block` (ORFS, `block/`, the platform's power grid unmodified; writes `build/block/built.json`, the record of its results with a digest of the block's sources) | `tests/test_block.py`, `tests/test_constraints.py`, on the results `make` built while that record matches the sources and the result files, else on a flow run of their own, every verdict decided afresh: row pairs; from the routed database, at least two DETFFs on whose rails a TopMetal1 stripe's via stack lands, and OpenROAD's `check_power_grid` on VDD and VSS; DRC, LVS, STA at typ and slow under the specification, section 8 |

@@ -37,4 +37,4 @@ nor listed here.
 | max_capacitance on Q | 6 | not built | no limit written; loads above 0.08 pF are extrapolated by the tools |
 | Liberty at the corners outside CI | 1.3, 6 | not committed | `make corners` writes fast, sf and fs Liberty into build/charlib/ (run for fast when this list was written; sf and fs not yet run); none is committed or checked in CI; no slowcold Liberty (the cell fails there) |
 | stored 0 of yo_detff_yu12_1 with the clock stopped | 4.1, 6 | a property of the topology, written down | the low level on N1 (N3) is held only by charge while its pass device is off: on the extracted netlist with CLK held high, D = 1 and Q = 0, Q flipped to 1 after 3 to 10 us at slow and 30 to 100 us at typ (charlib runs). The cell needs a running clock; its leakage in the Q = 0 states is a snapshot after a 1 us hold, as the state drifts |
-| CI wall time within 60 minutes on two cores, and its projection | 7.8 | not met | .ci/run prints its own wall time only: the last run on a clean clone of the bench's commit took 2425 s on 8 cores for the one built cell (make about 22 minutes, of which the Liberty regeneration at typ and slow is the larger part and the four bench sessions about 8 minutes side by side; make test 17.5 minutes, its 725 tests one at a time). Not measured on two cores; with eighteen cells it would be far above 60 minutes. The measured cost per cell and stage and the projected time of the full library on two and on eight cores are not printed yet (the next issue) |
+| CI wall time within 60 minutes on two cores, and its projection | 7.8 | not met | the last run on a clean clone of the bench's commit took 2425 s on 8 cores for the one built cell (make about 22 minutes, of which the Liberty regeneration at typ and slow is the larger part and the four bench sessions about 8 minutes side by side; make test 17.5 minutes, its 725 tests one at a time). Not measured on two cores; with eighteen cells it would be far above 60 minutes. .ci/run now prints the measured cost per cell and stage and the projected time of the full library on two and on eight cores (`python -m yokededge.cicost project`, from the records that make and make test write under build/cost/); it has not yet run in CI, and reports/ci_cost.md waits for the characterisation benchmark (build/cost/charbench.json) |

@@ -31,13 +31,13 @@ yo_detff_yu12_1 (3.37 um2 a device). yo_detff_yu12_1 takes 3.37 um2 a device,
 | CLK falling to Q fall (ps) | 339.2 | 555.7 |
 | Q rise transition after CLK rising (ps) | 167.4 | 264.4 |
 | Q fall transition after CLK rising (ps) | 186.2 | 366.8 |
-| setup to CLK rising (ps) | 244.0 | 494.4 |
-| setup to CLK falling (ps) | 299.6 | 529.4 |
-| hold after CLK rising (ps) | 145.8 | 165.4 |
-| hold after CLK falling (ps) | -187.5 | -224.2 |
+| setup to CLK rising (ps) | 243.9 | 494.2 |
+| setup to CLK falling (ps) | 299.7 | 530.0 |
+| hold after CLK rising (ps) | 145.5 | 165.0 |
+| hold after CLK falling (ps) | -187.9 | -224.1 |
 | CLK capacitance (fF) | 8.83 | 8.49 |
 | D capacitance (fF) | 15.63 | 14.64 |
-| leakage over input states, least / mean / most (nW) | 0.26 / 7.83 / 34.93 | 1.09 / 6.40 / 25.04 |
+| leakage over input states, least / mean / most (nW) | 0.26 / 7.83 / 34.99 | 1.09 / 6.40 / 25.02 |
 
 Beside it, the kit's sg13g2_dfrbpq_1 (rising edge only, its Liberty interpolated at the same point):
 
