@@ -316,6 +316,27 @@ def test_ci_times_read_or_garbled(tmp_path):
     assert cicost.ci_times(tmp_path) is None
 
 
+def test_ci_walls_read_or_garbled(tmp_path):
+    assert cicost.ci_walls(tmp_path) == {}
+    (tmp_path / "ci_walls.txt").write_text("make 700\ntest 600\ntotal 1320\n")
+    assert cicost.ci_walls(tmp_path) == {"make": 700.0, "test": 600.0, "total": 1320.0}
+    for bad in ("make\n", "make 7.5\n", "bench 10\n", "make 700 s\n"):
+        (tmp_path / "ci_walls.txt").write_text(bad)
+        with pytest.raises(cicost.CostError, match="garbled"):
+            cicost.ci_walls(tmp_path)
+
+
+def test_projection_names_the_walls_of_ci(tmp_path):
+    """With ci_walls.txt the measured line gives .ci/run's own walls, not the
+    sum of the recorded commands (which overlap when make runs steps side by side)."""
+    full_run(tmp_path)
+    (tmp_path / "ci_walls.txt").write_text("make 700\ntest 600\n")
+    lines = []
+    assert cicost.project(tmp_path, out=lines.append, n_library=N_LIB, cells_now=CELLS) == 0
+    text = "\n".join(lines)
+    assert "make 700 s wall, make test 600 s wall (measured by .ci/run)" in text
+
+
 @pytest.mark.parametrize("children,rc", [("0m40.000s 0m2.000s", 1), ("3m0.000s 0m40.000s", 0)],
                          ids=["fewer-than-recorded", "more-than-recorded"])
 def test_records_above_what_ci_used_are_an_error(tmp_path, children, rc):

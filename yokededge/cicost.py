@@ -539,10 +539,16 @@ def projection_lines(res: dict) -> list[str]:
     else:
         out.append(f"The specification, section 7.8: CI within {CI_LIMIT_MIN} minutes on {CI_LIMIT_CORES} cores; "
                    f"projected {w2:.1f} min: {'within' if w2 <= CI_LIMIT_MIN else 'above'} it.")
+    walls = res.get("ci_walls") or {}
+    if "make" in walls and "test" in walls:
+        measured = (f"make {walls['make']:.0f} s wall, make test {walls['test']:.0f} s wall (measured by .ci/run"
+                    + (f"; the whole .ci/run {walls['total']:.0f} s" if "total" in walls else "") + ")")
+    else:
+        measured = (f"make {res['make_wall']:.1f} s wall (its recorded commands, which may overlap), "
+                    f"make test {res['test_wall']:.1f} s wall")
     out += [
-        f"Measured on this run ({', '.join(str(c) for c in res['cores_measured'])} cores): make {res['make_wall']:.1f} s wall "
-        f"(its recorded commands), make test {res['test_wall']:.1f} s wall (pytest --dist: {', '.join(res['dist']) or 'not run'}); "
-        f"{res['measured_cpu']:.1f} CPU-s recorded.",
+        f"Measured on this run ({', '.join(str(c) for c in res['cores_measured'])} cores): {measured} "
+        f"(pytest --dist: {', '.join(res['dist']) or 'not run'}); {res['measured_cpu']:.1f} CPU-s recorded.",
         "How it is counted: a test or step of one built cell, or of every built cell alike, counts per cell "
         f"(its CPU / {n} built cells x {N}); a test whose name or parameters name the kit, or the section 4.1 "
         "report (one cell by the specification's choice), counts once for the library; the bench (one ngspice session "
@@ -572,6 +578,21 @@ def ci_times(root: Path) -> str | None:
     return sec(rows[2]) + sec(rows[3])
 
 
+def ci_walls(root: Path) -> dict:
+    """The wall seconds that .ci/run wrote in ci_walls.txt (lines `make N`,
+    `test N`, `total N`), {} when it wrote none; a garbled line is an error."""
+    path = Path(root) / "ci_walls.txt"
+    if not path.is_file():
+        return {}
+    out = {}
+    for ln in path.read_text().splitlines():
+        f = ln.split()
+        if len(f) != 2 or f[0] not in ("make", "test", "total") or not re.fullmatch(r"\d+", f[1]):
+            raise CostError(f"{path}: garbled line {ln!r}")
+        out[f[0]] = float(f[1])
+    return out
+
+
 def project(root: Path | None = None, partial: bool = False, n_library: int | None = None,
             cells_now: list[str] | None = None, out=print) -> int:
     """Print the table and the projection; 1 on any missing or garbled record (reason printed)."""
@@ -585,6 +606,7 @@ def project(root: Path | None = None, partial: bool = False, n_library: int | No
     try:
         N = n_library or len(spec_cells())
         res = compute(makes, tests, cells_now if cells_now is not None else built_cells(), N, partial)
+        res["ci_walls"] = ci_walls(root)
         total_ci = ci_times(root)
     except CostError as e:
         out(f"CI cost: no projection: {e}")
@@ -658,6 +680,7 @@ def report(root: Path | None = None, char_json: Path | None = None, out_path: Pa
         raise CostError("; ".join(errors))
     N = n_library or len(spec_cells())
     res = compute(makes, tests, cells_now if cells_now is not None else built_cells(), N)
+    res["ci_walls"] = ci_walls(root)
     commit = _git("rev-parse", "HEAD")
     dirty = bool(_git("status", "--porcelain", "--untracked-files=no"))
     lines = [

@@ -126,9 +126,18 @@ specification's library (the cell count read from its section 4) on two and
 on eight cores, CPU per cell x cells + block + library-wide work, over the
 cores, never below the longest piece that cannot be split. A missing or
 garbled record fails the run. The bench's CPU is split in equal shares, one per
-cell it runs; the kit flip-flop's share is a fixed cost. `make ci-cost` writes
-`reports/ci_cost.md` from the records and the characterisation benchmark's
-`build/cost/charbench.json`, and refuses without it.
+cell it runs; the kit flip-flop's share is a fixed cost. `.ci/run` also writes
+the wall time of `make`, of `make test` and of the whole run
+(`build/cost/ci_walls.txt`). `make ci-cost`, after a CI run in the same tree,
+is the benchmark: it characterises yo_detff_yu12_1 at typ and slow once more,
+counting its ngspice processes' CPU (`build/cost/charbench.json`), and writes
+`reports/ci_cost.md` (the line `characterisation CPU-s per cell and corner: N`,
+the stage table and the projection, with the commit and cores of the run);
+it refuses without the benchmark's figures.
+
+`make` runs its steps side by side (`--jobs` of the machine's cores): after the
+layouts, the views, the bench and the storage-node report together, the block
+after the views. The flow's own make is called without those options.
 
 ## What is here
 
