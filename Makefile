@@ -41,12 +41,13 @@ CELLS := $(patsubst cells/%/,%,$(wildcard cells/yo_*/))
 # flow and ngspice benches), then DRC, LVS and the simulation gate; then the
 # short ones in the order of section 7.
 TEST_WORKERS ?= $(shell nproc)
-TESTS := tests/test_block.py tests/test_liberty.py tests/test_liberty_xcheck.py tests/test_charlib_accuracy.py \
+TESTS := tests/test_block.py tests/test_liberty.py tests/test_liberty_xcheck.py tests/test_charlib_accuracy.py tests/test_drivergate.py \
          tests/test_bench.py tests/test_bench_xcheck.py \
          tests/test_drc.py tests/test_lvs.py tests/test_simulation.py \
-         tests/test_rule_table.py tests/test_template.py tests/test_extraction.py tests/test_lef.py \
+         tests/test_verilog.py tests/test_rule_table.py tests/test_template.py tests/test_extraction.py tests/test_lef.py \
+         tests/test_charlib_units.py \
          tests/test_originality.py tests/test_constraints.py \
-         tests/test_datasheet.py tests/test_unmet.py tests/test_cicost.py
+         tests/test_datasheet.py tests/test_unmet.py tests/test_cicost.py tests/test_watchdog.py
 
 .PHONY: all venv cells views bench datasheets block reports test corners clean ci-cost
 all: cells views bench datasheets block reports

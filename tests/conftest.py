@@ -1,7 +1,10 @@
 """Shared test helpers: a fresh scratch folder per test under build/scratch/,
-and the loader of the template gate's planted cases."""
+the loader of the template gate's planted cases, and the loader of a patched
+copy of a module of the package (the planted bugs of the cross-checks)."""
 import importlib.util
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -35,5 +38,30 @@ def load_plant(path: Path):
         raise AssertionError(f"{path.name}: its first lines do not say it is a deliberate test bug")
     spec = importlib.util.spec_from_file_location(f"template_fault_{path.stem}", path)
     mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def patched_module(src: Path, patch: Path | None, scratch: Path, name: str):
+    """`src` (a module of yokededge/) copied into `scratch`, `patch` applied to
+    the copy with `patch` (it must apply and change it), and the copy imported
+    as yokededge.<name>, so that its relative imports reach the package. The
+    product is never touched."""
+    scratch = Path(scratch)
+    scratch.mkdir(parents=True, exist_ok=True)
+    copy = scratch / Path(src).name
+    shutil.copyfile(src, copy)
+    if patch is not None:
+        proc = subprocess.run([kit.tool("patch"), "--batch", "--forward", "-i", str(Path(patch).resolve()),
+                               str(copy)], cwd=scratch, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True)
+        if proc.returncode != 0:
+            raise AssertionError(f"{Path(patch).name} does not apply to {src}:\n{proc.stdout}")
+        if copy.read_text() == Path(src).read_text():
+            raise AssertionError(f"{Path(patch).name} changed nothing")
+    full = f"yokededge.{name}"
+    spec = importlib.util.spec_from_file_location(full, copy)
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[full] = mod
     spec.loader.exec_module(mod)
     return mod

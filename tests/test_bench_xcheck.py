@@ -13,15 +13,13 @@ parse(log_text, cell, corner) reads the saved session log
 build/bench/<cell>/<corner>/bench.log; its figures must fail the comparison,
 on a row of the figure the patch's `expect-fail:` header line names, while the
 unpatched parse on the same log passes."""
-import importlib.util
 import json
 import shutil
-import subprocess
-import sys
 import time
 from pathlib import Path
 
 import pytest
+from conftest import patched_module
 
 from yokededge import bench, benchx, kit
 
@@ -117,22 +115,7 @@ def patch_header(path: Path) -> dict:
 def load_bench(scratch: Path, patch_file: Path | None, tag: str):
     """bench.py copied into scratch (patched when patch_file is given), imported
     as a module of the yokededge package under its own name."""
-    scratch.mkdir(parents=True, exist_ok=True)
-    copy = scratch / "bench.py"
-    shutil.copyfile(BENCH_PY, copy)
-    if patch_file is not None:
-        proc = subprocess.run([kit.tool("patch"), "--batch", "--forward", "-p1", "-i", str(patch_file.resolve()),
-                               str(copy)], cwd=scratch, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        if proc.returncode != 0:
-            raise AssertionError(f"{patch_file.name} does not apply to yokededge/bench.py:\n{proc.stdout}")
-        if copy.read_text() == BENCH_PY.read_text():
-            raise AssertionError(f"{patch_file.name} changed nothing")
-    name = f"yokededge._benchx_plant_{tag}"
-    spec = importlib.util.spec_from_file_location(name, copy)
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules[name] = mod
-    spec.loader.exec_module(mod)
-    return mod
+    return patched_module(BENCH_PY, patch_file, scratch, f"_benchx_plant_{tag}")
 
 
 def parsed(mod, cell, corner) -> dict:

@@ -16,14 +16,11 @@ of charlib.py) the hold with D falling at its slowest slew moves by about
 
 The points are the corners of each table, fixed here; none is drawn at
 random."""
-import importlib.util
-import shutil
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+from conftest import patched_module
 
 from yokededge import charlib, kit, layout, liberty
 
@@ -140,22 +137,11 @@ def test_every_table_type_is_compared(reference):
 
 
 def load_planted(patch: Path, scratch: Path):
-    """charlib.py with `patch` applied, as module yokededge.<stem> (a copy;
-    the product is not touched). The patch must say it is a deliberate test bug."""
+    """charlib.py with `patch` applied, as module yokededge.planted_<stem> (a
+    copy; the product is not touched). The patch must say it is a deliberate test bug."""
     head = patch.read_text().splitlines()[:3]
     assert any("deliberate test bug" in ln.lower() for ln in head), patch
-    copy = scratch / f"planted_{patch.stem}.py"
-    shutil.copy(Path(charlib.__file__), copy)
-    proc = subprocess.run([kit.tool("patch"), "-s", str(copy), str(patch)],
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    assert proc.returncode == 0, proc.stdout
-    assert copy.read_text() != Path(charlib.__file__).read_text()
-    name = f"yokededge.planted_{patch.stem}"
-    spec = importlib.util.spec_from_file_location(name, copy)
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules[name] = mod
-    spec.loader.exec_module(mod)
-    return mod
+    return patched_module(Path(charlib.__file__), patch, scratch, f"planted_{patch.stem}")
 
 
 def test_coarser_step_fails(nets, reference, scratch):

@@ -8,10 +8,11 @@ side, a garbled copy of the specification's table, and garbled SDC copies
 must all fail."""
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
-from yokededge import block
+from yokededge import block, kit
 
 KEYS = ("clock_port", "period", "uncertainty", "input_delay", "output_delay", "derate_early",
         "derate_late", "max_transition", "max_capacitance", "max_fanout")
@@ -150,20 +151,89 @@ def test_changed_specification_value_fails(tmp_path, old, new):
     assert compare(spec=spec_copy(tmp_path, old, new)) != []
 
 
-@pytest.mark.parametrize("old,new", [
-    ("period 5.0 ns, uncertainty", "period 5.0 furlongs, uncertainty"),
-    ("| limits | max transition", "| limit | max transition"),
-    ("| corners | typ and slow (section 1.3)", "| corners | typ or slow (section 1.3)"),
-    ("| input / output delay | 1.0 ns / 1.0 ns |", ""),
-    ("## 8 Block constraints", "## 8. Block constraints"),
-    ("|---|---|\n| clock |", "| clock |"),
-    ("max fanout 8 |", "max fanout eight |"),
+@pytest.mark.parametrize("old,new,reason", [
+    ("period 5.0 ns, uncertainty", "period 5.0 furlongs, uncertainty", "unknown unit furlongs"),
+    ("| limits | max transition", "| limit | max transition", r"items .*'limit'"),
+    ("| corners | typ and slow (section 1.3)", "| corners | typ or slow (section 1.3)",
+     "cannot read 'corners'"),
+    ("| input / output delay | 1.0 ns / 1.0 ns |", "", r"items \['clock', 'corners', 'derates', 'limits'"),
+    ("## 8 Block constraints", "## 8. Block constraints", "no section 8"),
+    ("|---|---|\n| clock |", "| clock |", "no table where one is expected"),
+    ("max fanout 8 |", "max fanout eight |", "cannot read 'limits'"),
 ], ids=["unit", "item-name", "corners", "row-removed", "heading", "separator", "number"])
-def test_garbled_specification_table_fails(tmp_path, old, new):
-    with pytest.raises(block.BlockError):
+def test_garbled_specification_table_fails(tmp_path, old, new, reason):
+    """Each garbled copy fails for the reason it plants, not for another."""
+    with pytest.raises(block.BlockError, match=reason):
         block.spec_constraints(spec_copy(tmp_path, old, new))
 
 
 def test_missing_specification_fails(tmp_path):
-    with pytest.raises(block.BlockError):
+    with pytest.raises(block.BlockError, match="specification not found"):
         block.spec_constraints(tmp_path / "specification.md")
+
+
+# ---- the corners of the project against the specification, section 1.3
+
+CORNER_COLS = ("MOS section", "VDD (V)", "T (C)", "kit Liberty to compare", "where run")
+
+
+def spec_corner_table(spec=block.SPEC) -> dict[str, dict[str, str]]:
+    """{corner: {column: text}} of the specification's section 1.3 table."""
+    table = block.md_table(block.spec_section(Path(spec).read_text(), "1"))
+    head = table[0]
+    want = ["corner", "MOS section", "VDD (V)", "T (C)", "kit Liberty to compare", "RC set", "where run"]
+    if head != want:
+        raise block.BlockError(f"specification section 1.3: table header {head}")
+    return {r[0]: dict(zip(head[1:], r[1:])) for r in table[1:]}
+
+
+def corner_mismatches(spec_rows: dict, corners: dict) -> list[str]:
+    """Every corner, column by column: the MOS section, VDD, temperature, kit
+    Liberty and where it runs (CI or make corners) of kit.CORNERS against the
+    specification's table, compared as written (numbers as numbers)."""
+    out = []
+    if sorted(spec_rows) != sorted(corners):
+        out.append(f"corners {sorted(corners)} vs the specification's {sorted(spec_rows)}")
+    for name in sorted(set(spec_rows) & set(corners)):
+        s, c = spec_rows[name], corners[name]
+        lib = s["kit Liberty to compare"]
+        pairs = [("MOS section", s["MOS section"], c["mos"]),
+                 ("VDD (V)", float(s["VDD (V)"]), float(c["vdd"])),
+                 ("T (C)", float(s["T (C)"]), float(c["temp"])),
+                 ("kit Liberty to compare", None if lib == "none" else lib, c["kit_lib"]),
+                 ("where run", s["where run"] == "CI", bool(c["ci"])),
+                 ("RC set", s["RC set"], f"kit {c['rc']}")]
+        out += [f"{name} {col}: project {got!r} vs specification {want!r}"
+                for col, want, got in pairs if want != got]
+    return out
+
+
+def test_corners_match_the_specification():
+    assert corner_mismatches(spec_corner_table(), kit.CORNERS) == []
+
+
+@pytest.mark.parametrize("col,key,value", [
+    ("MOS section", "mos", "mos_ff"), ("VDD (V)", "vdd", 1.09), ("T (C)", "temp", 124),
+    ("kit Liberty to compare", "kit_lib", "sg13g2_stdcell_typ_1p20V_25C"), ("where run", "ci", False),
+    ("RC set", "rc", "worst")], ids=["mos", "vdd", "temp", "kit-lib", "where", "rc"])
+def test_one_corner_item_wrong_fails(col, key, value):
+    """One item of one corner (slow) changed, the rest as they are: exactly that item fails."""
+    corners = {k: dict(v) for k, v in kit.CORNERS.items()}
+    corners["slow"][key] = value
+    got = corner_mismatches(spec_corner_table(), corners)
+    assert len(got) == 1 and got[0].startswith(f"slow {col}:"), got
+
+
+def test_corner_missing_or_extra_fails():
+    corners = {k: dict(v) for k, v in kit.CORNERS.items()}
+    corners.pop("fs")
+    assert any("corners" in e for e in corner_mismatches(spec_corner_table(), corners))
+    corners = {k: dict(v) for k, v in kit.CORNERS.items()}
+    corners["nokit"] = dict(corners["typ"])
+    assert any("corners" in e for e in corner_mismatches(spec_corner_table(), corners))
+
+
+def test_garbled_corner_table_fails(tmp_path):
+    bad = spec_copy(tmp_path, "| corner | MOS section | VDD (V) |", "| corner | MOS | VDD (V) |")
+    with pytest.raises(block.BlockError, match="section 1.3: table header"):
+        spec_corner_table(bad)

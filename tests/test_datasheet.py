@@ -185,3 +185,19 @@ def test_datasheet_bench_figure_moved_differs(tmp_path):
     res["rate"]["gbps"] *= 1.02
     p.write_text(json.dumps(res))
     assert datasheet.text(CELL, copy) != kit.committed_text(f"cells/{CELL}/{CELL}_datasheet.md")
+
+
+@pytest.mark.parametrize("order", [[5, 3, 8, 1, 7, 2, 6, 4], [4, 6, 2, 7, 1, 8, 3, 5]],
+                         ids=["one-order", "reversed"])
+def test_least_and_most_leakage_not_swapped(order):
+    """The datasheet's least / mean / most leakage over the input states, on a
+    copy of the committed Liberty whose eight leakage values are set to 1..8
+    in two orders."""
+    import re
+    text = kit.committed_text(f"cells/{CELL}/{CELL}_typ.lib")
+    vals = iter(float(v) for v in order)
+    new, n = re.subn(r"(leakage_power \([^)]*\) \{[^}]*?value : )([0-9.eE+-]+)",
+                     lambda m: m.group(1) + repr(next(vals)), text)
+    assert n == 8
+    got = datasheet._timing(new, CELL)
+    assert (got["leak_min"], got["leak_mean"], got["leak_max"]) == (1.0, 4.5, 8.0)

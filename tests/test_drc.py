@@ -1,7 +1,8 @@
 """DRC gate (the specification, sections 7.1 and 9): the kit's run_drc.py with
 --no_density reports zero markers on the cell and on its abutment array; a
-damaged copy and a shape just past a spacing limit fail; garbled or missing
-results never pass. Also holds the fault list reader and the patch helper
+damaged copy fails, and on each drawn layer a width, a spacing and an
+enclosure one grid step past its rule fail while the same at the rule pass;
+garbled or missing results never pass. Also holds the fault list reader and the patch helper
 that tests/test_lvs.py uses."""
 import csv
 import shutil
@@ -176,6 +177,186 @@ def test_m1_spacing_at_rule_passes(clean_gds):
     assert signoff.drc(out / "cell.gds", CELL, out / "drc") == []
 
 
+# ---------------------------------------------------------------- each drawn layer at and just past its rules
+# For each layer the cell draws (yokededge.draw.LAYERS; no Via1 or Metal2, the
+# specification, section 2.6), one width, one spacing and one enclosure
+# structure, put into a copy of the clean cell above it, 5 um apart: one grid
+# step (the table's grid row) under each rule in one copy, which must give
+# markers for exactly those three rules, and exactly at each rule in another,
+# which must give none. Every value is read from the rule table
+# (yokededge.rules, checked against the kit's decks); the two widths the table
+# has no row for (NWell and pSD: the template's fixed strips, not a drawn
+# minimum) are read from the kit's deck files by rules.kit_value.
+# The structures stay within 20 um of the cell's substrate taps (LU.b); P+Activ
+# in NWell gets an NWell tie in its own NWell (LU.a).
+
+DRC_LAYER_CASES = {
+    # layer: (width rule, spacing rule, enclosure rule), each a table row or a kit rule
+    "Activ": ("activ_width", "activ_space", "nwell_pactiv_enc"),   # Act.a, Act.b, NW.c (P+Activ in NWell)
+    "GatPoly": ("poly_width", "poly_space", "cont_poly_enc"),      # Gat.a, Gat.b, Cnt.d (GatPoly around Cont)
+    "Cont": ("cont_size", "cont_space", "cont_activ_enc"),         # Cnt.a, Cnt.b, Cnt.c (Cont in Activ)
+    "Metal1": ("m1_width", "m1_space", "m1_cont_endcap"),          # M1.a, M1.b, M1.c1 (Metal1 endcap around Cont)
+    "NWell": ("NW.a", "nwell_nactiv_space", "nwell_ntap_enc"),     # NW.a (kit), NW.d, NW.e (NWell around its tie)
+    "pSD": ("pSD.a", "psd_nactiv_space", "psd_pactiv_enc"),        # pSD.a (kit), pSD.d, pSD.c (pSD around P+Activ)
+}
+SLOT = 5000      # nm between the structures of one copy
+BAR = 1000       # nm, the long side of a bar
+
+
+def _rule_name(key: str) -> str:
+    """The kit rule a case is for: a table row's kit_rule, or the kit rule itself."""
+    from yokededge import rules
+    rows = rules.load()
+    return rows[key]["kit_rule"] if key in rows else key
+
+
+def _rule_nm(key: str) -> int:
+    """A case's value in nm: the table row's value, or the kit's for a kit rule."""
+    from yokededge import rules
+    rows = rules.load()
+    um = rows[key]["value"] if key in rows else rules.kit_value(key)
+    return int(round(um * 1000))
+
+
+class _Shapes:
+    """Boxes by layer name (yokededge.draw.LAYERS), in nm."""
+
+    def __init__(self):
+        self.boxes = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        import klayout.db as kdb
+        b = kdb.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.boxes.append((layer, b))
+        return b
+
+    def contact(self, x, y, base, size=None, base_enc=None):
+        """A Cont of `size` (default the table's) with its lower left corner at
+        (x, y) on `base` (Activ or GatPoly) enclosing it by base_enc =
+        (left, bottom, right, top) (default twice the table's enclosure), under
+        a Metal1 pad that meets the endcap and area rows."""
+        c = size if size is not None else _rule_nm("cont_size")
+        row = "cont_activ_enc" if base == "Activ" else "cont_poly_enc"
+        left, bottom, right, top = base_enc or (2 * _rule_nm(row),) * 4
+        self.box(base, x - left, y - bottom, x + c + right, y + c + top)
+        self.box("Cont", x, y, x + c, y + c)
+        self.m1_pad(x, y, x + c, y + c)
+
+    def m1_pad(self, x1, y1, x2, y2):
+        """Metal1 over a Cont area: the endcap on every side, and long enough upwards
+        (on the grid) for the Metal1 area row."""
+        cap, grid = _rule_nm("m1_cont_endcap"), _rule_nm("grid")
+        w = x2 - x1 + 2 * cap
+        area = _rule_nm("m1_area") * 1000                    # nm2 (the row is in um2)
+        h = max(y2 - y1 + 2 * cap, -(-area // w))
+        h = -(-h // grid) * grid
+        self.box("Metal1", x1 - cap, y1 - cap, x2 + cap, y1 - cap + h)
+
+    def nwell_tie(self, x, y):
+        """An NWell tie (n+ Activ, Cont, Metal1) with its Cont's lower left corner at (x, y)."""
+        self.contact(x, y, "Activ")
+
+
+def _layer_structures(layer: str, x0: int, y0: int, d: int) -> _Shapes:
+    """The three structures of one layer, each `d` nm under its rule (0: at it)."""
+    s = _Shapes()
+    width, space, enc = DRC_LAYER_CASES[layer]
+    w, sp, e = _rule_nm(width) - d, _rule_nm(space) - d, _rule_nm(enc) - d
+    xw, xs, xe = x0, x0 + SLOT, x0 + 2 * SLOT
+    if layer in ("Activ", "GatPoly", "Metal1"):
+        other = _rule_nm({"Activ": "activ_width", "GatPoly": "poly_width", "Metal1": "m1_width"}[layer])
+        s.box(layer, xw, y0, xw + w, y0 + BAR)
+        s.box(layer, xs, y0, xs + 2 * other, y0 + BAR)
+        s.box(layer, xs + 2 * other + sp, y0, xs + 4 * other + sp, y0 + BAR)
+    if layer == "Activ":
+        # P+Activ in NWell (pSD at its row) beside an NWell tie, the NWell e from its left edge
+        a = 4 * _rule_nm("activ_width")
+        s.box("Activ", xe, y0, xe + a, y0 + a)
+        psd = _rule_nm("psd_pactiv_enc")
+        s.box("pSD", xe - psd, y0 - psd, xe + a + psd, y0 + a + psd)
+        tx = xe + a + BAR
+        s.nwell_tie(tx, y0)
+        far = 2 * _rule_nm("nwell_pactiv_enc")
+        s.box("NWell", xe - e, y0 - far, tx + _rule_nm("cont_size") + far + BAR // 2, y0 + a + far)
+    elif layer == "GatPoly":
+        far = 2 * _rule_nm("cont_poly_enc")
+        s.contact(xe, y0, "GatPoly", base_enc=(e, far, far, far))
+    elif layer == "Cont":
+        s.contact(xw, y0, "Activ", size=w)
+        c, far = _rule_nm("cont_size"), 2 * _rule_nm("cont_activ_enc")
+        s.box("Activ", xs - far, y0 - far, xs + 2 * c + sp + far, y0 + c + far)
+        s.box("Cont", xs, y0, xs + c, y0 + c)
+        s.box("Cont", xs + c + sp, y0, xs + 2 * c + sp, y0 + c)
+        s.m1_pad(xs, y0, xs + 2 * c + sp, y0 + c)
+        s.contact(xe, y0, "Activ", base_enc=(e, far, far, far))
+    elif layer == "Metal1":
+        # Metal1 as wide as the Cont (the M1.c row on both sides, which M1.c1
+        # allows on two opposite sides), the endcap e above it, long below
+        c, far = _rule_nm("cont_size"), 2 * _rule_nm("cont_activ_enc")
+        m1c = _rule_nm("m1_cont_enc")
+        s.box("Activ", xe - far, y0 - far, xe + c + far, y0 + c + far)
+        s.box("Cont", xe, y0, xe + c, y0 + c)
+        s.box("Metal1", xe - m1c, y0 - BAR, xe + c + m1c, y0 + c + e)
+    elif layer == "NWell":
+        s.box("NWell", xw, y0, xw + w, y0 + 2 * BAR)
+        s.box("NWell", xs, y0, xs + 2 * BAR, y0 + 2 * BAR)
+        s.box("Activ", xs + 2 * BAR + sp, y0, xs + 2 * BAR + sp + 2 * _rule_nm("activ_width"), y0 + BAR)
+        c, far = _rule_nm("cont_size"), 2 * _rule_nm("cont_activ_enc")
+        s.nwell_tie(xe, y0)
+        big = 2 * _rule_nm("nwell_ntap_enc")
+        s.box("NWell", xe - far - e, y0 - far - big, xe + c + far + big, y0 + c + far + big)
+    elif layer == "pSD":
+        s.box("pSD", xw, y0, xw + w, y0 + BAR)
+        pw = 2 * _rule_nm("pSD.a")
+        s.box("pSD", xs, y0, xs + pw, y0 + BAR)
+        s.box("Activ", xs + pw + sp, y0, xs + pw + sp + 2 * _rule_nm("activ_width"), y0 + BAR)
+        # P+Activ in NWell beside an NWell tie, pSD e from its left edge
+        a = 4 * _rule_nm("activ_width")
+        psd = 2 * _rule_nm("psd_pactiv_enc")
+        s.box("Activ", xe, y0, xe + a, y0 + a)
+        s.box("pSD", xe - e, y0 - psd, xe + a + psd, y0 + a + psd)
+        tx = xe + a + BAR
+        s.nwell_tie(tx, y0)
+        far = 2 * _rule_nm("nwell_pactiv_enc")
+        s.box("NWell", xe - far, y0 - far, tx + _rule_nm("cont_size") + far + BAR // 2, y0 + a + far)
+    return s
+
+
+def _with_layer_structures(src: Path, dst: Path, layer: str, d: int) -> None:
+    """A copy of the cell with one layer's three structures above it, `d` nm under their rules."""
+    import klayout.db as kdb
+    from yokededge.draw import LAYERS
+    ly = kdb.Layout()
+    ly.read(str(src))
+    assert abs(ly.dbu - 0.001) < 1e-12, ly.dbu
+    c = ly.cell(CELL)
+    box = c.bbox()
+    for name, b in _layer_structures(layer, box.left + SLOT // 5, box.top + 2 * BAR + BAR, d).boxes:
+        c.shapes(ly.layer(*LAYERS[name])).insert(b)
+    ly.write(str(dst))
+
+
+@pytest.mark.parametrize("layer", list(DRC_LAYER_CASES))
+def test_drc_just_past_rules(clean_gds, layer):
+    """One grid step under the layer's width, spacing and enclosure rule: the
+    kit's deck reports each of the three rules, and no other."""
+    step = _rule_nm("grid")
+    out = kit.build_dir("signoff", "test_drc", f"past_{layer}")
+    _with_layer_structures(clean_gds, out / "cell.gds", layer, step)
+    markers = dict(signoff.drc(out / "cell.gds", CELL, out / "drc"))
+    want = {_rule_name(k) for k in DRC_LAYER_CASES[layer]}
+    assert len(want) == 3, want
+    assert set(markers) == want, (layer, markers, f"see {out}")
+
+
+@pytest.mark.parametrize("layer", list(DRC_LAYER_CASES))
+def test_drc_at_rules_passes(clean_gds, layer):
+    """The same structures exactly at each rule: no marker at all."""
+    out = kit.build_dir("signoff", "test_drc", f"at_{layer}")
+    _with_layer_structures(clean_gds, out / "cell.gds", layer, 0)
+    assert signoff.drc(out / "cell.gds", CELL, out / "drc") == [], f"see {out}"
+
+
 # ---------------------------------------------------------------- faults
 
 @pytest.mark.parametrize("row", fault_rows("drc"), ids=lambda r: r["file"])
@@ -185,6 +366,8 @@ def test_layout_fault_fails_drc(row):
     run = kit.build_dir("signoff", "faults", Path(row["file"]).stem, "drc")
     markers = signoff.drc(gds, CELL, run)
     assert markers, f"{row['file']}: DRC found no marker on the damaged copy"
+    # the rule the fault names, and no other (an unrelated marker cannot stand in for it)
+    assert {rule for rule, _ in markers} == {row["reason"]}, (row["file"], markers)
 
 
 # ---------------------------------------------------------------- garbled inputs

@@ -228,6 +228,15 @@ def test_compare_length_just_past_tolerance_fails(inv_netlist, l):
         _compare_inv(inv_netlist, NMOS.format(w="740.00n").replace("l=130.00n", f"l={l}") + "\n" + PMOS)
 
 
+@pytest.mark.parametrize("l", ["130.40n", "129.60n"])
+def test_compare_length_just_inside_tolerance_passes(inv_netlist, l):
+    """The other side of the L limit: 0.4 nm off, inside the 0.5 nm of
+    ex.W_TOL (and rounding to the same whole nm), on each side, passes."""
+    dl = abs(float(l[:-1]) - 130.0) * 1e-9
+    assert dl < ex.W_TOL < 0.6e-9, (dl, ex.W_TOL)     # the past cases (0.6 nm) are beyond it
+    _compare_inv(inv_netlist, NMOS.format(w="740.00n").replace("l=130.00n", f"l={l}") + "\n" + PMOS)
+
+
 def test_fingers_merge_only_when_parallel():
     d = _fresh("fingers")
     p = d / "f.spice"

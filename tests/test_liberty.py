@@ -239,6 +239,26 @@ def test_compare_on_file_copies_at_the_limits(sign):
     assert liberty.compare(text[:m.start(1)] + repr(v * (1 + sign * 0.0101)) + text[m.end(1):], text) != []
 
 
+@pytest.mark.parametrize("old,new", [
+    ('index_1 ("0.02, 0.06, 0.15, 0.4, 1");', 'index_1 ("0.02, 0.06, 0.15, 0.4, 1.009");'),
+    ('index_2 ("0.02, 0.15, 0.6");', 'index_2 ("0.02, 0.15, 0.6001");'),
+    ("nom_voltage : 1.2;", "nom_voltage : 1.201;"),
+    ("nom_temperature : 25;", "nom_temperature : 25.1;"),
+    ("slew_lower_threshold_pct_rise : 20;", "slew_lower_threshold_pct_rise : 20.1;"),
+    ("input_threshold_pct_fall : 50;", "input_threshold_pct_fall : 50.2;"),
+    ('time_unit : "1ns";', 'time_unit : "1ps";'),
+], ids=["index_1", "index_2", "nom_voltage", "nom_temperature", "slew_threshold",
+        "input_threshold", "time_unit"])
+def test_compare_requires_equal_indices_units_and_conditions(old, new):
+    """Not figures: an index 0.9% off, a threshold, a unit or an operating
+    condition changed fails, though each is within 1%."""
+    text = committed("typ").read_text()
+    assert old in text, old
+    errs = liberty.compare(text.replace(old, new, 1), text)
+    assert errs and all("must be equal" in e or "vs" in e for e in errs), errs
+    assert liberty.compare(text, text) == []
+
+
 def test_worst_and_mean_not_swapped():
     assert liberty.worst([0.002, 0.003]) == 0.003
     assert liberty.worst([0.003, 0.002]) == 0.003
@@ -279,9 +299,9 @@ def test_worst_of_pulse_widths_not_swapped():
 
 def test_characterisation_without_layout_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(charlib, "gds_path", lambda cell: tmp_path / "nokit.gds")
-    with pytest.raises(charlib.CharError):
+    with pytest.raises(charlib.CharError, match="no layout .*nokit.gds"):
         charlib.netlist(CELL, "extracted")
-    with pytest.raises(charlib.CharError):
+    with pytest.raises(charlib.CharError, match="nokit.gds"):
         charlib.cell_area(CELL)
 
 
@@ -360,8 +380,13 @@ def run_bench(corner: str, net_text: str, ports: list[str], run_dir: Path) -> fl
 
 
 def bench_netlist() -> tuple[str, list[str]]:
-    gds = kit.BUILD / CELL / f"{CELL}.gds"
-    assert gds.is_file(), f"no layout {gds}"
+    """The extracted netlist of the layout built from the sources in the work
+    tree: built here (layout.build) when build/<cell>/<cell>.gds is missing or
+    older than the sources, so that this gate never reads another gate's or an
+    old layout."""
+    gds = charlib.gds_path(CELL)
+    if not gds.is_file() or kit.older_than_sources(gds):
+        print(f"layout {CELL}: wrote {layout.build(CELL)}")
     path = extract.extract(gds, CELL, kit.build_dir("test_liberty", "bench_extract"))
     return path.read_text(), extract.port_order(path, CELL)
 
@@ -463,5 +488,12 @@ def test_yosys_check_catches_a_mappable_detff():
 
 
 def test_yosys_missing_liberty_fails():
-    with pytest.raises(liberty.LibertyError):
-        liberty.yosys_dff_mapping([kit.BUILD / "test_liberty" / "nokit.lib"], work("yosys_missing"))
+    """A Liberty that is not there is named as missing (not left to Yosys to stumble on)."""
+    gone = work("yosys_missing") / "nokit.lib"
+    with pytest.raises(liberty.LibertyError, match="Liberty file missing: .*nokit.lib"):
+        liberty.yosys_dff_mapping([gone], work("yosys_missing_run"))
+    # the same file present: Yosys reads it and maps onto it or the kit's cells
+    gone.write_text(kit.committed_text(rel("typ")))
+    mapped = liberty.yosys_dff_mapping([kit.std_lib(kit.CORNERS["typ"]["kit_lib"]), gone],
+                                       work("yosys_present_run"))
+    assert sum(mapped.values()) == 1

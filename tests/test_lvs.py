@@ -12,8 +12,8 @@ from yokededge import kit, signoff
 from test_drc import (CELL, build_clean, build_layout_fault, fault_file,
                       fault_rows, run_edit_script)
 
-# The cell's interface as the brief to every worker gives it: instance lines
-# in benches and blocks bind to this order.
+# The cell's port order (the subcircuit line of its CDL, the same for every
+# cell of the library): instance lines in benches and blocks bind to this order.
 INTERFACE = ["Q", "CLK", "D", "VDD", "VSS"]
 
 
@@ -76,6 +76,20 @@ def test_port_swap_passes_plain_lvs_and_fails_bound(clean_gds):
     assert plain.passed, "stand-alone LVS now rejects a port swap: " + plain.why()
     bound = signoff.lvs_cell_bound(CELL, clean_gds, bad, out / "bound", ports=INTERFACE)
     assert not bound.passed, bound.why()
+    assert "name T_CLK/T_D" in bound.names(), bound.why()
+    # decided from the cross-reference's structure as well: with the log's
+    # match line put back and the database's error messages taken out (a
+    # change of the deck's wording), the copy still fails
+    run = out / "bound" / "lvs"
+    log, db = run / f"{signoff.BOUND_TOP}.log", run / f"{signoff.BOUND_TOP}.lvsdb"
+    reworded = out / "reworded"
+    reworded.mkdir(exist_ok=True)
+    (reworded / "x.log").write_text(log.read_text() + "\n" + signoff.MATCH_LINE + "\n")
+    (reworded / "x.lvsdb").write_text("\n".join(ln for ln in db.read_text().splitlines()
+                                                if "M(E B(" not in ln) + "\n")
+    res = signoff.lvs_verdict(reworded / "x.log", reworded / "x.lvsdb")
+    assert res.log_match and not res.port_errors
+    assert not res.passed and ("yo_lvs_top", "T_CLK", "T_D") in res.name_mismatches, res.why()
 
 
 def test_bound_lvs_rejects_a_port_set_that_differs(clean_gds, scratch):
@@ -91,6 +105,8 @@ def test_cdl_tolerance_faults(clean_gds, row):
     res = signoff.lvs_cell_bound(CELL, clean_gds, bad, bad.parent / "bound", ports=INTERFACE)
     want = row["expect"] == "pass"
     assert res.passed == want, f"{row['file']}: expected {row['expect']}; " + res.why()
+    if not want:
+        assert row["reason"] in res.names(), f"{row['file']}: not for {row['reason']}; " + res.why()
 
 
 @pytest.mark.parametrize("row", [r for r in fault_rows("lvs") if r["kind"] == "layout"],
@@ -101,6 +117,13 @@ def test_layout_fault_fails_lvs(row):
     run = kit.build_dir("signoff", "faults", Path(row["file"]).stem, "lvs")
     res = signoff.lvs_cell_bound(CELL, gds, cdl(), run, ports=INTERFACE)
     assert not res.passed, f"{row['file']}: LVS passed the damaged copy; " + res.why()
+    assert row["reason"] in res.names(), f"{row['file']}: not for {row['reason']}; " + res.why()
+
+
+def test_every_failing_fault_names_its_reason():
+    for gate in ("drc", "lvs"):
+        for r in fault_rows(gate):
+            assert (r["reason"] == "-") == (r["expect"] == "pass"), r
 
 
 def test_fault_list_names_the_specified_faults():

@@ -4,6 +4,7 @@ slow gives the Verilog model's Q sequence on both clock edges; planted faults
 and garbled inputs must fail; the capture criterion of section 5.3 has cases
 just past its limit on each side."""
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -70,6 +71,61 @@ def test_storage_node_levels_recorded(clean_result):
             assert lv["pass_windows"] > 0 and lv["hold_windows"] > 0
             assert 0.2 * vdd < lv["pass_max_v"] < 1.1 * vdd
             assert 0.5 * vdd < lv["hold_max_v"] < 1.1 * vdd
+
+
+# ------------------------------------------------------------ the storage-node report (section 4.1)
+
+REPORT = f"reports/{CELL}_storage_nodes.md"
+_NUM = re.compile(r"-?\d+(?:\.\d+)?")
+
+
+def report_mismatches(committed: str, fresh: str) -> list[str]:
+    """The committed storage-node report against a fresh one: the same text
+    with every number taken out, bit counts equal, levels within 1% or 2 mV."""
+    a, b = committed.splitlines(), fresh.splitlines()
+    if len(a) != len(b):
+        return [f"{len(a)} lines committed vs {len(b)} regenerated"]
+    out = []
+    for k, (x, y) in enumerate(zip(a, b), 1):
+        if _NUM.sub("#", x) != _NUM.sub("#", y):
+            out.append(f"line {k}: {x!r} vs {y!r}")
+            continue
+        for u, v in zip(_NUM.findall(x), _NUM.findall(y)):
+            if "." not in u and "." not in v:
+                if u != v:
+                    out.append(f"line {k}: {u} vs {v}")
+            elif abs(float(u) - float(v)) > max(0.01 * abs(float(v)), 0.002):
+                out.append(f"line {k}: {u} vs {v}")
+    return out
+
+
+def test_storage_node_report_equals_regenerated(clean_result):
+    """The committed report (the commit under test) against the one this
+    gate's own simulation of the extracted cell gives at typ and slow."""
+    fresh = simgate.storage_report(clean_result)
+    errs = report_mismatches(kit.committed_text(REPORT), fresh)
+    assert errs == [], "\n".join(errs)
+
+
+@pytest.mark.parametrize("old,new,fails", [
+    ("| typ | 1.20 | N1 | 1.188 |", "| typ | 1.20 | N1 | 1.199 |", False),    # +0.9%: within 1%
+    ("| typ | 1.20 | N1 | 1.188 |", "| typ | 1.20 | N1 | 1.201 |", True),     # +1.1%
+    ("| typ | 1.20 | N1 | 1.188 |", "| typ | 1.20 | N1 | 1.175 |", True),     # -1.1%
+    ("| slow | 1.08 | N3 | 0.546 |", "| slow | 1.08 | N3 | 0.540 |", True),   # 1.1% (6 mV)
+    ("| typ | pass | 23, 22 | 0 |", "| typ | pass | 23, 21 | 0 |", True),      # a bit count
+    ("| slow | pass |", "| slow | FAIL |", True),                              # the verdict
+], ids=["inside", "above", "below", "slow-node", "bit-count", "verdict"])
+def test_storage_node_report_limits(old, new, fails):
+    text = kit.committed_text(REPORT)
+    assert old in text, old
+    assert report_mismatches(text.replace(old, new, 1), text) != [] if fails else \
+        report_mismatches(text.replace(old, new, 1), text) == []
+
+
+def test_storage_node_report_row_missing_fails():
+    text = kit.committed_text(REPORT)
+    cut = "\n".join(ln for ln in text.splitlines() if not ln.startswith("| slow | 1.08 | N3")) + "\n"
+    assert report_mismatches(cut, text)
 
 
 def test_d_clk_swapped_fails_the_gate():

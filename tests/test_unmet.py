@@ -1,7 +1,10 @@
 """The list of what is unmet (the specification, section 10.3): UNMET.md names every
 cell, corner and figure of the specification that is not yet built or met. This
-test reads the specification's own tables, so that a cell that is neither built
-nor listed fails CI."""
+test reads the specification's own tables and lists (the cells of section 4, the
+corners of section 1.3, the figures of section 5.3, the faults of section 9 and
+the reports of section 10), so that one that is neither built nor listed fails CI."""
+import csv
+import json
 import re
 import sys
 from pathlib import Path
@@ -14,6 +17,7 @@ ROOT = kit.ROOT
 UNMET = ROOT / "UNMET.md"
 SPEC = ROOT.parent / "shared" / "specification.md"
 VIEWS = ("{c}.cdl", "layout.py", "{c}.v", "{c}.lef", "{c}_typ.lib", "{c}_slow.lib")
+ITEMS = Path(__file__).parent / "cases" / "spec_items.csv"
 
 
 def spec_text() -> str:
@@ -94,7 +98,7 @@ def test_a_row_without_reason_fails(tmp_path, monkeypatch):
     bad = tmp_path / "UNMET.md"
     bad.write_text("| item | section | status | reason |\n|---|---|---|---|\n| corner fast | 1.3 | not built |  |\n")
     monkeypatch.setattr(sys.modules[__name__], "UNMET", bad)
-    with pytest.raises(AssertionError):
+    with pytest.raises(AssertionError, match="row without item, section, status and reason"):
         unmet_items()
 
 
@@ -102,5 +106,125 @@ def test_an_unlisted_unbuilt_cell_fails(tmp_path, monkeypatch):
     empty = tmp_path / "UNMET.md"
     empty.write_text("| item | section | status | reason |\n|---|---|---|---|\n| corner fast | 1.3 | not built | x |\n")
     monkeypatch.setattr(sys.modules[__name__], "UNMET", empty)
-    with pytest.raises(AssertionError):
+    with pytest.raises(AssertionError, match="cells neither built nor on the list of what is unmet"):
         test_every_spec_cell_is_built_or_listed()
+
+
+# ---------------------------------------------------------------- figures, faults, reports
+
+def spec_items(text: str) -> list[tuple[str, str]]:
+    """(section, item) of the specification's section 5.3 figures (each bullet's
+    name), section 9 faults (9.1 and 9.2, split at their semicolons) and section
+    10 reports (10.1, 10.2, 10.3: the words before the first comma or colon)."""
+    out = []
+    bench = section(text, "5 Bench")
+    m = re.search(r"^5\.3 .*?$(.*?)^The papers", bench, re.M | re.S)
+    if not m:
+        raise AssertionError("specification section 5.3: its list of figures not found")
+    for ln in m.group(1).splitlines():
+        if ln.startswith("- "):
+            out.append(("5.3", ln[2:].split(":")[0].strip().rstrip(".")))
+    faults = " ".join(section(text, "9 Faults that must be caught").split())
+    for sec in ("9.1", "9.2"):
+        m = re.search(rf"{re.escape(sec)} [^:]*: (.*?)(?= 9\.\d |$)", faults)
+        if not m:
+            raise AssertionError(f"specification section {sec} not found")
+        out += [(sec, x.strip().rstrip(".")) for x in m.group(1).split(";")]
+    reports = " ".join(section(text, "10 Reports").split())
+    for sec in ("10.1", "10.2", "10.3"):
+        m = re.search(rf"{re.escape(sec)} ([^,:]*)", reports)
+        if not m:
+            raise AssertionError(f"specification section {sec} not found")
+        out.append((sec, m.group(1).strip()))
+    if len([s for s, _ in out if s == "5.3"]) < 5 or len([s for s, _ in out if s.startswith("9")]) < 10:
+        raise AssertionError(f"read too few figures or faults from the specification: {out}")
+    return out
+
+
+def item_map(path: Path = None) -> dict[tuple[str, str], str]:
+    path = path or ITEMS
+    rows = [r for r in csv.reader(ln for ln in path.read_text().splitlines() if not ln.startswith("#"))]
+    if not rows or rows[0] != ["section", "item", "built_by"]:
+        raise AssertionError(f"{path}: header {rows[:1]}")
+    out = {}
+    for r in rows[1:]:
+        if len(r) != 3 or not all(r):
+            raise AssertionError(f"{path}: garbled row {r}")
+        out[(r[0], r[1])] = r[2]
+    return out
+
+
+def is_built(how: str, items: list[str]) -> str | None:
+    """None when `how` (a built_by of spec_items.csv) holds; else why not."""
+    kind, _, what = how.partition(":")
+    if kind == "file":
+        missing = [p for p in (x.strip() for x in what.split(" + ")) if not (ROOT / p).is_file()]
+        return f"missing {missing}" if missing else None
+    if kind == "json":
+        path, _, keys = what.partition("#")
+        if not (ROOT / path).is_file():
+            return f"missing {path}"
+        node = json.loads((ROOT / path).read_text())
+        for k in keys.split("."):
+            if not isinstance(node, dict) or k not in node:
+                return f"{path} has no {keys}"
+            node = node[k]
+        return None
+    if kind == "unmet":
+        return None if what in items else f"no row '{what}' in UNMET.md"
+    return f"unknown kind {kind!r}"
+
+
+def unbuilt_items(text: str, mapping: dict) -> list[str]:
+    items = unmet_items()
+    out = []
+    for key in spec_items(text):
+        if key not in mapping:
+            out.append(f"{key}: neither built nor listed (no row in {ITEMS.name})")
+            continue
+        why = is_built(mapping[key], items)
+        if why:
+            out.append(f"{key}: {why}")
+    return out
+
+
+def test_every_figure_fault_and_report_is_built_or_listed():
+    bad = unbuilt_items(spec_text(), item_map())
+    assert not bad, bad
+
+
+def test_an_unlisted_fault_of_the_specification_fails():
+    text = spec_text().replace("two ports swapped in a subcircuit line (LVS alone).",
+                               "two ports swapped in a subcircuit line (LVS alone); "
+                               "a well tap removed (DRC).")
+    assert "a well tap removed" in text
+    bad = unbuilt_items(text, item_map())
+    assert len(bad) == 1 and "a well tap removed (DRC)" in bad[0] and "neither built nor listed" in bad[0]
+
+
+def test_an_unlisted_figure_of_the_specification_fails():
+    text = spec_text().replace("- PDP: D-Q delay times power", "- Leakage: the hold state\n- PDP: D-Q delay times power")
+    bad = unbuilt_items(text, item_map())
+    assert len(bad) == 1 and "Leakage" in bad[0], bad
+
+
+def test_a_fault_whose_file_is_gone_fails():
+    mapping = item_map()
+    key = ("9.2", "MP2's gate connection cut")
+    mapping[key] = "file:tests/cases/faults/nokit_mp2_gate_cut.patch"
+    bad = unbuilt_items(spec_text(), mapping)
+    assert len(bad) == 1 and "nokit_mp2_gate_cut.patch" in bad[0], bad
+
+
+def test_a_figure_missing_from_the_bench_report_fails():
+    mapping = item_map()
+    mapping[("5.3", "PDP")] = "json:reports/bench/yo_detff_yu12_1_typ.json#pdp_nokit"
+    bad = unbuilt_items(spec_text(), mapping)
+    assert len(bad) == 1 and "pdp_nokit" in bad[0], bad
+
+
+def test_a_listed_item_without_its_unmet_row_fails():
+    mapping = item_map()
+    mapping[("10.2", "Target")] = "unmet:target: nokit"
+    bad = unbuilt_items(spec_text(), mapping)
+    assert len(bad) == 1 and "target: nokit" in bad[0], bad

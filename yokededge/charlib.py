@@ -87,8 +87,9 @@ class Method(NamedTuple):
     worker holding the circuit, each run changing only the sources (else one
     ngspice process per run); search: "bisect" (the whole bracket BISECT_LO..
     BISECT_HI, or the pulse width's, by exactly bisect_steps steps) or "near"
-    (near_search: from the neighbouring table point to a bracket within the
-    NEAR_TOL tolerances, in at most NEAR_RUNS runs).
+    (near_search: a bracket NEAR_WIDTH wide walked from the neighbouring table
+    point's figure, then NEAR_STEPS bisection steps; COLD_STEPS over the
+    whole bracket for the first point of a table).
 
     The benches keep their fixed timing (HALF, DELAY_HALF, D_LEAD) in both
     methods: the nodes that only a pass device drives settle over
@@ -475,6 +476,58 @@ def bisect(passes, lo: float, hi: float, steps: int) -> float:
         raise CharError(f"bisection: the upper bracket {hi} does not pass")
     if passes(lo):
         raise CharError(f"bisection: the lower bracket {lo} passes")
+    return bisect_bracket(passes, lo, hi, steps)
+
+
+# near_search: the bracket width of the walk from a neighbouring point's
+# figure, the fixed number of bisection steps inside it (32 ps / 2**7 = 0.25 ps),
+# and the most walking steps one search may take.
+NEAR_WIDTH = 0.032               # ns
+NEAR_STEPS = 7                   # bisection steps in the walked bracket
+NEAR_WALK = 40                   # walking steps at most (1.28 ns); more is an error
+COLD_STEPS = 14                  # bisection steps over BISECT_LO..BISECT_HI without a neighbour (0.21 ps)
+
+
+def near_search(probe, lo_lim: float, hi_lim: float, guess: float, first: bool | None = None,
+                width: float = NEAR_WIDTH, steps: int = NEAR_STEPS,
+                max_walk: int = NEAR_WALK) -> float:
+    """Smallest passing x in [lo_lim, hi_lim] by a fixed number of bisection
+    steps (the specification, section 6.1) inside a bracket found from a
+    neighbouring table point's figure `guess`: walk from the guess by `width`
+    (down while x passes, up while it fails) until the outcome changes, which
+    gives a bracket [lo, hi] no wider than `width` whose two ends were both
+    run, lo failing and hi passing; then exactly `steps` bisection steps in
+    it; the figure is the passing end (width / 2**steps above the edge at
+    most). probe(x) -> bool; `first` is probe(guess) when already run. A limit
+    is run at most once: lo_lim passing or hi_lim failing is an error (an
+    undecided bracket is never a figure), and so is a walk longer than
+    max_walk steps: the search is limited by count."""
+    x = min(max(guess, lo_lim), hi_lim)
+    ok = probe(x) if first is None else first
+    lo = hi = None
+    walked = 0
+    while True:
+        if ok:
+            hi = x
+        else:
+            lo = x
+        if lo is not None and hi is not None:
+            break
+        if ok and x <= lo_lim:
+            raise CharError(f"search: the lower limit {lo_lim} passes")
+        if not ok and x >= hi_lim:
+            raise CharError(f"search: the upper limit {hi_lim} does not pass")
+        if walked == max_walk:
+            raise CharError(f"search: no bracket within {max_walk} steps of {width} ns from {guess}")
+        x = max(x - width, lo_lim) if ok else min(x + width, hi_lim)
+        ok = probe(x)
+        walked += 1
+    return bisect_bracket(probe, lo, hi, steps)
+
+
+def bisect_bracket(passes, lo: float, hi: float, steps: int) -> float:
+    """Exactly `steps` bisection steps in [lo, hi], whose ends the caller has
+    run (lo fails, hi passes); the passing end."""
     for _ in range(steps):
         mid = 0.5 * (lo + hi)
         if passes(mid):
@@ -484,117 +537,28 @@ def bisect(passes, lo: float, hi: float, steps: int) -> float:
     return hi
 
 
-# near_search: the first step of the walk from a neighbouring point's figure
-# (and from 0 when there is none), the final bracket width and the most runs
-# one search may take.
-NEAR_STEP = 0.02                 # ns, from a neighbour's figure
-NEAR_STEP_COLD = 0.1             # ns, from 0 (the first point of a table)
-NEAR_TOL_ABS = 0.00025           # ns: the bracket is at most this wide ...
-NEAR_TOL_REL = 0.0025            # ... or this fraction of the figure, whichever is larger
-NEAR_RUNS = 24                   # runs at most in one search; more is an error
-
-
-def near_search(probe, lo_lim: float, hi_lim: float, guess: float, step: float,
-                first=None, max_runs: int = NEAR_RUNS) -> float:
-    """Smallest passing x in [lo_lim, hi_lim], as the passing end of a
-    bracket [lo, hi] whose ends were both run (lo fails, hi passes) and which
-    is no wider than max(NEAR_TOL_ABS, NEAR_TOL_REL |hi|).
-
-    probe(x) -> (passes, g): g is a measure that is <= 0 where x passes and
-    > 0 where it fails, or None where there is none (a capture that failed).
-    `first` is probe(guess) when the caller has run it already.
-    1. Walk from the guess by `step`, doubled at each run, away from it until
-       the outcome changes; a limit is run at most once, and lo_lim passing or
-       hi_lim failing is an error (an undecided bracket is never a figure).
-    2. Narrow: where both ends have a measure, run tol/2 either side of the
-       point where the line through them crosses zero; else, or when the last
-       round did not halve the bracket, run its middle.
-    More than max_runs runs is an error: the search is limited by count."""
-    runs = [0]
-
-    def run(x):
-        runs[0] += 1
-        if runs[0] > max_runs:
-            raise CharError(f"search: no bracket within {max_runs} runs (now [{lo}, {hi}])")
-        return probe(x)
-
-    lo = hi = None
-    glo = ghi = None
-    x = min(max(guess, lo_lim), hi_lim)
-    ok, g = first if first is not None else run(x)
-    d = step
-    if ok:
-        hi, ghi = x, g
-        while lo is None:
-            if hi <= lo_lim:
-                raise CharError(f"search: the lower limit {lo_lim} passes")
-            x = max(hi - d, lo_lim)
-            ok, g = run(x)
-            if ok:
-                hi, ghi = x, g
-            else:
-                lo, glo = x, g
-            d *= 2
-    else:
-        lo, glo = x, g
-        while hi is None:
-            if lo >= hi_lim:
-                raise CharError(f"search: the upper limit {hi_lim} does not pass")
-            x = min(lo + d, hi_lim)
-            ok, g = run(x)
-            if ok:
-                hi, ghi = x, g
-            else:
-                lo, glo = x, g
-            d *= 2
-
-    def tol():
-        return max(NEAR_TOL_ABS, NEAR_TOL_REL * abs(hi))
-
-    halved = True
-    while hi - lo > tol():
-        width = hi - lo
-        if halved and glo is not None and ghi is not None and glo > 0 >= ghi:
-            xs = lo + width * glo / (glo - ghi)
-            cands = [xs - tol() / 2, xs + tol() / 2]
-        else:
-            cands = [0.5 * (lo + hi)]
-        for x in cands:
-            if not lo < x < hi:
-                continue
-            ok, g = run(x)
-            if ok:
-                hi, ghi = x, g
-            else:
-                lo, glo = x, g
-        halved = hi - lo <= 0.5 * width
-    return hi
-
-
 def constraint(corner, cell, net, kind, clk_rise, d_rise, dslew, cslew, method=FAST,
                guess: float | None = None) -> float:
     """Setup or hold time (ns): the offset at which CLK-Q grows 10% above its
     long-offset value or capture fails (the specification, section 6.1),
     searched between BISECT_LO (must fail) and BISECT_HI (must pass): by
-    method.bisect_steps bisection steps, or by near_search from `guess` (a
-    neighbouring table point's figure) with the measure CLK-Q / reference - 1.1."""
+    method.bisect_steps bisection steps over that bracket ("bisect"), or
+    ("near") by near_search from `guess`, a neighbouring table point's figure,
+    and by COLD_STEPS steps over the whole bracket when there is none."""
     args = (corner, cell, net, kind, clk_rise, d_rise, dslew, cslew)
     ref = constraint_run(*args, LONG_OFFSET, method)
     if ref is None:
         raise CharError(f"{kind} {args[4:]}: no capture at the long offset")
 
-    def probe(offset):
+    def passes(offset):
         dly = constraint_run(*args, offset, method)
-        if dly is None:
-            return False, None
-        g = dly / ref - DELAY_GROWTH
-        return g <= 0, g
+        return dly is not None and dly <= DELAY_GROWTH * ref
 
     if method.search == "bisect":
-        return bisect(lambda x: probe(x)[0], BISECT_LO, BISECT_HI, method.bisect_steps)
+        return bisect(passes, BISECT_LO, BISECT_HI, method.bisect_steps)
     if guess is None:
-        return near_search(probe, BISECT_LO, BISECT_HI, 0.0, NEAR_STEP_COLD)
-    return near_search(probe, BISECT_LO, BISECT_HI, guess, NEAR_STEP)
+        return bisect(passes, BISECT_LO, BISECT_HI, COLD_STEPS)
+    return near_search(passes, BISECT_LO, BISECT_HI, guess)
 
 
 def constraint_table(corner, cell, net, kind, clk_rise, d_rise, method=FAST) -> dict:
@@ -654,24 +618,25 @@ def min_pulse(corner, cell, net, high: bool, slew: float, method=FAST) -> float:
     MPW_HI, which must pass. "bisect": each D value by method.bisect_steps
     bisection steps over that whole bracket. "near": D=0 by near_search
     walking up from the narrowest pulse; D=1 first at D=0's figure, which is
-    then the larger (the figure) if it passes, else searched above it."""
+    then the larger (the figure) if it passes, else by near_search walking up
+    from it (a pass there would be a non-monotonic pulse rule: the walk starts
+    from a failing end)."""
     lo = slew / (SLEW_HI - SLEW_LO) + 0.001
 
     def probe(new):
-        return lambda wd: (pulse_run(corner, cell, net, high, new, slew, wd, method), None)
+        return lambda wd: pulse_run(corner, cell, net, high, new, slew, wd, method)
 
     if method.search == "bisect":
         out = []
         for new in (0, 1):
-            def passes(wd, new=new):
-                return probe(new)(wd)[0]
+            passes = probe(new)
             out.append(lo if passes(lo) else bisect(passes, lo, MPW_HI, method.bisect_steps))
         return worst_of(out)
     figure = lo
     for new in (0, 1):
         first = probe(new)(figure)
-        if not first[0]:
-            figure = near_search(probe(new), lo, MPW_HI, figure, NEAR_STEP, first=first)
+        if not first:
+            figure = near_search(probe(new), lo, MPW_HI, figure, first=first)
     return figure
 
 

@@ -12,8 +12,10 @@ Records (under build/cost/, one file per process that did the work):
   which runs COMMAND, passes its output through and its exit code back, and
   writes build/cost/make/<stage>__<cell>__<pid>.json: the CPU-seconds (user +
   system) of COMMAND and of every descendant that was waited for (os.wait4 on
-  the child), its wall seconds and the command. `--once` marks work done for
-  one cell by the specification's choice, not for every cell (the storage-node
+  the child), its wall seconds and the command. COMMAND runs under the
+  watchdog of the project's tool calls (kit.Watchdog, STEP_WATCHDOG_S): a step
+  that never returns is killed with its process group and fails. `--once`
+  marks work done for one cell by the specification's choice, not for every cell (the storage-node
   report of section 4.1). `--share` names what one command runs side by side
   in equal parts: the bench (section 5) runs one ngspice session per cell and
   corner, every cell at the same corners, so its CPU is split into equal
@@ -49,6 +51,12 @@ from pathlib import Path
 from . import kit
 
 KIND = "yokededge ci cost"
+# The watchdog of one recorded make step (a guard against a hang, never a
+# limit on the work): four times the watchdog of one tool call (kit.WATCHDOG_S),
+# since a step holds many tool calls, each under its own watchdog. The longest
+# step measured: the bench of two cells at two corners, 252 s wall on two cores
+# (build/cost/make of the run in reports/ci_cost.md).
+STEP_WATCHDOG_S = 4 * kit.WATCHDOG_S
 VERSION = 1
 SPEC = kit.ROOT.parent / "shared" / "specification.md"
 REPORT = kit.ROOT / "reports" / "ci_cost.md"
@@ -149,22 +157,30 @@ def run(stage: str, cell: str, command: list[str], once: bool = False, shares: l
         raise CostError("--share names the parts of a command recorded with --cell all, and only of such a command")
     started = datetime.now(timezone.utc).isoformat(timespec="seconds")
     w0 = time.monotonic()
+    seconds = kit.watchdog_seconds(STEP_WATCHDOG_S)
     try:
-        proc = subprocess.Popen(command)
+        proc = kit.start_tool(command)
     except OSError as e:
         print(f"cicost: cannot run {command[0]}: {e}", file=sys.stderr, flush=True)
         return 127
-    # ^C reaches the child from the terminal; a TERM sent to this recorder is passed on.
-    old_int = signal.signal(signal.SIGINT, signal.SIG_IGN)
+    # The command runs in a process group of its own (for its watchdog), so ^C
+    # from the terminal reaches this recorder, which passes it on to that
+    # group; a TERM sent to this recorder is passed on to the command.
+    old_int = signal.signal(signal.SIGINT, lambda *_: _signal_group(proc, signal.SIGINT))
     old_term = signal.signal(signal.SIGTERM, lambda *_: proc.send_signal(signal.SIGTERM))
+    dog = kit.Watchdog(proc, command, seconds).arm()
     try:
-        _, status, usage = os.wait4(proc.pid, 0)
+        usage = kit.reap_tool(proc, dog)      # os.wait4: the CPU of the command and its waited-for children
     finally:
+        dog.disarm()
         signal.signal(signal.SIGINT, old_int)
         signal.signal(signal.SIGTERM, old_term)
     wall = time.monotonic() - w0
-    rc = os.waitstatus_to_exitcode(status)
+    rc = proc.returncode
     rc = 128 - rc if rc < 0 else rc
+    if dog.fired:
+        print(f"cicost: {dog.error()}", file=sys.stderr, flush=True)
+        rc = rc or 1                          # a hang fails, whatever the exit status
     record = {
         "kind": KIND, "version": VERSION, "source": "make", "stage": stage, "cell": cell,
         "step": _step_of(command), "once": bool(once), "shares": list(shares or []),
@@ -175,6 +191,14 @@ def run(stage: str, cell: str, command: list[str], once: bool = False, shares: l
     out_dir = out_dir or cost_dir() / "make"
     _atomic_write(out_dir / f"{_slug(stage)}__{_slug(cell)}__{os.getpid()}.json", json.dumps(record, indent=1) + "\n")
     return rc
+
+
+def _signal_group(proc, sig) -> None:
+    if proc.returncode is None:
+        try:
+            os.killpg(proc.pid, sig)
+        except ProcessLookupError:
+            pass
 
 
 # ---------------------------------------------------------------- reading records
@@ -663,7 +687,7 @@ def read_charbench(path: Path) -> dict:
 
 
 def _git(*args: str) -> str:
-    proc = subprocess.run(["git", "-C", str(kit.ROOT), *args], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    proc = kit.run_tool(["git", "-C", str(kit.ROOT), *args], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     if proc.returncode != 0:
         raise CostError(f"git {' '.join(args)} failed: {proc.stderr.strip()}")
     return proc.stdout.strip()

@@ -39,6 +39,7 @@ FILE_STAGES = {
     "test_lvs.py": "LVS",
     "test_extraction.py": "extraction",
     "test_simulation.py": "simulation gate",
+    "test_verilog.py": "simulation gate",
     "test_lef.py": "views",
     "test_originality.py": "views",
     "test_datasheet.py": "views",
@@ -46,17 +47,21 @@ FILE_STAGES = {
     "test_block.py": "block",
     "test_liberty.py": "characterisation",
     "test_charlib_accuracy.py": "characterisation",
+    "test_charlib_units.py": "characterisation",
+    "test_drivergate.py": "characterisation",
     "test_liberty_xcheck.py": "cross-checks",
     "test_bench.py": "bench",
     "test_bench_xcheck.py": "cross-checks",
     "test_unmet.py": "other",
     "test_cicost.py": "other",
+    "test_watchdog.py": "other",
 }
 # Files whose tests go to "other" on purpose: library bookkeeping, not a stage
 # of building or checking a cell.
 OTHER_FILES = {
     "test_unmet.py": "the list of what is unmet against the specification's tables",
     "test_cicost.py": "the CI cost records and projection themselves",
+    "test_watchdog.py": "the watchdog on external tool calls",
 }
 BLOCK_FILES = ("test_block.py", "test_constraints.py")
 FAULT_WORDS = re.compile(r"fault|plant|patch|damage|swap|mutat|halved")

@@ -3,25 +3,11 @@ specification, section 7.3), and its check against the cell's CDL.
 
 Why Magic: it is installed, reads the kit's own magicrc and extract rules
 ($PDK_ROOT/ihp-sg13g2/libs.tech/magic), and extracts a cell in about 0.5 s
-of CPU time (1 to 4 s wall time with start-up on this machine). klayout-pex
-needs a separate Python 3.12 environment. The project's toolchain notes record
-that Magic 8.3.629 with the kit's tech file gives about twice klayout-pex's
-sidewall coupling on two parallel Metal1 lines (2.21 fF against 1.17 fF for
-10 um at 0.18 um spacing) and that which one is right is disputed upstream; so
-delays and power from these netlists err towards more capacitance, which is
-the safe side for a capture test.
-
-Re-measured while writing this module (Magic 8.3.629; klayout-pex 0.6.12 in a
-Python 3.12 venv under build/, `kpex extract --pdk ihp-sg13g2 --threads 1
---2.5D --mode CC`; neither run is part of the tests):
-- two Metal1 lines 0.16 um wide, 10 um long, 0.18 um apart: coupling
-  2.21 fF (Magic) against 1.17 fF (klayout-pex); each line to substrate
-  0.50 fF in both;
-- yo_detff_yu12_1 as first drawn, total capacitance on a net (Magic /
-  klayout-pex, fF): N1 1.32 / 0.88, N3 1.35 / 0.89, the multiplexer node
-  2.47 / 1.64, CLKB 2.61 / 1.77, CLK 2.57 / 1.78, D 1.01 / 0.72, Q 0.65 /
-  0.44; all capacitors together 10.5 / 7.5. Magic gives 1.4 to 1.6 times
-  klayout-pex's figures on this cell.
+of CPU time (1 to 4 s wall time with start-up on this machine). The
+project's toolchain notes record that Magic 8.3.629 with the kit's tech file
+gives about twice klayout-pex's sidewall coupling on two parallel Metal1 lines
+and that which one is right is disputed upstream; no command of this project
+runs klayout-pex, so no figure of it is kept here.
 
 What the Magic commands do (as queried from Magic 8.3.629 with
 `ext2spice <option>` before and after each setting):
@@ -275,9 +261,9 @@ def extract(gds, cell: str, out_dir, cdl=None) -> Path:
     script = out_dir / "extract.tcl"
     script.write_text(MAGIC_SCRIPT.format(gds=gds, cell=cell, out=out.name))
     rc = kit.kit_file(kit.MAGICRC)
-    proc = subprocess.run([kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
-                          cwd=out_dir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                          stdin=subprocess.DEVNULL, timeout=600)
+    proc = kit.run_tool([kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
+                        cwd=out_dir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                        stdin=subprocess.DEVNULL)
     (out_dir / "magic.log").write_text(proc.stdout)
     if "YO-ERROR" in proc.stdout or "YO-DONE" not in proc.stdout:
         raise ExtractError(f"Magic did not finish the extraction of {cell}; see {out_dir / 'magic.log'}")

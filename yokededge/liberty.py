@@ -20,6 +20,11 @@ from pathlib import Path
 REL_TOL = 0.01          # 1% of the regenerated value
 ABS_TOL_NS = 0.0005     # 0.5 ps, for times
 BENCH_REL, BENCH_ABS_NS = 0.05, 0.002   # independent bench: 5% or 2 ps, the larger
+# The attributes that hold characterised figures (table values, pin
+# capacitances, leakage): compared within the tolerance. Every other number
+# (table indices, units, thresholds, operating conditions, area) must be equal.
+FIGURE_ATTRS = {"values", "value", "capacitance", "rise_capacitance", "fall_capacitance",
+                "cell_leakage_power"}
 TIME_TABLES = {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
                "rise_constraint", "fall_constraint"}
 SPEC_BEGIN = "// specify from Liberty: begin"
@@ -363,7 +368,9 @@ def numbers(value) -> list[float] | None:
 # ---------------------------------------------------------------- regeneration check
 
 def compare(committed: str, regen: str) -> list[str]:
-    """Differences between a committed Liberty and its regeneration (empty = pass)."""
+    """Differences between a committed Liberty and its regeneration (empty =
+    pass): the figures (FIGURE_ATTRS) within the tolerance, everything else
+    (structure, names, indices, units, thresholds, operating conditions, area) equal."""
     a, b = parse(committed), parse(regen)
     errs: list[str] = []
 
@@ -394,6 +401,11 @@ def compare(committed: str, regen: str) -> list[str]:
                 continue
             if len(na) != len(nb):
                 errs.append(f"{path}/{name}: {len(na)} numbers vs {len(nb)}")
+                continue
+            if name not in FIGURE_ATTRS:
+                if na != nb:
+                    errs.append(f"{path}/{name}: committed {ia[2]!r} vs regenerated {ib[2]!r} "
+                                "(not a figure: must be equal)")
                 continue
             t = is_time and name == "values"
             for k, (x, y) in enumerate(zip(na, nb)):
@@ -629,9 +641,9 @@ report_checks -fall_from u1/CLK -to u2/D -path_delay max
 puts "YO-END"
 exit
 """)
-    proc = subprocess.run([kit.tool("sta"), "-no_init", "-exit", "two.tcl"], cwd=run_dir,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                          stdin=subprocess.DEVNULL, timeout=300)
+    proc = kit.run_tool([kit.tool("sta"), "-no_init", "-exit", "two.tcl"], cwd=run_dir,
+                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                        stdin=subprocess.DEVNULL)
     out = proc.stdout
     (run_dir / "sta.log").write_text(out)
     errs = []
@@ -676,12 +688,15 @@ def yosys_dff_mapping(lib_paths: list[Path], run_dir: Path) -> dict[str, int]:
     import subprocess
     from . import kit
     run_dir = Path(run_dir)
+    missing = [str(p) for p in lib_paths if not Path(p).is_file()]
+    if missing:
+        raise LibertyError(f"Liberty file missing: {', '.join(missing)}")
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "reg.v").write_text(YOSYS_REG)
     libs = " ".join(f"-liberty {Path(p).resolve()}" for p in lib_paths)
     script = f"read_verilog reg.v; synth -top yo_plain_reg; dfflibmap {libs}; stat"
-    proc = subprocess.run([kit.tool("yosys"), "-p", script], cwd=run_dir, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL, timeout=300)
+    proc = kit.run_tool([kit.tool("yosys"), "-p", script], cwd=run_dir, stdout=subprocess.PIPE,
+                        stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
     (run_dir / "yosys.log").write_text(proc.stdout)
     if proc.returncode != 0:
         raise LibertyError(f"yosys exited {proc.returncode}; see {run_dir / 'yosys.log'}")

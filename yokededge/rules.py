@@ -66,6 +66,51 @@ def kit_values() -> dict[str, float]:
     return {"json": out, "literal": literal}
 
 
+RULE_DECKS = "libs.tech/klayout/tech/drc/rule_decks"
+_DECK_OUTPUT = re.compile(r"\.output\(\s*['\"]([^'\"]+)['\"]\s*,\s*\"([^\"]*)\"")
+
+
+def deck_kinds() -> dict[str, str]:
+    """How the kit's DRC decks check each rule, read from the message of its
+    `.output(rule, "... rule : <words> ...")`: 'exact' ("Min. and max."),
+    'min' ("Min." or "Minimum") or 'max' ("Max."); a rule whose message says
+    neither is left out (kit_kind then fails on it)."""
+    root = kit.kit_file(RULE_DECKS)
+    out = {}
+    for deck in sorted(root.rglob("*.drc")):
+        for m in _DECK_OUTPUT.finditer(deck.read_text(errors="replace")):
+            rule, msg = m.group(1), m.group(2)
+            if "#{met_no}" in rule:         # the Metal2..Metal5 deck's loop over its metals
+                for n in range(2, 6):
+                    _kind_into(out, rule.replace("#{met_no}", str(n)), msg.replace("#{met_no}", str(n)))
+                continue
+            _kind_into(out, rule, msg)
+    return out
+
+
+def _kind_into(out: dict, rule: str, msg: str) -> None:
+    at = msg.find(rule)
+    words = (msg[at + len(rule):] if at >= 0 else msg).lstrip(" :").lower()
+    if re.match(r"min\.? and max\.?", words):
+        kind = "exact"
+    elif re.match(r"min(\.|imum)", words):
+        kind = "min"
+    elif re.match(r"max\.", words):
+        kind = "max"
+    else:
+        return
+    if out.get(rule, kind) != kind:
+        raise RuleError(f"kit decks check {rule} as both {out[rule]} and {kind}")
+    out[rule] = kind
+
+
+def kit_kind(rule: str, kinds: dict | None = None) -> str:
+    kinds = kinds if kinds is not None else deck_kinds()
+    if rule not in kinds:
+        raise RuleError(f"kit rule {rule}: no min, max or exact check found in the kit's decks")
+    return kinds[rule]
+
+
 def kit_value(rule: str, kv: dict | None = None) -> float:
     kv = kv or kit_values()
     key = rule.replace(".", "_")
@@ -80,27 +125,36 @@ def kit_value(rule: str, kv: dict | None = None) -> float:
     raise RuleError(f"kit rule {rule} not found in the kit's deck files")
 
 
-def check(path: Path | None = None) -> list[str]:
+def check(path: Path | None = None, kinds: dict | None = None) -> list[str]:
     """Compare every row with the kit; return one line per row that breaks its rule.
 
-    A row whose kind is 'width', 'space', 'enclosure', 'extension' or 'area' must be at
-    least the kit value; a 'threshold' row (a width from which a stricter rule
-    applies) at most the kit value; the grid row must equal it."""
+    The kit's decks say how each rule is checked (deck_kinds): a row of an
+    'exact' rule (Cnt.a, V1.a: min. and max.) must equal the kit value, a row
+    of a 'min' rule must be at least it, of a 'max' rule at most it. A
+    'threshold' row (a width from which a stricter rule applies, not a rule
+    the decks report) must be at most the kit value; the grid row must equal it."""
     kv = kit_values()
+    kinds = kinds if kinds is not None else deck_kinds()
     bad = []
     for name, row in load(path).items():
         ref = kit_value(row["kit_rule"], kv)
         if row["kind"] == "grid":
             if abs(row["value"] - ref) > 1e-9:
                 bad.append(f"{name} ({row['kit_rule']}): {row['value']} != kit {ref}")
-        elif row["kind"] in ("width", "space", "enclosure", "extension", "area"):
-            if row["value"] < ref - 1e-9:
-                bad.append(f"{name} ({row['kit_rule']}): {row['value']} below kit {ref}")
-        elif row["kind"] == "threshold":
+            continue
+        if row["kind"] == "threshold":
             # a width from which a stricter rule applies: treating more lines as
             # wide is safe, fewer is not
             if row["value"] > ref + 1e-9:
                 bad.append(f"{name} ({row['kit_rule']}): {row['value']} above kit {ref}")
-        else:
+            continue
+        if row["kind"] not in ("width", "space", "enclosure", "extension", "area"):
             raise RuleError(f"{name}: unknown kind {row['kind']}")
+        how = kit_kind(row["kit_rule"], kinds)
+        if how == "exact" and abs(row["value"] - ref) > 1e-9:
+            bad.append(f"{name} ({row['kit_rule']}, exact): {row['value']} != kit {ref}")
+        elif how == "min" and row["value"] < ref - 1e-9:
+            bad.append(f"{name} ({row['kit_rule']}, min): {row['value']} below kit {ref}")
+        elif how == "max" and row["value"] > ref + 1e-9:
+            bad.append(f"{name} ({row['kit_rule']}, max): {row['value']} above kit {ref}")
     return bad

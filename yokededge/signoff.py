@@ -92,8 +92,8 @@ def drc_run(gds, top: str, run_dir) -> int:
     if not gds.is_file():
         raise SignoffError(f"no layout: {gds}")
     _clear(run_dir, ["*.lyrdb", "*.log", "drc_stdout.txt"])
-    proc = subprocess.run(drc_command(gds, top, run_dir), cwd=run_dir,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    proc = kit.run_tool(drc_command(gds, top, run_dir), cwd=run_dir,
+                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (run_dir / "drc_stdout.txt").write_text(proc.stdout)
     return proc.returncode
 
@@ -143,11 +143,25 @@ class LvsResult:
     circuits: list = field(default_factory=list)   # (layout, schematic, status)
     port_errors: list = field(default_factory=list)  # every M(E B(...)) entry
     run_dir: Path | None = None
+    # (circuit, layout net, schematic net) of paired nets whose names, both
+    # given (a label in the layout, a name in the netlist), differ: a port
+    # or pin swap, read from the cross-reference's structure
+    name_mismatches: list = field(default_factory=list)
+    # (kind, layout name, schematic name, status) of every net, device and pin
+    # pair of the cross-reference that is not Match: what a failure names
+    mismatches: list = field(default_factory=list)
+
+    def names(self) -> set[str]:
+        """'net N', 'device D', 'pin P' (schematic names, else layout names) of
+        the mismatches, and 'name A/B' of each named net paired with another name."""
+        out = {f"{k} {b if b is not None else a}" for k, a, b, _ in self.mismatches}
+        return out | {f"name {a}/{b}" for _, a, b in self.name_mismatches}
 
     def why(self) -> str:
         bad = [c for c in self.circuits if c[2] != "Match"]
         return (f"log match line: {self.log_match}; circuits not Match: {bad}; "
-                f"error entries: {self.port_errors}; run dir {self.run_dir}")
+                f"error entries: {self.port_errors}; named nets paired with other names: "
+                f"{self.name_mismatches}; run dir {self.run_dir}")
 
 
 def lvs_command(gds: Path, cdl: Path, top: str, run_dir: Path) -> list[str]:
@@ -175,16 +189,38 @@ def lvs_verdict(log: Path, lvsdb: Path, run_dir=None) -> LvsResult:
     xref = lvs.xref()
     if xref is None:
         raise SignoffError(f"{lvsdb}: no cross-reference section")
-    circuits = []
+    circuits, name_mismatches, mismatches = [], [], []
     for cp in xref.each_circuit_pair():
         a, b = cp.first(), cp.second()
         circuits.append((a.name if a else None, b.name if b else None,
                          str(cp.status())))
+        # Paired nets that both carry a name (the layout's from a label, not
+        # an extracted "$n") must carry the same one: a port swap pairs the
+        # labelled net T_CLK with the netlist's T_D while every circuit still
+        # reads as Match, and this does not depend on the log's wording.
+        for np_ in xref.each_net_pair(cp):
+            na, nb = np_.first(), np_.second()
+            if na and nb and na.name and nb.name and not na.name.startswith("$") \
+                    and na.name.upper() != nb.name.upper():
+                name_mismatches.append((a.name if a else None, na.name, nb.name))
+            if str(np_.status()) != "Match":
+                mismatches.append(("net", na.name if na else None, nb.name if nb else None,
+                                   str(np_.status())))
+        for dp in xref.each_device_pair(cp):
+            if str(dp.status()) != "Match":
+                da, db = dp.first(), dp.second()
+                mismatches.append(("device", da.expanded_name() if da else None,
+                                   db.expanded_name() if db else None, str(dp.status())))
+        for pp in xref.each_pin_pair(cp):
+            if str(pp.status()) != "Match":
+                pa, pb = pp.first(), pp.second()
+                mismatches.append(("pin", pa.name() if pa else None, pb.name() if pb else None,
+                                   str(pp.status())))
     if not circuits:
         raise SignoffError(f"{lvsdb}: no circuit pairs")
-    passed = (log_match and not port_errors
+    passed = (log_match and not port_errors and not name_mismatches
               and all(c[2] == "Match" for c in circuits))
-    return LvsResult(passed, log_match, circuits, port_errors, run_dir)
+    return LvsResult(passed, log_match, circuits, port_errors, run_dir, name_mismatches, mismatches)
 
 
 def _subckt_names(cdl: Path) -> list[str]:
@@ -203,8 +239,8 @@ def lvs(gds, cdl, top: str, run_dir) -> LvsResult:
     if top not in _subckt_names(cdl):
         raise SignoffError(f"{cdl} has no .SUBCKT {top} (it must equal the layout top cell)")
     _clear(run_dir, ["*.lvsdb", "*.log", "*_extracted.cir", "lvs_stdout.txt"])
-    proc = subprocess.run(lvs_command(gds, cdl, top, run_dir), cwd=run_dir,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    proc = kit.run_tool(lvs_command(gds, cdl, top, run_dir), cwd=run_dir,
+                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (run_dir / "lvs_stdout.txt").write_text(proc.stdout)
     stem = gds.name.split(".")[0]   # as the kit's run_lvs.py names its outputs
     try:

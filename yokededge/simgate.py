@@ -127,13 +127,13 @@ def verilog_expected(model: Path, cell: str, stim: Stimulus, run_dir: Path) -> s
     tb = run_dir / "tb.v"
     tb.write_text("\n".join(lines))
     sim = run_dir / "tb.vvp"
-    proc = subprocess.run([kit.tool("iverilog"), "-o", str(sim), str(tb), str(model.resolve())],
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    proc = kit.run_tool([kit.tool("iverilog"), "-o", str(sim), str(tb), str(model.resolve())],
+                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (run_dir / "iverilog.log").write_text(proc.stdout)
     if proc.returncode != 0:
         raise GateError(f"iverilog failed: {proc.stdout.strip()[:400]}")
-    proc = subprocess.run([kit.tool("vvp"), "-n", str(sim)], cwd=run_dir,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    proc = kit.run_tool([kit.tool("vvp"), "-n", str(sim)], cwd=run_dir,
+                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (run_dir / "vvp.log").write_text(proc.stdout)
     if proc.returncode != 0:
         raise GateError(f"vvp failed: {proc.stdout.strip()[:400]}")

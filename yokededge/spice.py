@@ -9,8 +9,13 @@ missing output (the specification, section 5.4).
 transients of one circuit: the models and the netlist are read once, and each
 run changes only the sources (`alter`). Every finished ngspice process adds
 its CPU time (user + system, from the operating system) to `cpu_seconds()`,
-which the characterisation benchmark reads (reports/ci_cost.md)."""
-import os
+which the characterisation benchmark reads (reports/ci_cost.md).
+
+Every ngspice process runs under the watchdog of kit.run_tool: a batch run
+that does not return, or a session command whose marker line does not come
+back, within kit.watchdog_seconds() kills ngspice's process group, counts its
+CPU all the same, and raises SpiceHang (a SpiceError and a kit.ToolHang)
+naming ngspice."""
 import re
 import subprocess
 import threading
@@ -21,6 +26,10 @@ from . import kit
 
 class SpiceError(RuntimeError):
     """ngspice did not give a figure that can be trusted."""
+
+
+class SpiceHang(SpiceError, kit.ToolHang):
+    """ngspice did not return within its watchdog and was killed (kit.ToolHang)."""
 
 
 def header(corner: str, title: str = "yokededge bench") -> str:
@@ -75,12 +84,16 @@ def cpu_seconds() -> float:
         return _CPU[0]
 
 
-def _reap(proc: subprocess.Popen) -> int:
-    """Wait for proc, add its CPU time to cpu_seconds(), return its exit code."""
-    _, status, usage = os.wait4(proc.pid, 0)
-    proc.returncode = os.waitstatus_to_exitcode(status)
+def _count(usage) -> None:
+    """Add the CPU time of a reaped ngspice process (its os.wait4 usage) to cpu_seconds()."""
     with _CPU_LOCK:
         _CPU[0] += usage.ru_utime + usage.ru_stime
+
+
+def _reap(proc: subprocess.Popen, dog: kit.Watchdog | None = None) -> int:
+    """Wait for proc (kit.reap_tool: os.wait4), add its CPU time to
+    cpu_seconds(), return its exit code."""
+    _count(kit.reap_tool(proc, dog))
     return proc.returncode
 
 
@@ -99,11 +112,10 @@ def run(deck: str, run_dir: Path, name: str = "deck", max_lines: int | None = No
     path = run_dir / f"{name}.sp"
     path.write_text(deck)
     log = run_dir / f"{name}.log"
-    proc = subprocess.Popen([kit.tool("ngspice"), "-b", path.name], cwd=run_dir,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    text = proc.stdout.read()
-    proc.stdout.close()
-    rc = _reap(proc)
+    proc = kit.run_tool([kit.tool("ngspice"), "-b", path.name], cwd=run_dir,
+                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                        on_exit=_count, hang=SpiceHang)
+    text, rc = proc.stdout, proc.returncode
     log.write_text(text)
     if rc != 0:
         raise SpiceError(f"ngspice exited {rc}; see {log}")
@@ -119,7 +131,9 @@ class Session:
     marker line, and fails on the patterns of check_log, on an ngspice that
     exits, and on output it cannot place. The deck must set num_threads=1 and
     minbreak like every other deck. A session is used by one thread at a
-    time. `close()` ends it and counts its CPU time."""
+    time. `close()` ends it and counts its CPU time. Each command, and the
+    close, runs under the watchdog (kit.Watchdog): no marker line within it
+    kills the session's process group and raises SpiceHang naming ngspice."""
 
     MARK = "@@yokededge-done@@"
 
@@ -130,37 +144,65 @@ class Session:
         (self.dir / f"{name}.sp").write_text(deck)
         self.log = self.dir / f"{name}.log"
         self._log = self.log.open("w")
-        self.proc = subprocess.Popen([kit.tool("ngspice"), "-p", f"{name}.sp"], cwd=self.dir,
-                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                     stderr=subprocess.STDOUT, text=True, bufsize=1)
+        cmd = [kit.tool("ngspice"), "-p", f"{name}.sp"]
+        seconds = kit.watchdog_seconds()     # a bad YO_WATCHDOG_S fails before ngspice starts
+        self.proc = kit.start_tool(cmd, cwd=self.dir,
+                                   stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self._dog = kit.Watchdog(self.proc, cmd, seconds, hang=SpiceHang)
         try:
             self.command([])          # the deck is read and parsed
         except SpiceError:
             self.close()
             raise
 
+    def _hung(self, out: list[str]) -> SpiceHang:
+        """The watchdog killed ngspice: log what came, reap it (its CPU counted)."""
+        self._log.write("".join(out))
+        self._log.flush()
+        for f in (self.proc.stdin, self.proc.stdout):
+            try:
+                f.close()
+            except (OSError, ValueError):
+                pass
+        _reap(self.proc, self._dog)
+        err = self._dog.error()
+        err.args = (f"{err} (session {self.log})",)
+        return err
+
     def command(self, lines: list[str]) -> str:
-        if self.proc.poll() is not None:
+        if kit.tool_ended(self.proc):
+            _reap(self.proc, self._dog)
             raise SpiceError(f"ngspice session ended (exit {self.proc.returncode}); see {self.log}")
-        try:
-            for ln in lines:
-                if "\n" in ln:
-                    raise SpiceError(f"one command per line: {ln!r}")
-                self.proc.stdin.write(ln + "\n")
-            self.proc.stdin.write(f"echo {self.MARK}\n")
-            self.proc.stdin.flush()
-        except BrokenPipeError:
-            raise SpiceError(f"ngspice session ended; see {self.log}") from None
         out = []
-        while True:
-            ln = self.proc.stdout.readline()
-            if not ln:
-                self._log.write("".join(out))
-                self._log.flush()
-                raise SpiceError(f"ngspice session ended before {lines!r} finished; see {self.log}")
-            if ln.strip() == self.MARK:
-                break
-            out.append(ln)
+        self._dog.arm()
+        try:
+            try:
+                for ln in lines:
+                    if "\n" in ln:
+                        raise SpiceError(f"one command per line: {ln!r}")
+                    self.proc.stdin.write(ln + "\n")
+                self.proc.stdin.write(f"echo {self.MARK}\n")
+                self.proc.stdin.flush()
+            except BrokenPipeError:
+                if self._dog.disarm():
+                    raise self._hung(out) from None
+                raise SpiceError(f"ngspice session ended; see {self.log}") from None
+            while True:
+                ln = self.proc.stdout.readline()   # line by line, up to the marker
+                if not ln:
+                    if self._dog.disarm():
+                        raise self._hung(out)
+                    self._log.write("".join(out))
+                    self._log.flush()
+                    raise SpiceError(f"ngspice session ended before {lines!r} finished; see {self.log}")
+                if ln.strip() == self.MARK:
+                    break
+                out.append(ln)
+        finally:
+            fired = self._dog.disarm()
+        if fired:
+            raise self._hung(out)
         text = "".join(out)
         self._log.write(text)
         self._log.flush()
@@ -169,14 +211,23 @@ class Session:
 
     def close(self) -> None:
         if self.proc.returncode is None:
+            self._dog.arm()
             try:
-                self.proc.stdin.write("quit\n")
-                self.proc.stdin.close()
-            except (BrokenPipeError, ValueError):
-                pass
-            self._log.write(self.proc.stdout.read())
-            self.proc.stdout.close()
-            _reap(self.proc)
+                try:
+                    self.proc.stdin.write("quit\n")
+                    self.proc.stdin.close()
+                except (BrokenPipeError, ValueError):
+                    pass
+                self._log.write(self.proc.stdout.read())
+                self.proc.stdout.close()
+                _reap(self.proc, self._dog)
+            except BaseException:            # ^C or a failed read: ngspice goes too
+                _count(kit.stop_tool(self.proc, self._dog))
+                self._log.close()
+                raise
+            if self._dog.disarm():
+                self._log.close()
+                raise self._dog.error()
         self._log.close()
 
     def __enter__(self):

@@ -1,5 +1,6 @@
 """Independent benches that cross-check a DETFF's committed Liberty entries
-(the specification, sections 6, 6.1 and 7.5): one table point per entry type.
+(the specification, sections 6, 6.1 and 7.5): at least one point of every
+table and every simulated attribute.
 
 Written apart from yokededge/charlib.py: the decks are the text files in
 tests/cases/xcheck/ (PULSE and PWL sources of their own, .meas statements for
@@ -122,16 +123,21 @@ def pincap_bench(corner: str, net) -> dict:
     return out
 
 
+# the instances X0 .. X7 of tests/cases/xcheck/leakage.sp, in order
+LEAK_STATES = ["!CLK&!D&Q", "CLK&D&Q", "!CLK&!D&!Q", "CLK&!D&!Q", "CLK&D&!Q",
+               "!CLK&D&!Q", "!CLK&D&Q", "CLK&!D&Q"]
+
+
 def leakage_bench(corner: str, net) -> dict:
     text, ports = net
     duts = "\n".join(dut(str(k), dict(CLK=f"c{k}", D=f"d{k}", Q=f"q{k}", VDD=f"v{k}"), ports)
-                     for k in range(5))
+                     for k in range(len(LEAK_STATES)))
     deck = fill((DECKS / "leakage.sp").read_text(), corner,
                 dict(HEADER=spice.header(corner, "xcheck leakage"), NETLIST=text, DUTS=duts,
                      FINE=pwl_fine()))
     m = run(deck, f"leakage_{corner}")
     vdd = kit.CORNERS[corner]["vdd"]
-    states = {0: "!CLK&!D&Q", 1: "CLK&D&Q", 2: "!CLK&!D&!Q", 3: "CLK&!D&!Q", 4: "CLK&D&!Q"}
+    states = dict(enumerate(LEAK_STATES))
     out = {}
     for k, when in states.items():
         q = when.endswith("&Q")
@@ -140,6 +146,53 @@ def leakage_bench(corner: str, net) -> dict:
         out[when] = -m[f"li{k}"] * vdd * 1e12          # pW, 900-1000 ns window
         out[when + " at 0.5 us"] = -m[f"lj{k}"] * vdd * 1e12
     return out
+
+
+def power_bench(corner: str, net, kslew: float, dcslew: float, dslew: float, load: float,
+                half: float = 5.0) -> dict:
+    """CLK and D internal energy (pJ) from tests/cases/xcheck/power.sp: a quiet
+    CLK rise and fall (Q=0, and Q=1 beside them) at CLK slew kslew, and D's four
+    moves against Q (D slew dslew, CLK slew dcslew), events `half` ns apart.
+    Returns {("CLK", rise): E} (Q=0), {("CLK", rise, "Q=1"): E},
+    {("D", rise): mean over CLK low and high}, and each D move on its own."""
+    text, ports = net
+    vdd = kit.CORNERS[corner]["vdd"]
+    h = half
+    kr, cr, dr = kslew * RAMP, dcslew * RAMP, dslew * RAMP
+    ckd_levels = [0, vdd, 0, vdd, 0, vdd, 0]           # CLK after each edge at h .. 7h
+    d_moves = [2.5 * h, 3.5 * h, 5.5 * h, 6.5 * h]      # D: rise, fall, rise, fall
+    subs = dict(
+        HEADER=spice.header(corner, "xcheck internal power"), NETLIST=text,
+        DUTS="\n".join([dut("KR", dict(CLK="ckr", D="dk", Q="qkr", VDD="vkr"), ports),
+                        dut("KF", dict(CLK="ckf", D="dk", Q="qkf", VDD="vkf"), ports),
+                        dut("KR1", dict(CLK="ckr", D="dk1", Q="qkr1", VDD="vkr1"), ports),
+                        dut("KF1", dict(CLK="ckf", D="dk1", Q="qkf1", VDD="vkf1"), ports),
+                        dut("D", dict(CLK="ckd", D="dd", Q="qd", VDD="vdx"), ports)]),
+        H=f"{h:g}", KSLEW=f"{kslew:g}", DCSLEW=f"{dcslew:g}", DSLEW=f"{dslew:g}",
+        KLOAD=f"{load:g}",
+        CKR=wave(0.0, [(h, vdd, kr), (2 * h, 0.0, kr), (3 * h, vdd, kr)]),
+        CKF=wave(vdd, [(h, 0.0, kr), (2 * h, vdd, kr), (3 * h, 0.0, kr)]),
+        DK=wave(vdd, [(1.5 * h, 0.0, dr)]), DK1=wave(0.0, [(1.5 * h, vdd, dr)]),
+        CKD=wave(vdd, [((k + 1) * h, v, cr) for k, v in enumerate(ckd_levels)]),
+        DD=wave(0.0, [(t, v, dr) for t, v in zip(d_moves, [vdd, 0.0, vdd, 0.0])]),
+        KW0=f"{3 * h - kr / 2 - 0.05:g}", KW1=f"{3.5 * h - 0.05:g}",
+        KQB=f"{3 * h - kr / 2 - 0.1:g}", TSTOP=f"{7.5 * h:g}",
+        # D move n: from before its ramp (DW2n) to before the next CLK ramp (DW2n+1)
+        **{f"DW{2 * n}": f"{t - dr / 2 - 0.05:g}" for n, t in enumerate(d_moves)},
+        **{f"DW{2 * n + 1}": f"{t + h / 2 - cr / 2 - 0.05:g}" for n, t in enumerate(d_moves)},
+        **{f"DQ{n + 1}": f"{t - 0.1:g}" for n, t in enumerate(d_moves + [7.5 * h + 0.05])})
+    m = run(fill((DECKS / "power.sp").read_text(), corner, subs), f"power_{corner}_h{h:g}")
+    want = dict(qkr_b=0, qkf_b=0, qkr1_b=1, qkf1_b=1, qkr_e=0, qkf_e=0, qkr1_e=1, qkf1_e=1,
+                qd1=0, qd2=1, qd3=0, qd4=1, qd5=0)
+    for k, w in want.items():
+        if abs(m[k] - w * vdd) > 0.1 * vdd:
+            raise XcheckError(f"power bench: {k} is {m[k]:.3f} V, expected {w * vdd:g}")
+    e = {k: -v * vdd * 1e12 for k, v in m.items() if k.startswith("e")}      # pJ
+    return {("CLK", True): e["ekr"], ("CLK", False): e["ekf"],
+            ("CLK", True, "Q=1"): e["ekr1"], ("CLK", False, "Q=1"): e["ekf1"],
+            ("D", True): (e["edrh"] + e["edrl"]) / 2, ("D", False): (e["edfl"] + e["edfh"]) / 2,
+            ("D", True, "CLK=1"): e["edrh"], ("D", True, "CLK=0"): e["edrl"],
+            ("D", False, "CLK=0"): e["edfl"], ("D", False, "CLK=1"): e["edfh"]}
 
 
 def pwl_fine(t0: float = 1.4, t1: float = 3.5, step: float = 0.005) -> str:
@@ -310,14 +363,22 @@ def min_pulse(corner, net, high, new, slew) -> float:
 
 # ---------------------------------------------------------------- all benches
 
-def run_all(plan: dict) -> dict:
+def run_all(plan: dict, power: tuple | None = None) -> dict:
     """Every bench of every corner in plan {corner: (con_points, mpw_points)}:
-    con_points {(kind, clk_rise, d_rise): (dslew, cslew)}, mpw_points {high: slew}.
+    con_points {(kind, clk_rise, d_rise): (dslew, cslew)}, mpw_points {high: slew};
+    with power = (CLK slew, CLK slew of the D moves, D slew, Q load) also the
+    internal-power bench (power_bench) at each corner.
     Returns {corner: {job key: result}}. At most WORKERS ngspice sessions at once;
-    the long sweeps are queued first."""
+    the longest single runs (delay, internal power, leakage) are queued first,
+    then the sweeps (each a few runs one after another), then the rest."""
     net = netlist()
     jobs = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for corner in plan:
+            jobs[(corner, "delay")] = pool.submit(delay_bench, corner, net)
+            if power is not None:
+                jobs[(corner, "power")] = pool.submit(power_bench, corner, net, *power)
+            jobs[(corner, "leakage")] = pool.submit(leakage_bench, corner, net)
         for corner, (con_points, mpw_points) in plan.items():
             for key, sl in con_points.items():
                 jobs[(corner, "con") + key] = pool.submit(constraint, corner, net, *key, *sl)
@@ -326,9 +387,7 @@ def run_all(plan: dict) -> dict:
                     jobs[(corner, "mpw", high, new)] = pool.submit(min_pulse, corner, net, high,
                                                                    new, sl)
         for corner in plan:
-            jobs[(corner, "delay")] = pool.submit(delay_bench, corner, net)
             jobs[(corner, "pincap")] = pool.submit(pincap_bench, corner, net)
-            jobs[(corner, "leakage")] = pool.submit(leakage_bench, corner, net)
         done = {k: f.result() for k, f in jobs.items()}
     out = {c: {} for c in plan}
     for k, v in done.items():

@@ -46,8 +46,8 @@
 *    CLK pin (the specification, section 4). The core subcircuit
 *    yo_detff_yu12_core holds the paper's 12 devices; the cell has 14.
 *
-* Sizing (our choice for SG13G2 at 1.2 V; the paper's sizes are not in the
-* text), chosen at the slow corner (gate_mix stimulus of the simulation gate,
+* Sizing (chosen for SG13G2 at 1.2 V, since the paper's sizes are not in its
+* text), at the slow corner (gate_mix stimulus of the simulation gate,
 * 1 Gb/s, schematic runs with 1 to 2.5 fF added on every inner node, then the
 * extracted layout): N1/N3 only rise to about VDD minus an NMOS threshold
 * through MN1/MN2, so the latch inverters MN5/MP3 and MN6/MP4 have a strong

@@ -112,11 +112,11 @@ library (yo_detff_yu12_1_slow) {
         timing_type : min_pulse_width;
         rise_constraint (yo_mpw_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.244646, 0.298344, 0.412875, 0.737667, 1.66767");
+          values ("0.244583, 0.298, 0.4125, 0.737417, 1.66767");
         }
         fall_constraint (yo_mpw_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.148396, 0.167562, 0.251, 0.667667, 1.66767");
+          values ("0.148333, 0.16775, 0.251, 0.667667, 1.66767");
         }
       }
       internal_power () {
@@ -151,18 +151,18 @@ library (yo_detff_yu12_1_slow) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.55, 0.518323, 0.497631", \
-            "0.526282, 0.494189, 0.47186", \
-            "0.556575, 0.524118, 0.50169" \
+            "0.549713, 0.517713, 0.497213", \
+            "0.525713, 0.493713, 0.471463", \
+            "0.556213, 0.523463, 0.501213" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.119397, 0.0787008, 0.0490133", \
-            "0.192296, 0.147296, 0.104171", \
-            "0.466183, 0.417142, 0.364017" \
+            "0.119263, 0.0787627, 0.0490127", \
+            "0.192263, 0.147263, 0.104263", \
+            "0.466263, 0.416763, 0.364013" \
           );
         }
       }
@@ -173,18 +173,18 @@ library (yo_detff_yu12_1_slow) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.546423, 0.548837, 0.770133", \
-            "0.52755, 0.529964, 0.751584", \
-            "0.555783, 0.558474, 0.776459" \
+            "0.545868, 0.548368, 0.770118", \
+            "0.527118, 0.529368, 0.751118", \
+            "0.555618, 0.557868, 0.775368" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.0978108, 0.156561, 0.375936", \
-            "0.17374, 0.232993, 0.459243", \
-            "0.447784, 0.50612, 0.75737" \
+            "0.0976868, 0.156687, 0.375687", \
+            "0.173687, 0.232687, 0.458687", \
+            "0.447187, 0.505437, 0.757187" \
           );
         }
       }
@@ -195,18 +195,18 @@ library (yo_detff_yu12_1_slow) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.0440892, 0.0959073, 0.165697", \
-            "0.120537, 0.165011, 0.210481", \
-            "0.390807, 0.439249, 0.393198" \
+            "0.0440674, 0.0958174, 0.165567", \
+            "0.120567, 0.165067, 0.210317", \
+            "0.390317, 0.438817, 0.392817" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.000999315, 0.0178452, 0.0113391", \
-            "-0.0537716, -0.0440787, -0.0467109", \
-            "-0.202911, -0.238081, -0.281279" \
+            "0.000915527, 0.0179155, 0.0114155", \
+            "-0.0538345, -0.0440845, -0.0465845", \
+            "-0.203334, -0.238334, -0.281584" \
           );
         }
       }
@@ -217,18 +217,18 @@ library (yo_detff_yu12_1_slow) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.12386, -0.241981, -0.59083", \
-            "-0.107905, -0.224741, -0.572768", \
-            "-0.0799934, -0.204725, -0.559589" \
+            "-0.124054, -0.242054, -0.590804", \
+            "-0.108054, -0.224804, -0.572804", \
+            "-0.080054, -0.205054, -0.560304" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.068005, -0.148005, -0.373622", \
-            "-0.144106, -0.224106, -0.456606", \
-            "-0.403513, -0.493513, -0.756013" \
+            "-0.0680847, -0.148085, -0.373835", \
+            "-0.144335, -0.224335, -0.456835", \
+            "-0.403835, -0.494085, -0.756085" \
           );
         }
       }

@@ -112,11 +112,11 @@ library (yo_detff_yu12_1_typ) {
         timing_type : min_pulse_width;
         rise_constraint (yo_mpw_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.148083, 0.198188, 0.311625, 0.667667, 1.66767");
+          values ("0.148083, 0.19825, 0.31125, 0.667667, 1.66767");
         }
         fall_constraint (yo_mpw_5) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
-          values ("0.0943333, 0.119594, 0.251, 0.667667, 1.66767");
+          values ("0.0943333, 0.11975, 0.251, 0.667667, 1.66767");
         }
       }
       internal_power () {
@@ -151,18 +151,18 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.27942, 0.255176, 0.269043", \
-            "0.268839, 0.24391, 0.263302", \
-            "0.28947, 0.266735, 0.294544" \
+            "0.27948, 0.25498, 0.26898", \
+            "0.26873, 0.24373, 0.26298", \
+            "0.28948, 0.26648, 0.29423" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.0769435, 0.0454732, 0.0281294", \
-            "0.150737, 0.114415, 0.0880085", \
-            "0.418824, 0.373824, 0.348199" \
+            "0.0769653, 0.0454653, 0.0282153", \
+            "0.150715, 0.114465, 0.0879653", \
+            "0.418465, 0.373965, 0.347965" \
           );
         }
       }
@@ -173,18 +173,18 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.28038, 0.310187, 0.587931", \
-            "0.269593, 0.299694, 0.577401", \
-            "0.281534, 0.307251, 0.579934" \
+            "0.280121, 0.310121, 0.587621", \
+            "0.269371, 0.299371, 0.576871", \
+            "0.281621, 0.307371, 0.579871" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.0651052, 0.125418, 0.312293", \
-            "0.14073, 0.201668, 0.399793", \
-            "0.389195, 0.45232, 0.71732" \
+            "0.0650024, 0.125502, 0.312252", \
+            "0.140752, 0.201752, 0.399502", \
+            "0.388752, 0.452002, 0.716502" \
           );
         }
       }
@@ -195,18 +195,18 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.0366264, 0.0764922, 0.117898", \
-            "0.119384, 0.145542, 0.159292", \
-            "0.406545, 0.408424, 0.314674" \
+            "0.0365906, 0.0765906, 0.117841", \
+            "0.119341, 0.145591, 0.159341", \
+            "0.406091, 0.408091, 0.314341" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.00140958, 0.00517713, -0.00612543", \
-            "-0.0520144, -0.0560249, -0.0648168", \
-            "-0.188907, -0.244318, -0.292534" \
+            "-0.00143433, 0.00531567, -0.00618433", \
+            "-0.0519343, -0.0559343, -0.0649343", \
+            "-0.189184, -0.244184, -0.292934" \
           );
         }
       }
@@ -217,18 +217,18 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.0898862, -0.198967, -0.511467", \
-            "-0.0779078, -0.187908, -0.498533", \
-            "-0.0531706, -0.165671, -0.475671" \
+            "-0.0898743, -0.199124, -0.512124", \
+            "-0.0778743, -0.187874, -0.498624", \
+            "-0.0531243, -0.165624, -0.475624" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.0494006, -0.122142, -0.311517", \
-            "-0.12581, -0.198664, -0.398664", \
-            "-0.358975, -0.447256, -0.716006" \
+            "-0.0494995, -0.122, -0.31175", \
+            "-0.12575, -0.1985, -0.399", \
+            "-0.359, -0.4475, -0.716" \
           );
         }
       }

@@ -98,12 +98,13 @@ changes only the CLK and D sources and the load (`alter`) before its
 transient. The operating point skips ngspice's first Newton iteration
 (`.option noopiter`: the two latches settle by gmin stepping in about 160
 iterations instead of 2,600; the state is then set by each bench's pre-edges).
-Setup, hold and pulse width are searched by `near_search`: from the
-neighbouring table point's figure, a walk by doubling steps until the outcome
-changes, then narrowing, where both ends captured, by the line through their
-CLK-Q growth, to a bracket whose two ends were both run and which is no wider
-than 0.25 ps or 0.25% (at most 24 runs, more is an error; an undecided bracket
-is an error). The benches and their 5 ps step are those of the method before
+Setup, hold and pulse width keep the definition of the specification, section
+6.1, and a fixed number of bisection steps: `near_search` walks from the
+neighbouring table point's figure in steps of 32 ps (down while the offset
+passes, up while it fails; at most 40 steps, more is an error) to a bracket
+whose two ends were both run, then bisects it by exactly 7 steps (0.25 ps);
+the first point of each table, which has no neighbour, is bisected by 14 steps
+over the whole bracket (0.21 ps). An undecided bracket is an error. The benches and their 5 ps step are those of the method before
 (`charlib.FINE`: a fresh ngspice per run, 12 bisection steps over the whole
 bracket), which `tests/test_charlib_accuracy.py` runs beside it. At 10 ps the
 hold with D falling at its slowest slew moves by about 3 ps at typ, and
@@ -138,6 +139,23 @@ it refuses without the benchmark's figures.
 `make` runs its steps side by side (`--jobs` of the machine's cores): after the
 layouts, the views, the bench and the storage-node report together, the block
 after the views. The flow's own make is called without those options.
+
+## A tool that hangs
+
+Every external program (the kit's run_drc.py and run_lvs.py, magic, ngspice,
+openroad, sta, yosys, iverilog, vvp, the flow's make, git) runs through
+`kit.run_tool`, or `kit.start_tool` with a `kit.Watchdog` (the ngspice runs
+and sessions, the CI cost recorder): in a process group of its own, under a
+watchdog of `kit.WATCHDOG_S` (one hour) per call, per command of an ngspice
+session, and four times that per recorded make step. A program that has not
+returned by then is killed with its whole group and the run fails with an
+error naming it (`kit.ToolHang`; for ngspice `spice.SpiceHang`, a
+`SpiceError`); a hang is never a pass or a skip. The watchdog guards against
+a hang only; the work itself is limited by counts (steps, runs).
+`YO_WATCHDOG_S` can only lower it; it is there for `tests/test_watchdog.py`,
+which shows a made-up tool that never returns failing within seconds through
+each of these paths, and which fails on any call in `yokededge/` that goes
+around the watchdog.
 
 ## What is here
 
@@ -197,23 +215,22 @@ The other cells of the specification, section 4, are on the list of what is unme
 
 | view or gate | made by | checked by |
 |---|---|---|
-| rule table | `yokededge/rules.csv` | `tests/test_rule_table.py`: every row against the kit's DRC deck files |
+| rule table | `yokededge/rules.csv` | `tests/test_rule_table.py`: every row against the kit's DRC deck files, each rule as the decks check it (minimum, maximum, or exact size for Cnt.a and V1.a, read from the decks' messages), one grid step past on each side |
 | template v2 | `yokededge/template.py`, `yokededge/route.py` | `tests/test_template.py` (`yokededge/templategate.py`): no shape on Via1, Metal2 or above, no LEF obstruction above Metal1, rails whole, the tap rule, every pin reachable from a Metal2 track |
-| GDS | `python -m yokededge.layout <cell>` | `tests/test_drc.py` (kit `run_drc.py --no_density`, cell and abutment array), `tests/test_lvs.py` (kit `run_lvs.py`, the cell bound by position under a labelled top), `tests/test_originality.py` (XOR against every kit cell) |
+| GDS | `python -m yokededge.layout <cell>` | `tests/test_drc.py` (kit `run_drc.py --no_density`, cell and abutment array; one width, one spacing and one enclosure case just past and at the rule on each drawn layer), `tests/test_lvs.py` (kit `run_lvs.py`, the cell bound by position under a labelled top; a pass needs the log's match line, no error entry, every circuit Match and every labelled net paired with the net of its own name in the cross-reference, so a port swap fails from the database's structure as well; W and L just past and inside the deck's tolerance on both sides), `tests/test_originality.py` (XOR against every kit cell). Each fault of `tests/cases/faults/faults.csv` names its reason (the DRC rule; the LVS net, device or swapped names) and must fail for it |
 | extracted netlist | `yokededge/extract.py` (Magic with the kit's magicrc) | `tests/test_extraction.py`; `tests/test_simulation.py` runs it in ngspice at typ and slow against the Verilog model in Icarus |
 | LEF | `python -m yokededge.lef <cell>` | `tests/test_lef.py`: committed equals regenerated, pins on drawn metal |
-| Liberty, Verilog specify | `python -m yokededge.charlib <cell> --write` | `tests/test_liberty.py`: committed within 1% or 0.5 ps of a fresh run, one arc by an independent bench, OpenSTA and Yosys reads; `tests/test_liberty_xcheck.py`: one entry of every type (delays, transitions, setup, hold, pulse width, pin capacitance, leakage, internal power) against benches written apart from charlib; `tests/test_charlib_accuracy.py`: the method of the Liberty (below) against the method it replaced on fixed points of every table type at typ and slow, within 1% or 0.5 ps, and a planted 10 ps step that must fail |
+| Liberty, Verilog specify | `python -m yokededge.charlib <cell> --write` | `tests/test_liberty.py`: committed within 1% or 0.5 ps of a fresh run, one arc by an independent bench, OpenSTA and Yosys reads; `tests/test_liberty_xcheck.py`: at least one entry of every table and attribute at typ and slow (delays, transitions, all eight setup and hold tables, pulse widths, pin capacitances, all eight leakage states and cell_leakage_power, internal power of Q, CLK and D) against benches written apart from charlib; `tests/test_drivergate.py`: setup and hold with the kit's sg13g2_buf_1 driving D and CLK (`python -m yokededge.drivergate <cell>`, the specification, section 6.1; not met, listed); `tests/test_verilog.py`: four cells in a chain on both edges in Icarus and Verilator, and `verilator --lint-only -Wall` of every model; `tests/test_charlib_accuracy.py`: the method of the Liberty (below) against the method it replaced on fixed points of every table type at typ and slow, within 1% or 0.5 ps, and a planted 10 ps step that must fail |
 | bench figures, ranking | `python -m yokededge.bench` (`make bench`) | `tests/test_bench.py`, `tests/test_bench_xcheck.py` (see above) |
 | datasheet | `python -m yokededge.datasheet <cell>` (with the cell's bench figures) | `tests/test_datasheet.py`: committed equals regenerated; the paper's core device count |
 | block | `python -m yokededge.block` (ORFS, `block/`, the platform's power grid unmodified; writes `build/block/built.json`, the record of its results with a digest of the block's sources) | `tests/test_block.py`, `tests/test_constraints.py`, on the results `make` built while that record matches the sources and the result files, else on a flow run of their own, every verdict decided afresh: row pairs; from the routed database, at least two DETFFs on whose rails a TopMetal1 stripe's via stack lands, and OpenROAD's `check_power_grid` on VDD and VSS; DRC, LVS, STA at typ and slow under the specification, section 8 |
-| report of section 4.1 | `make reports` | `reports/yo_detff_yu12_1_storage_nodes.md` |
+| report of section 4.1 | `make reports` | `reports/yo_detff_yu12_1_storage_nodes.md`, compared by `tests/test_simulation.py` with the report of its own run at typ and slow (bit counts equal, levels within 1% or 2 mV) |
 
 Extraction uses Magic: it is installed with the kit's set-up and extracts a cell
-in about a second. On two parallel Metal1 lines it gives about twice the coupling
-capacitance that klayout-pex gives (2.21 fF against 1.17 fF for 10 um at
-0.18 um, re-measured here; which is right is disputed upstream), and on this cell
-its per-net totals are 1.4 to 1.6 times klayout-pex's, so the figures err on the
-side of more capacitance.
+in about a second. The project has no second extractor to compare it with in
+CI; the project's toolchain notes record that Magic with the kit's tech file
+gives about twice another extractor's sidewall coupling on two parallel Metal1
+lines, and which one is right is disputed upstream.
 
 ## Limits written down
 

@@ -32,7 +32,7 @@ nor listed here.
 | block with every row cell and a domino chain | 7.7 | not met | the block holds yo_detff_yu12_1 (32 instances) and kit cells only; the other row cells and the domino cells are not built |
 | yo_detff_yu12_1 at 10 sites and at most 2.6 um2 a device | 2.7 | not met | the cell is drawn at 13 sites (6.24 x 7.56 um, 47.17 um2, 3.37 um2 a device for 14 devices; the kit's sg13g2_dfrbpq_1 has 1.53). With every inner net on GatPoly and Metal1 only and D, X, CLK and CLKB crossing the middle rail in GatPoly (template v2), the project's router (yokededge/route.py) as it stands joined none of the placements tried at 10, 11 or 12 sites: each still had one to six pairs of nets meeting when stopped, after 20 to 80 negotiated rounds (an earlier version of the router joined one 11-site placement, but its wiring broke the width and spacing rules). The lower half carries four nets (CLK, CLKB, N3, N4) along most of its width. A denser placement (the latch inverters without their PMOS in line, the clock inverter in the other half) or a hand-drawn wiring of the lower half is the next step |
 | margin of yo_detff_yu12_1 at slow, 1 Gb/s | 5.3, 10.2 | thin | the bench of section 5.3 (make's run, reports/yo_detff_yu12_1_bench.md) gives a maximum data rate of 1.02 Gb/s at slow (bit period 978.9 ps, set by the 11001100 stream with its first bit on a falling edge; 10101010 passes down to 933 to 978 ps): 2% above the base rate. Its sizing runs showed MN7 at 2.40 um lost bits where 2.88 um holds, and MP3/MP4 hold between 0.50 and 0.65 um |
-| setup and hold with the kit's sg13g2_buf_1 driving D and CLK | 6.1 | not built | the Liberty's setup and hold come from benches whose D and CLK are ideal PWL sources (yokededge/charlib.py); no bench yet drives D and CLK through sg13g2_buf_1 at the slews it gives and compares setup and hold with the table point of those slews (no more than 5% or 5 ps above); the specification, section 6.1, names the reason on yo_detff_yu12_1: a falling D hangs below 50% while the driver fights the restore device |
+| setup and hold with the kit's sg13g2_buf_1 driving D and CLK | 6.1 | not met | the bench of section 6.1 (yokededge/drivergate.py: D and CLK each through sg13g2_buf_1 from 100 ps ramps, setup and hold at the pins by 12 bisection steps, against the Liberty at the pin slews, 27 to 51 ps) finds, on the run made while it was written (`python -m yokededge.drivergate yo_detff_yu12_1`), setup with D falling 129 and 119 ps at typ against the Liberty's 76 and 77 ps, 209 and 201 ps at slow against 118 and 126 ps, and hold after a rising edge with D rising 60 ps at typ (Liberty 50 ps) and 85 ps at slow (76 ps); the other figures lie within 5% or 5 ps or below the Liberty. The Liberty's setup and hold come from ideal PWL sources on D and CLK (yokededge/charlib.py): D is a pass-device input, and a falling D hangs below 50% while the driver pulls the storage node down against the restore device. Making the Liberty safe for a real driver (a driver in the constraint benches, a driver model, or an input stage outside the paper's core) is not built. tests/test_drivergate.py runs the bench at typ and slow on every CI run and fails CI if its verdict and this row disagree |
 | D internal power over slew | 6 | not built | one value at a D slew of 0.06 ns |
 | max_capacitance on Q | 6 | not built | no limit written; loads above 0.08 pF are extrapolated by the tools |
 | Liberty at the corners outside CI | 1.3, 6 | not committed | `make corners` writes fast, sf and fs Liberty into build/charlib/ (run for fast when this list was written; sf and fs not yet run); none is committed or checked in CI; no slowcold Liberty (the cell fails there) |
@@ -40,3 +40,4 @@ nor listed here.
 | CI wall time within 60 minutes on two cores with every cell of section 4 built | 7.8 | not met | `.ci/run` prints the measured CPU per cell and stage and the projection of the 17 cells of section 4's table (`python -m yokededge.cicost project`; reports/ci_cost.md holds the run that made its figures). On the CI run on two cores of commit c9061d1 (a clean clone, taskset to two cores, empty HOME): 1940 CPU-s per built cell, 542 library-wide, 206 per block run, projected 281 min on two cores and 96 min on eight (on eight the floor is tests/test_charlib_accuracy.py, whose file runs in one pytest worker under `--dist loadfile`: its wall x 17). The largest parts per cell: characterisation 874 CPU-s (make's Liberty at typ and slow 695, the accuracy test), cross-checks 414 (the independent bench and Liberty checks, which keep their own fine step), bench 277, faults 275 |
 | characterisation within 100 ngspice CPU-seconds per cell and corner | 7.8 | not met | the characterisation benchmark (`make ci-cost`, reports/ci_cost.md) after the CI run on two cores of commit c9061d1: 308 (typ) and 364 (slow) ngspice CPU-s, 336 a corner; the method before (a fresh ngspice per run, the whole bracket by 12 bisection steps) took about 785 at typ (estimated from one timed run of each kind of piece, a delay point, a setup or hold point, a pulse run, a leakage state and the pin capacitances, times their counts in the tables). What is left is the transients themselves: about 930 runs a corner, 805 of them for setup and hold (11 a table point), each 7.5 ns at a 5 ps maximum step, about 0.33 CPU-s. A 10 ps step moves the hold with D falling at the slowest D slew by about 3 ps at typ (tests/test_charlib_accuracy.py fails it: the planted patch), and benches timed from their slews and loads instead of their fixed waits moved CLK-Q by about 2 ps and setup by up to 11 ps (the nodes that only a pass device drives settle over nanoseconds). ngspice takes one maximum step for a whole transient; forcing fine steps only around the edges with a source of breakpoints cost more points than it saved (about five per breakpoint) |
 | `.ci/run` within 10 minutes on two cores | 7.8 | not met | 1419 s on the clean clone of commit c9061d1 taskset to two cores (make about 760 s with its steps side by side, make test 637 s with two pytest workers). make alone records 1443 CPU-s (characterisation 695, bench 552, block 147), which is 12 minutes on two cores before any test; make test records 1246 CPU-s (cross-checks 604, faults 379, the accuracy test 214). The previous CI on two cores (878 s, before the bench) is the issue's measurement, not repeated here |
+| Liberty cross-check: CLK rise internal power of yo_detff_yu12_1 | 7.5 | not met | the independent bench (tests/test_liberty_xcheck.py, tests/cases/xcheck/power.sp: the VDD energy of a CLK edge that leaves Q low, after a capture of 0) lies 0.13 to 0.30 fJ below the Liberty's CLK rise_power at CLK slews 0.02, 0.15, 0.4 and 1.0 ns at both corners (one run at each slew when the check was written); at the point compared (1.0 ns) 1.12 against 1.34 fJ at typ (-16%) and 0.083 against 0.211 fJ at slow (-60%), past the 10% of every internal-power check. The fall entries agree within 0.4 to 2.4%. The rise entries are small differences of larger charges (-0.23 to +1.34 fJ, beside fall entries of 10 to 15 fJ), and the bench and yokededge/charlib.py take the energy over different windows after different edges; which one is right has not been found. test_listed_misses_match_the_list fails CI if this row and the comparison disagree |
