@@ -37,7 +37,7 @@ nor listed here.
 | max_capacitance on Q | 6 | not built | no limit written; loads above 0.08 pF are extrapolated by the tools |
 | Liberty at the corners outside CI | 1.3, 6 | not committed | `make corners` writes fast, sf and fs Liberty into build/charlib/ (run for fast when this list was written; sf and fs not yet run); none is committed or checked in CI; no slowcold Liberty (the cell fails there) |
 | stored 0 of yo_detff_yu12_1 with the clock stopped | 4.1, 6 | a property of the topology, written down | the low level on N1 (N3) is held only by charge while its pass device is off: on the extracted netlist with CLK held high, D = 1 and Q = 0, Q flipped to 1 after 3 to 10 us at slow and 30 to 100 us at typ (charlib runs). The cell needs a running clock; its leakage in the Q = 0 states is a snapshot after a 1 us hold, as the state drifts |
-| CI wall time within 60 minutes on two cores with every cell of section 4 built | 7.8 | not met | `.ci/run` prints the measured CPU per cell and stage and the projection of the 17 cells of section 4's table (`python -m yokededge.cicost project`; reports/ci_cost.md holds the run that made its figures). On the CI run on two cores of commit c9061d1 (a clean clone, taskset to two cores, empty HOME): 1940 CPU-s per built cell, 542 library-wide, 206 per block run, projected 281 min on two cores and 96 min on eight (on eight the floor is tests/test_charlib_accuracy.py, whose file runs in one pytest worker under `--dist loadfile`: its wall x 17). The largest parts per cell: characterisation 874 CPU-s (make's Liberty at typ and slow 695, the accuracy test), cross-checks 414 (the independent bench and Liberty checks, which keep their own fine step), bench 277, faults 275 |
-| characterisation within 100 ngspice CPU-seconds per cell and corner | 7.8 | not met | the characterisation benchmark (`make ci-cost`, reports/ci_cost.md) after the CI run on two cores of commit c9061d1: 308 (typ) and 364 (slow) ngspice CPU-s, 336 a corner; the method before (a fresh ngspice per run, the whole bracket by 12 bisection steps) took about 785 at typ (estimated from one timed run of each kind of piece, a delay point, a setup or hold point, a pulse run, a leakage state and the pin capacitances, times their counts in the tables). What is left is the transients themselves: about 930 runs a corner, 805 of them for setup and hold (11 a table point), each 7.5 ns at a 5 ps maximum step, about 0.33 CPU-s. A 10 ps step moves the hold with D falling at the slowest D slew by about 3 ps at typ (tests/test_charlib_accuracy.py fails it: the planted patch), and benches timed from their slews and loads instead of their fixed waits moved CLK-Q by about 2 ps and setup by up to 11 ps (the nodes that only a pass device drives settle over nanoseconds). ngspice takes one maximum step for a whole transient; forcing fine steps only around the edges with a source of breakpoints cost more points than it saved (about five per breakpoint) |
-| `.ci/run` within 10 minutes on two cores | 7.8 | not met | 1419 s on the clean clone of commit c9061d1 taskset to two cores (make about 760 s with its steps side by side, make test 637 s with two pytest workers). make alone records 1443 CPU-s (characterisation 695, bench 552, block 147), which is 12 minutes on two cores before any test; make test records 1246 CPU-s (cross-checks 604, faults 379, the accuracy test 214). The previous CI on two cores (878 s, before the bench) is the issue's measurement, not repeated here |
+| CI wall time within 60 minutes on two cores with every cell of section 4 built | 7.8 | not met | `.ci/run` prints the measured CPU per cell and stage and the projection of the 17 cells of section 4's table (`python -m yokededge.cicost project`); reports/ci_cost.md holds the figures of the CI run on two cores of commit 365bd4f (a clean clone, taskset to two cores, empty HOME): 2496 CPU-s per built cell, 535 library-wide, 201 per block run, projected 360 min on two cores and 116 min on eight (on eight the floor is tests/test_drc.py, whose file runs in one pytest worker under `--dist loadfile`: its wall x 17). The largest parts per cell: characterisation 1074 CPU-s (make's Liberty at typ and slow 787, the accuracy test, the driver bench of section 6.1), cross-checks 611 (the independent bench and Liberty checks, which keep their own fine step), faults 308, bench 271, DRC 158 |
+| characterisation within 100 ngspice CPU-seconds per cell and corner | 7.8 | not met | the characterisation benchmark (`make ci-cost`, reports/ci_cost.md) after the CI run on two cores of commit 365bd4f: 343 (typ) and 428 (slow) ngspice CPU-s, 385 a corner; the method before (a fresh ngspice per run, the whole bracket by 12 bisection steps) took about 785 at typ (estimated from one timed run of each kind of piece, a delay point, a setup or hold point, a pulse run, a leakage state and the pin capacitances, times their counts in the tables). What is left is the transients themselves: about 1,050 runs a corner, about 930 of them for setup and hold (13 a table point: the reference, the walk from the neighbouring point and 7 bisection steps), each 7.5 ns at a 5 ps maximum step, about 0.33 CPU-s. A 10 ps step moves the hold with D falling at the slowest D slew by about 3 ps at typ (tests/test_charlib_accuracy.py fails it: the planted patch), and benches timed from their slews and loads instead of their fixed waits moved CLK-Q by about 2 ps and setup by up to 11 ps (the nodes that only a pass device drives settle over nanoseconds). ngspice takes one maximum step for a whole transient; forcing fine steps only around the edges with a source of breakpoints cost more points than it saved (about five per breakpoint). A search that ended on the line through the CLK-Q growth instead of bisection took about 11 runs a point (313 CPU-s at typ) but the specification, section 6.1, asks for a fixed number of bisection steps |
+| `.ci/run` within 10 minutes on two cores | 7.8 | not met | 1689 s on the clean clone of commit 365bd4f taskset to two cores (make 813 s with its steps side by side, make test 870 s with two pytest workers; reports/ci_cost.md). make records 1518 CPU-s (characterisation 787, bench 539, block 146), which is 12.6 minutes on two cores before any test; make test records 1714 CPU-s (cross-checks 798, faults 408, the characterisation tests 287, DRC 169). The previous CI on two cores (878 s, before the bench) is the issue's measurement, not repeated here |
 | Liberty cross-check: CLK rise internal power of yo_detff_yu12_1 | 7.5 | not met | the independent bench (tests/test_liberty_xcheck.py, tests/cases/xcheck/power.sp: the VDD energy of a CLK edge that leaves Q low, after a capture of 0) lies 0.13 to 0.30 fJ below the Liberty's CLK rise_power at CLK slews 0.02, 0.15, 0.4 and 1.0 ns at both corners (one run at each slew when the check was written); at the point compared (1.0 ns) 1.12 against 1.34 fJ at typ (-16%) and 0.083 against 0.211 fJ at slow (-60%), past the 10% of every internal-power check. The fall entries agree within 0.4 to 2.4%. The rise entries are small differences of larger charges (-0.23 to +1.34 fJ, beside fall entries of 10 to 15 fJ), and the bench and yokededge/charlib.py take the energy over different windows after different edges; which one is right has not been found. test_listed_misses_match_the_list fails CI if this row and the comparison disagree |
