@@ -1,4 +1,6 @@
 """Shared test helpers: a fresh scratch folder per test under build/scratch/,
+no test ever skipped (a skip is reported as a failure: a miss belongs on
+UNMET.md, never in a skip),
 the loader of the template gate's planted cases, and the loader of a patched
 copy of a module of the package (the planted bugs of the cross-checks)."""
 import importlib.util
@@ -19,6 +21,17 @@ def fresh_dir(path: Path) -> Path:
         shutil.rmtree(path)
     path.mkdir(parents=True)
     return path
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    """A skipped test (a skip mark, pytest.skip, or a parametrize over nothing)
+    fails: nothing is skipped in this project's gates."""
+    outcome = yield
+    rep = outcome.get_result()
+    if rep.skipped:
+        rep.outcome = "failed"
+        rep.longrepr = f"{item.nodeid}: skipped, and no gate may be skipped ({rep.longrepr})"
 
 
 @pytest.fixture

@@ -474,18 +474,18 @@ def test_plugin_writes_one_record_per_process(tmp_path):
     tdir.mkdir()
     (tdir / "test_drc.py").write_text("def test_clean():\n    assert sum(range(100000))\n\n"
                                       "def test_layout_fault_fails():\n    pass\n")
-    (tdir / "test_lvs.py").write_text("import pytest\n\n@pytest.mark.skip(reason='x')\ndef test_s():\n    pass\n")
+    (tdir / "test_lvs.py").write_text("def test_s():\n    assert 1 + 1 == 3\n")
     env = {k: v for k, v in os.environ.items() if not k.startswith("PYTEST_")}
     env["YO_BUILD"] = str(tmp_path / "build")
     proc = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "yokededge.cicost_plugin",
                            "--rootdir", str(tdir), str(tdir)], cwd=ROOT, env=env, capture_output=True, text=True)
-    assert proc.returncode == 0, proc.stdout[-2000:]
+    assert proc.returncode == 1 and "1 failed, 2 passed" in proc.stdout, proc.stdout[-2000:]
     (path,) = (tmp_path / "build" / "cost" / "test").glob("main__*.jsonl")
     rec = cicost.read_test_record(path)
     assert rec["role"] == "single" and rec["dist"] == "no"
     got = {t["nodeid"].split("::")[-1]: (t["stage"], t["outcome"]) for t in rec["tests"]}
     assert got == {"test_clean": ("DRC", "passed"), "test_layout_fault_fails": ("faults", "passed"),
-                   "test_s": ("LVS", "skipped")}
+                   "test_s": ("LVS", "failed")}
     assert set(rec["reported"]) == {t["nodeid"] for t in rec["tests"]}
     assert rec["outside_cpu_s"] > 0
 

@@ -228,3 +228,20 @@ def test_a_listed_item_without_its_unmet_row_fails():
     mapping[("10.2", "Target")] = "unmet:target: nokit"
     bad = unbuilt_items(spec_text(), mapping)
     assert len(bad) == 1 and "target: nokit" in bad[0], bad
+
+
+def test_a_skipped_test_fails(tmp_path):
+    """tests/conftest.py turns every skip (a mark, pytest.skip, a parametrize
+    over nothing) into a failure: a miss goes on this list, never into a skip."""
+    import shutil
+    import subprocess
+    shutil.copy(ROOT / "tests" / "conftest.py", tmp_path / "conftest.py")
+    (tmp_path / "test_s.py").write_text(
+        "import pytest\n\n@pytest.mark.skip(reason='x')\ndef test_marked():\n    pass\n\n"
+        "def test_called():\n    pytest.skip('y')\n\n@pytest.mark.parametrize('x', [])\n"
+        "def test_empty(x):\n    pass\n\ndef test_plain():\n    pass\n")
+    proc = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "--rootdir",
+                           str(tmp_path), str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    out = proc.stdout
+    assert proc.returncode == 1 and "skipped" not in out.splitlines()[-1], out[-1500:]
+    assert "1 passed" in out and out.count("no gate may be skipped") >= 3, out[-1500:]

@@ -251,6 +251,17 @@ def deck(corner: str, net: str, ports: list[str], cell: str, clk: str, d: str,
     ])
 
 
+def crossings(t, v, level: float, t0: float, t1: float, rising: bool) -> list[float]:
+    """Times in [t0, t1] where v crosses `level` rising (or falling), interpolated."""
+    idx = np.nonzero((t >= t0) & (t <= t1))[0]
+    out = []
+    for i in idx[:-1]:
+        a, b = v[i] - level, v[i + 1] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            out.append(float(t[i] + (t[i + 1] - t[i]) * a / (a - b)))
+    return out
+
+
 class Wave:
     """Waveforms of one run: t in ns; clk, d, q in V; currents in A."""
 
@@ -264,14 +275,7 @@ class Wave:
         return float(np.interp(t, self.t, v))
 
     def crossings(self, v, level: float, t0: float, t1: float, rising: bool) -> list[float]:
-        sel = (self.t >= t0) & (self.t <= t1)
-        idx = np.nonzero(sel)[0]
-        out = []
-        for i in idx[:-1]:
-            a, b = v[i] - level, v[i + 1] - level
-            if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
-                out.append(float(self.t[i] + (self.t[i + 1] - self.t[i]) * a / (a - b)))
-        return out
+        return crossings(self.t, v, level, t0, t1, rising)
 
     def charge(self, i, t0: float, t1: float) -> float:
         """Integral of a current over [t0, t1] ns, in coulomb."""
@@ -347,7 +351,8 @@ def close_sessions(root=None) -> None:
         sess.close()
 
 
-def _vector(pts) -> str:
+def pwl_vector(pts) -> str:
+    """PWL corners as the vector of an ngspice `alter @src[pwl] = ...` command."""
     return "[ " + " ".join(f"{t:.6g}n {v:.6g}" for t, v in pts) + " ]"
 
 
@@ -363,8 +368,8 @@ def simulate(corner: str, cell: str, net, job: str, clk, d, load: float, tstop: 
         sess = _session(corner, cell, net, method)
         sess.command([
             f"* run {job}",
-            f"alter @vclk[pwl] = {_vector(clk)}",
-            f"alter @vd[pwl] = {_vector(d)}",
+            f"alter @vclk[pwl] = {pwl_vector(clk)}",
+            f"alter @vd[pwl] = {pwl_vector(d)}",
             f"alter cload {load:.6g}p",
             f"tran 1p {tstop:.6g}n 0 {step}",
             "wrdata wave.txt v(clk) v(d) v(q) i(vdd) i(vclk) i(vd)",
@@ -436,29 +441,44 @@ def delay_point(corner, cell, net, slew, load, method=FAST):
 
 # ---------------------------------------------------------------- setup and hold
 
-def constraint_run(corner, cell, net, kind, clk_rise, d_rise, dslew, cslew, offset, method=FAST):
-    """CLK-Q delay (ns) for one D-to-CLK offset, or None if capture fails.
+class ConstraintStimulus(NamedTuple):
+    """CLK and D of one setup or hold run (PWL corners, ns and V) and its times."""
+    clk: list
+    d: list
+    new: int          # the value the capturing edge must take
+    t_pre: float      # the pre-edge (50%), which sets Q to the old value
+    t_cap: float      # the capturing edge (50%)
+    t_chk: float      # Q must hold the old value here
+    tstop: float
 
-    setup: D moves to the new value `offset` ns before the capturing edge
+
+def constraint_stimulus(kind, clk_rise, d_rise, dslew, cslew, offset, vdd) -> ConstraintStimulus:
+    """setup: D moves to the new value `offset` ns before the capturing edge
     (the constrained transition is that move: rising if d_rise).
     hold: D takes the captured value long before the edge and leaves it
     `offset` ns after the edge (the constrained transition is the leaving
-    one: rising if d_rise, so the captured value is its opposite)."""
-    vdd = kit.CORNERS[corner]["vdd"]
+    one: rising if d_rise, so the captured value is its opposite).
+    The characterisation and the driver bench of yokededge/drivergate.py use it."""
     clk_start = 1 if clk_rise else 0          # the pre-edge goes the other way
     new = (1 if d_rise else 0) if kind == "setup" else (0 if d_rise else 1)
-    d_start = 1 - new
     t_pre, t_cap = 1.0, 1.0 + HALF
-    t_chk = t_pre + 1.5
     if kind == "setup":
         d_ev = [(t_cap - offset, new, dslew)]
     else:
         d_ev = [(t_pre + 1.0, new, dslew), (t_cap + offset, 1 - new, dslew)]
-    tstop = t_cap + HALF - 1.5
     clk_ev = [(t_pre, 1 - clk_start, cslew), (t_cap, clk_start, cslew)]
+    return ConstraintStimulus(pwl_points(clk_start, clk_ev, vdd), pwl_points(1 - new, d_ev, vdd),
+                              new, t_pre, t_cap, t_pre + 1.5, t_cap + HALF - 1.5)
+
+
+def constraint_run(corner, cell, net, kind, clk_rise, d_rise, dslew, cslew, offset, method=FAST):
+    """CLK-Q delay (ns) for one D-to-CLK offset (constraint_stimulus), or None
+    if capture fails."""
+    vdd = kit.CORNERS[corner]["vdd"]
+    st = constraint_stimulus(kind, clk_rise, d_rise, dslew, cslew, offset, vdd)
+    new, t_cap, t_chk, tstop = st.new, st.t_cap, st.t_chk, st.tstop
     job = f"{kind}_{'r' if clk_rise else 'f'}{'r' if d_rise else 'f'}_d{dslew}_c{cslew}"
-    w = simulate(corner, cell, net, job, pwl_points(clk_start, clk_ev, vdd),
-                 pwl_points(d_start, d_ev, vdd), CON_LOAD, tstop, method)
+    w = simulate(corner, cell, net, job, st.clk, st.d, CON_LOAD, tstop, method)
     # the pre-edge must have left Q at the old value
     if not settled(w, t_chk, new == 0):
         raise CharError(f"{job}: the pre-edge did not set Q")

@@ -8,12 +8,13 @@ and D each through one sg13g2_buf_1 (its subcircuit read from the kit's
 netlist at run time, on the cell's supply) from an ideal ramp of IN_SLEW
 (20-80%). For each capturing edge and D direction, setup and hold are found
 as charlib defines them (CLK-Q 10% above its value at a long offset, or
-capture fails), with the offset moved at the buffers' inputs by BISECT_STEPS
-bisection steps between brackets that are checked (an undecided bracket is
-an error), and measured at the pins: D's 50% point to CLK's 50% point. The
-slews at the pins (20-80%, the constrained D move and the capturing CLK edge of the
-run that sets the figure) pick the Liberty's entry: bilinear between its
-table points.
+capture fails; the stimulus is charlib.constraint_stimulus), with the
+offset moved at the buffers' inputs by charlib.BISECT_STEPS bisection steps
+between brackets that are checked (an undecided bracket is an error), and
+measured at the pins: D's 50% point to CLK's 50% point. The slews at the
+pins (20-80%, the constrained D move and the capturing CLK edge of the run
+that sets the figure) pick the Liberty's entry: bilinear between its table
+points.
 
 Usage: python -m yokededge.drivergate CELL [--corner C]... prints one line per
 figure and the verdict; the gate is tests/test_drivergate.py."""
@@ -28,10 +29,8 @@ import numpy as np
 from . import bench, charlib, kit, liberty, spice
 
 IN_SLEW = 0.1                     # ns, 20-80% of the ramps at the buffers' inputs
-BISECT_STEPS = 12                 # over BISECT_LO..BISECT_HI (3.5 ns / 4096 = 0.85 ps)
-BISECT_LO, BISECT_HI = -1.5, 2.0  # input offset bracket, ns: LO must fail, HI must pass
-LONG_OFFSET = 2.5                 # ns, the long setup (hold) of the reference CLK-Q
-HALF = 4.0                        # ns, pre-edge to capturing edge
+# the bracket, its bisection steps and the long offset are charlib's (BISECT_LO,
+# BISECT_HI, BISECT_STEPS: 3.5 ns / 4096 = 0.85 ps; LONG_OFFSET)
 LIMIT_REL, LIMIT_ABS = 0.05, 0.005   # no more than 5% or 5 ps above the Liberty (section 6.1)
 MAXSTEP = charlib.MAXSTEP
 ARCS = [(kind, cr, dr) for kind in ("setup", "hold") for cr in (True, False) for dr in (True, False)]
@@ -60,16 +59,6 @@ def deck(corner: str, net_text: str, ports: list[str], cell: str) -> str:
         ".control", "set num_threads=1", ".endc", ".end", ""])
 
 
-def crossings(t, v, level, t0, t1, rising):
-    sel = np.nonzero((t >= t0) & (t <= t1))[0]
-    out = []
-    for i in sel[:-1]:
-        a, b = v[i] - level, v[i + 1] - level
-        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
-            out.append(float(t[i] + (t[i + 1] - t[i]) * a / (a - b)))
-    return out
-
-
 class Run:
     """One transient: CLK pin, D pin and Q, times in ns."""
 
@@ -79,12 +68,12 @@ class Run:
 
     def edge(self, v, t0, t1, rising, last=False) -> tuple[float, float]:
         """(50% time, 20-80% time) of the first (last) move of v in [t0, t1]."""
-        mid = crossings(self.t, v, 0.5 * self.vdd, t0, t1, rising)
+        mid = charlib.crossings(self.t, v, 0.5 * self.vdd, t0, t1, rising)
         if not mid:
             raise DriverGateError(f"no {'rising' if rising else 'falling'} move in [{t0}, {t1}] ns")
         t50 = mid[-1] if last else mid[0]
-        lo = crossings(self.t, v, 0.2 * self.vdd, t0, t1, rising)
-        hi = crossings(self.t, v, 0.8 * self.vdd, t0, t1, rising)
+        lo = charlib.crossings(self.t, v, charlib.SLEW_LO * self.vdd, t0, t1, rising)
+        hi = charlib.crossings(self.t, v, charlib.SLEW_HI * self.vdd, t0, t1, rising)
         first, second = (lo, hi) if rising else (hi, lo)
         before = [x for x in first if x <= t50]
         after = [x for x in second if x >= t50]
@@ -111,24 +100,16 @@ class Bench:
         """One run with the input offset `offset` (ns): CLK-Q (None when capture
         fails), the pin offset, and the pin slews."""
         v = self.vdd
-        t_pre, t_cap = 1.0, 1.0 + HALF
-        c0 = 1 if clk_rise else 0
-        new = (1 if d_rise else 0) if kind == "setup" else (0 if d_rise else 1)
-        clk = charlib.pwl_points(c0, [(t_pre, 1 - c0, IN_SLEW), (t_cap, c0, IN_SLEW)], v)
-        if kind == "setup":
-            d_ev = [(t_cap - offset, new, IN_SLEW)]
-        else:
-            d_ev = [(t_pre + 1.0, new, IN_SLEW), (t_cap + offset, 1 - new, IN_SLEW)]
-        d = charlib.pwl_points(1 - new, d_ev, v)
-        tstop = t_cap + HALF - 1.5
-        vec = lambda pts: "[ " + " ".join(f"{t:.6g}n {x:.6g}" for t, x in pts) + " ]"
-        self.sess.command([f"alter @vcin[pwl] = {vec(clk)}", f"alter @vdin[pwl] = {vec(d)}",
+        st = charlib.constraint_stimulus(kind, clk_rise, d_rise, IN_SLEW, IN_SLEW, offset, v)
+        t_cap, tstop, new = st.t_cap, st.tstop, st.new
+        self.sess.command([f"alter @vcin[pwl] = {charlib.pwl_vector(st.clk)}",
+                           f"alter @vdin[pwl] = {charlib.pwl_vector(st.d)}",
                            f"tran 1p {tstop:.6g}n 0 {MAXSTEP}",
                            "wrdata wave.txt v(cin) v(clk) v(din) v(d) v(q)", "destroy all"])
         r = Run(self.sess.dir / "wave.txt", v)
         if r.t[-1] < tstop * (1 - 1e-5):
             raise DriverGateError(f"transient ended at {r.t[-1]} ns, not {tstop}")
-        if not r.settled(t_pre + 1.5, new == 0):
+        if not r.settled(st.t_chk, new == 0):
             raise DriverGateError(f"{kind} {clk_rise} {d_rise}: the pre-edge did not set Q")
         t_clk, s_clk = r.edge(r.clk, t_cap - 1.0, t_cap + 1.0, clk_rise)
         # the constrained D move at the pin: setup, D's move to the new value;
@@ -139,13 +120,13 @@ class Bench:
             t_d, s_d = r.edge(r.d, t_move - 1.0, min(t_move + 1.5, tstop), d_rise)
             out.update(pin_offset=(t_clk - t_d) if kind == "setup" else (t_d - t_clk), d_slew=s_d)
         if r.settled(tstop, new == 1):
-            mid = crossings(r.t, r.q, 0.5 * v, t_cap - 1.0, tstop, new == 1)
+            mid = charlib.crossings(r.t, r.q, 0.5 * v, t_cap - 1.0, tstop, new == 1)
             if mid:
                 out["clkq"] = mid[-1] - t_clk
         return out
 
     def figure(self, kind, clk_rise, d_rise) -> dict:
-        ref = self.run(kind, clk_rise, d_rise, LONG_OFFSET)
+        ref = self.run(kind, clk_rise, d_rise, charlib.LONG_OFFSET)
         if ref["clkq"] is None:
             raise DriverGateError(f"{kind} {clk_rise} {d_rise}: no capture at the long offset")
         runs = {}
@@ -154,7 +135,7 @@ class Bench:
             runs[x] = self.run(kind, clk_rise, d_rise, x)
             return runs[x]["clkq"] is not None and runs[x]["clkq"] <= charlib.DELAY_GROWTH * ref["clkq"]
 
-        x = charlib.bisect(passes, BISECT_LO, BISECT_HI, BISECT_STEPS)
+        x = charlib.bisect(passes, charlib.BISECT_LO, charlib.BISECT_HI, charlib.BISECT_STEPS)
         got = runs[x]                       # the passing end: the figure and its pin slews
         if got["pin_offset"] is None:
             raise DriverGateError(f"{kind} {clk_rise} {d_rise}: D's move not in the run at {x} ns")
