@@ -1,5 +1,5 @@
-"""The watchdog on external tool calls (kit.run_tool, kit.Watchdog): a tool
-that never returns fails with an error naming it, through kit.run_tool,
+"""The watchdog on external tool calls (tools.run_tool, tools.Watchdog): a tool
+that never returns fails with an error naming it, through tools.run_tool,
 spice.run, spice.Session and the CI cost recorder, and is gone afterwards with
 everything in its process group; a tool that returns passes through unchanged;
 no external call in yokededge/ goes around the watchdog.
@@ -7,7 +7,7 @@ no external call in yokededge/ goes around the watchdog.
 The made-up tools are tests/cases/watchdog/yo_never_returns and
 tests/cases/watchdog/ngspice, copied into the test's folder and run from
 there. YO_WATCHDOG_S is set to 2 s here only so that a hang fails within
-seconds; the watchdog of a real call is kit.WATCHDOG_S."""
+seconds; the watchdog of a real call is tools.WATCHDOG_S."""
 import ast
 import os
 import shutil
@@ -18,7 +18,7 @@ from pathlib import Path
 
 import pytest
 
-from yokededge import cicost, kit, spice
+from yokededge import cicost, kit, spice, tools
 
 CASES = kit.ROOT / "tests" / "cases" / "watchdog"
 LOW = "2"                     # YO_WATCHDOG_S of these tests, seconds
@@ -39,7 +39,7 @@ def _fake(name: str, folder: Path) -> Path:
 
 @pytest.fixture
 def low_watchdog(monkeypatch, scratch):
-    monkeypatch.setenv(kit.WATCHDOG_ENV, LOW)
+    monkeypatch.setenv(tools.WATCHDOG_ENV, LOW)
     pids = scratch / "pids"
     monkeypatch.setenv("YO_FAKE_PIDS", str(pids))
     return pids
@@ -81,8 +81,8 @@ def _assert_gone(pids: list[int]) -> None:
 def test_run_tool_fails_on_a_tool_that_never_returns(low_watchdog, scratch):
     tool = _fake("yo_never_returns", scratch)
     t0 = time.monotonic()
-    with pytest.raises(kit.ToolHang, match=r"^yo_never_returns did not return within its watchdog of 2 s") as e:
-        kit.run_tool([str(tool)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with pytest.raises(tools.ToolHang, match=r"^yo_never_returns did not return within its watchdog of 2 s") as e:
+        tools.run_tool([str(tool)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert isinstance(e.value, kit.KitError) and e.value.tool == "yo_never_returns" and e.value.seconds == 2
     assert time.monotonic() - t0 < 60
     _assert_gone(_pids(low_watchdog))
@@ -93,8 +93,8 @@ def test_run_tool_hang_with_output_to_a_file_fails(low_watchdog, scratch):
     tool = _fake("yo_never_returns", scratch)
     got = []
     with open(scratch / "tool.log", "w") as log:
-        with pytest.raises(kit.ToolHang, match="yo_never_returns"):
-            kit.run_tool([str(tool)], stdout=log, stderr=subprocess.STDOUT, on_exit=got.append)
+        with pytest.raises(tools.ToolHang, match="yo_never_returns"):
+            tools.run_tool([str(tool)], stdout=log, stderr=subprocess.STDOUT, on_exit=got.append)
     assert len(got) == 1 and got[0].ru_utime >= 0      # reaped with os.wait4 although killed
     _assert_gone(_pids(low_watchdog))
 
@@ -107,7 +107,7 @@ def test_spice_run_fails_on_an_ngspice_that_never_returns(low_watchdog, scratch,
     monkeypatch.setattr(spice, "_count", lambda usage: counted.append(usage))
     with pytest.raises(spice.SpiceError, match=r"^ngspice did not return within its watchdog of 2 s") as e:
         spice.run(DECK, scratch / "run", name="deck")
-    assert isinstance(e.value, kit.ToolHang) and isinstance(e.value, spice.SpiceHang)
+    assert isinstance(e.value, tools.ToolHang) and isinstance(e.value, spice.SpiceHang)
     assert len(counted) == 1                              # its CPU counted although killed
     _assert_gone(_pids(low_watchdog))
 
@@ -143,24 +143,24 @@ def test_cicost_run_fails_on_a_step_that_never_returns(low_watchdog, scratch, ca
 # ---------------------------------------------------------------- the watchdog's time
 
 def test_watchdog_time_is_generous_and_only_lowered(monkeypatch):
-    monkeypatch.delenv(kit.WATCHDOG_ENV, raising=False)
-    assert kit.watchdog_seconds() == kit.WATCHDOG_S >= 3600
-    assert cicost.STEP_WATCHDOG_S >= kit.WATCHDOG_S
-    monkeypatch.setenv(kit.WATCHDOG_ENV, LOW)
-    assert kit.watchdog_seconds() == 2 and kit.watchdog_seconds(cicost.STEP_WATCHDOG_S) == 2
-    monkeypatch.setenv(kit.WATCHDOG_ENV, str(10 * kit.WATCHDOG_S))
-    assert kit.watchdog_seconds() == kit.WATCHDOG_S     # it lowers the watchdog, never raises it
+    monkeypatch.delenv(tools.WATCHDOG_ENV, raising=False)
+    assert tools.watchdog_seconds() == tools.WATCHDOG_S >= 3600
+    assert cicost.STEP_WATCHDOG_S >= tools.WATCHDOG_S
+    monkeypatch.setenv(tools.WATCHDOG_ENV, LOW)
+    assert tools.watchdog_seconds() == 2 and tools.watchdog_seconds(cicost.STEP_WATCHDOG_S) == 2
+    monkeypatch.setenv(tools.WATCHDOG_ENV, str(10 * tools.WATCHDOG_S))
+    assert tools.watchdog_seconds() == tools.WATCHDOG_S     # it lowers the watchdog, never raises it
     for bad in ("0", "-1", "nan", "inf", "an hour"):
-        monkeypatch.setenv(kit.WATCHDOG_ENV, bad)
-        with pytest.raises(kit.KitError, match=kit.WATCHDOG_ENV):
-            kit.watchdog_seconds()
-        with pytest.raises(kit.KitError, match=kit.WATCHDOG_ENV):
-            kit.run_tool(["true"])
+        monkeypatch.setenv(tools.WATCHDOG_ENV, bad)
+        with pytest.raises(kit.KitError, match=tools.WATCHDOG_ENV):
+            tools.watchdog_seconds()
+        with pytest.raises(kit.KitError, match=tools.WATCHDOG_ENV):
+            tools.run_tool(["true"])
 
 
 def test_run_tool_takes_no_timeout():
     with pytest.raises(TypeError, match="watchdog"):
-        kit.run_tool(["true"], timeout=5)
+        tools.run_tool(["true"], timeout=5)
 
 
 # ---------------------------------------------------------------- a tool that returns passes through
@@ -173,7 +173,7 @@ def test_run_tool_takes_no_timeout():
     dict(stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL),
 ], ids=["capture", "stderr-into-stdout", "bytes", "input", "devnull"])
 def test_a_tool_that_returns_passes_through_unchanged(monkeypatch, scratch, kwargs):
-    monkeypatch.setenv(kit.WATCHDOG_ENV, LOW)
+    monkeypatch.setenv(tools.WATCHDOG_ENV, LOW)
     code = ("import os, sys; print('out', os.getcwd(), os.environ.get('YO_PROBE')); print('err', file=sys.stderr); "
             "print(sys.stdin.read() if 'input' in os.environ['YO_PROBE'] else 'no input'); sys.exit(3)")
     cmd = [sys.executable, "-c", code]
@@ -181,7 +181,7 @@ def test_a_tool_that_returns_passes_through_unchanged(monkeypatch, scratch, kwar
     if "input" not in kwargs:
         kwargs = dict(kwargs, stdin=subprocess.DEVNULL)
     want = subprocess.run(cmd, cwd=scratch, env=env, **kwargs)
-    got = kit.run_tool(cmd, cwd=scratch, env=env, **kwargs)
+    got = tools.run_tool(cmd, cwd=scratch, env=env, **kwargs)
     assert (got.args, got.returncode, got.stdout, got.stderr) == (want.args, want.returncode, want.stdout,
                                                                   want.stderr)
     assert got.returncode == 3 and got.rusage.ru_utime + got.rusage.ru_stime > 0
@@ -191,9 +191,9 @@ def test_a_tool_that_returns_passes_through_unchanged(monkeypatch, scratch, kwar
 
 
 def test_a_tool_that_returns_with_check():
-    assert kit.run_tool(["true"], check=True).returncode == 0
+    assert tools.run_tool(["true"], check=True).returncode == 0
     with pytest.raises(subprocess.CalledProcessError):
-        kit.run_tool(["false"], check=True)
+        tools.run_tool(["false"], check=True)
 
 
 # ---------------------------------------------------------------- no call around the watchdog
@@ -203,8 +203,8 @@ BARE_CALLS = {"subprocess": {"run", "Popen", "call", "check_call", "check_output
               "os": {"system", "popen", "execv", "execve", "execvp", "execvpe", "execl", "execle", "execlp",
                      "execlpe", "spawnv", "spawnve", "spawnvp", "spawnvpe", "spawnl", "spawnle", "spawnlp",
                      "spawnlpe", "posix_spawn", "posix_spawnp", "fork", "forkpty"}}
-# The one call allowed: the Popen of kit.start_tool, which every tool call goes through.
-ALLOWED = {("kit.py", "start_tool", "subprocess.Popen")}
+# The one call allowed: the Popen of tools.start_tool, which every tool call goes through.
+ALLOWED = {("tools.py", "start_tool", "subprocess.Popen")}
 
 
 def bare_calls(source: str, fname: str) -> list[str]:
@@ -241,9 +241,9 @@ def test_every_external_call_goes_through_the_watchdog():
     files = sorted((kit.ROOT / "yokededge").glob("*.py"))
     assert len(files) > 10
     found = [f for p in files for f in bare_calls(p.read_text(), p.name)]
-    assert not found, f"external calls around kit.run_tool / kit.start_tool: {found}"
-    kit_calls = bare_calls((kit.ROOT / "yokededge" / "kit.py").read_text(), "other.py")
-    assert len(kit_calls) == 1 and "start_tool subprocess.Popen" in kit_calls[0], kit_calls
+    assert not found, f"external calls around tools.run_tool / tools.start_tool: {found}"
+    tool_calls = bare_calls((kit.ROOT / "yokededge" / "tools.py").read_text(), "other.py")
+    assert len(tool_calls) == 1 and "start_tool subprocess.Popen" in tool_calls[0], tool_calls
 
 
 @pytest.mark.parametrize("source", [

@@ -56,7 +56,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit
+from . import kit, tools
 
 BLOCK_SRC = kit.ROOT / "block"
 CONFIG = BLOCK_SRC / "config.mk"
@@ -128,7 +128,7 @@ def site_lef_for(cell_lef: Path, standin: Path | None) -> Path | None:
 
 def rebuild_layout() -> Path:
     """Rebuild the cell's GDS from its layout script (the specification, section 7)."""
-    proc = kit.run_tool([sys.executable, "-m", "yokededge.layout", CELL], cwd=kit.ROOT,
+    proc = tools.run_tool([sys.executable, "-m", "yokededge.layout", CELL], cwd=kit.ROOT,
                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     gds = kit.BUILD / CELL / f"{CELL}.gds"
     if proc.returncode != 0 or not gds.is_file():
@@ -168,7 +168,7 @@ def run_flow(v: dict, work: Path, config: Path = CONFIG, target: str | None = No
            f"WORK_HOME={work}"] + ([target] if target else [])
     kit.tool("make")
     with open(work / "flow.log", "w") as log:
-        proc = kit.run_tool(cmd, cwd=kit.flow_home(), env=flow_env(v),
+        proc = tools.run_tool(cmd, cwd=kit.flow_home(), env=flow_env(v),
                             stdout=log, stderr=subprocess.STDOUT)
     res = results_dir(work)
     want = ("1_2_yosys.v",) if target == "synth" else FINAL
@@ -342,7 +342,7 @@ def dump_power_grid(odb: Path, out: Path) -> dict:
         out.unlink()
     if not Path(odb).is_file():
         raise BlockError(f"no database: {odb}")
-    proc = kit.run_tool([kit.tool("openroad"), "-python", "-exit", str(GRID_PY), str(odb), str(out)],
+    proc = tools.run_tool([kit.tool("openroad"), "-python", "-exit", str(GRID_PY), str(odb), str(out)],
                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     out.with_suffix(".log").write_text(proc.stdout)
     if proc.returncode != 0 or not out.is_file():
@@ -490,7 +490,7 @@ def run_power_grid_check(odb: Path, run_dir: Path) -> str:
     run_dir.mkdir(parents=True, exist_ok=True)
     if not Path(odb).is_file():
         raise BlockError(f"no database: {odb}")
-    proc = kit.run_tool([kit.tool("openroad"), "-no_init", "-exit", str(GRID_TCL)],
+    proc = tools.run_tool([kit.tool("openroad"), "-no_init", "-exit", str(GRID_TCL)],
                         env=dict(os.environ, YO_ODB=str(odb), YO_NETS=" ".join(GRID_NETS)),
                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (run_dir / "check_power_grid.log").write_text(proc.stdout)
@@ -534,7 +534,7 @@ def write_block_cdl(odb: Path, cell_cdl: Path, out: Path) -> Path:
     raw = out.with_suffix(".routed.cdl")
     tcl = out.with_suffix(".tcl")
     tcl.write_text(f"read_db {odb}\nwrite_cdl -include_fillers -masters \"{kit_cdl} {cell_cdl}\" {raw}\nexit\n")
-    proc = kit.run_tool([kit.tool("openroad"), "-no_init", "-exit", str(tcl)],
+    proc = tools.run_tool([kit.tool("openroad"), "-no_init", "-exit", str(tcl)],
                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if proc.returncode != 0 or not raw.is_file() or f".SUBCKT {TOP}" not in raw.read_text():
         raise BlockError(f"write_cdl failed (exit {proc.returncode}): {proc.stdout[-1500:]}")
@@ -576,7 +576,7 @@ def run_sta(corner: str, cell_lib: Path, res: Path, run_dir: Path, sdc: Path = S
     out = run_dir / "sta.log"
     if (run_dir / "sta_constraints.sdc").exists():
         (run_dir / "sta_constraints.sdc").unlink()
-    proc = kit.run_tool([kit.tool("sta"), "-no_init", "-exit", str(STA_TCL)], env=env,
+    proc = tools.run_tool([kit.tool("sta"), "-no_init", "-exit", str(STA_TCL)], env=env,
                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     out.write_text(proc.stdout)
     if proc.returncode != 0:

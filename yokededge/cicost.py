@@ -13,7 +13,7 @@ Records (under build/cost/, one file per process that did the work):
   writes build/cost/make/<stage>__<cell>__<pid>.json: the CPU-seconds (user +
   system) of COMMAND and of every descendant that was waited for (os.wait4 on
   the child), its wall seconds and the command. COMMAND runs under the
-  watchdog of the project's tool calls (kit.Watchdog, STEP_WATCHDOG_S): a step
+  watchdog of the project's tool calls (tools.Watchdog, STEP_WATCHDOG_S): a step
   that never returns is killed with its process group and fails. `--once`
   marks work done for one cell by the specification's choice, not for every cell (the storage-node
   report of section 4.1). `--share` names what one command runs side by side
@@ -48,15 +48,15 @@ import time
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import kit
+from . import kit, tools
 
 KIND = "yokededge ci cost"
 # The watchdog of one recorded make step (a guard against a hang, never a
-# limit on the work): four times the watchdog of one tool call (kit.WATCHDOG_S),
+# limit on the work): four times the watchdog of one tool call (tools.WATCHDOG_S),
 # since a step holds many tool calls, each under its own watchdog. The longest
 # step measured: the bench of two cells at two corners, 252 s wall on two cores
 # (build/cost/make of the run in reports/ci_cost.md).
-STEP_WATCHDOG_S = 4 * kit.WATCHDOG_S
+STEP_WATCHDOG_S = 4 * tools.WATCHDOG_S
 VERSION = 1
 SPEC = kit.ROOT.parent / "shared" / "specification.md"
 REPORT = kit.ROOT / "reports" / "ci_cost.md"
@@ -157,9 +157,9 @@ def run(stage: str, cell: str, command: list[str], once: bool = False, shares: l
         raise CostError("--share names the parts of a command recorded with --cell all, and only of such a command")
     started = datetime.now(timezone.utc).isoformat(timespec="seconds")
     w0 = time.monotonic()
-    seconds = kit.watchdog_seconds(STEP_WATCHDOG_S)
+    seconds = tools.watchdog_seconds(STEP_WATCHDOG_S)
     try:
-        proc = kit.start_tool(command)
+        proc = tools.start_tool(command)
     except OSError as e:
         print(f"cicost: cannot run {command[0]}: {e}", file=sys.stderr, flush=True)
         return 127
@@ -168,9 +168,9 @@ def run(stage: str, cell: str, command: list[str], once: bool = False, shares: l
     # group; a TERM sent to this recorder is passed on to the command.
     old_int = signal.signal(signal.SIGINT, lambda *_: _signal_group(proc, signal.SIGINT))
     old_term = signal.signal(signal.SIGTERM, lambda *_: proc.send_signal(signal.SIGTERM))
-    dog = kit.Watchdog(proc, command, seconds).arm()
+    dog = tools.Watchdog(proc, command, seconds).arm()
     try:
-        usage = kit.reap_tool(proc, dog)      # os.wait4: the CPU of the command and its waited-for children
+        usage = tools.reap_tool(proc, dog)      # os.wait4: the CPU of the command and its waited-for children
     finally:
         dog.disarm()
         signal.signal(signal.SIGINT, old_int)
@@ -687,7 +687,7 @@ def read_charbench(path: Path) -> dict:
 
 
 def _git(*args: str) -> str:
-    proc = kit.run_tool(["git", "-C", str(kit.ROOT), *args], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    proc = tools.run_tool(["git", "-C", str(kit.ROOT), *args], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     if proc.returncode != 0:
         raise CostError(f"git {' '.join(args)} failed: {proc.stderr.strip()}")
     return proc.stdout.strip()

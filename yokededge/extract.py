@@ -42,7 +42,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit
+from . import kit, tools
 
 
 class ExtractError(RuntimeError):
@@ -261,7 +261,7 @@ def extract(gds, cell: str, out_dir, cdl=None) -> Path:
     script = out_dir / "extract.tcl"
     script.write_text(MAGIC_SCRIPT.format(gds=gds, cell=cell, out=out.name))
     rc = kit.kit_file(kit.MAGICRC)
-    proc = kit.run_tool([kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
+    proc = tools.run_tool([kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
                         cwd=out_dir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                         stdin=subprocess.DEVNULL)
     (out_dir / "magic.log").write_text(proc.stdout)

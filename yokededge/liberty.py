@@ -623,7 +623,7 @@ def sta_both_edges(lib_path: Path, cell: str, run_dir: Path) -> tuple[list[str],
     """Read the Liberty into OpenSTA with two cells in a chain and report the
     u1 -> u2 paths launched on each CLK edge. Returns (problems, report)."""
     import subprocess
-    from . import kit
+    from . import kit, tools
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "two.v").write_text(STA_NETLIST.format(cell=cell))
@@ -641,7 +641,7 @@ report_checks -fall_from u1/CLK -to u2/D -path_delay max
 puts "YO-END"
 exit
 """)
-    proc = kit.run_tool([kit.tool("sta"), "-no_init", "-exit", "two.tcl"], cwd=run_dir,
+    proc = tools.run_tool([kit.tool("sta"), "-no_init", "-exit", "two.tcl"], cwd=run_dir,
                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                         stdin=subprocess.DEVNULL)
     out = proc.stdout
@@ -686,7 +686,7 @@ def yosys_dff_mapping(lib_paths: list[Path], run_dir: Path) -> dict[str, int]:
     Liberty files; return {cell: count} of the mapped design. Anything that does
     not end in a mapped design is an error."""
     import subprocess
-    from . import kit
+    from . import kit, tools
     run_dir = Path(run_dir)
     missing = [str(p) for p in lib_paths if not Path(p).is_file()]
     if missing:
@@ -695,7 +695,7 @@ def yosys_dff_mapping(lib_paths: list[Path], run_dir: Path) -> dict[str, int]:
     (run_dir / "reg.v").write_text(YOSYS_REG)
     libs = " ".join(f"-liberty {Path(p).resolve()}" for p in lib_paths)
     script = f"read_verilog reg.v; synth -top yo_plain_reg; dfflibmap {libs}; stat"
-    proc = kit.run_tool([kit.tool("yosys"), "-p", script], cwd=run_dir, stdout=subprocess.PIPE,
+    proc = tools.run_tool([kit.tool("yosys"), "-p", script], cwd=run_dir, stdout=subprocess.PIPE,
                         stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
     (run_dir / "yosys.log").write_text(proc.stdout)
     if proc.returncode != 0:

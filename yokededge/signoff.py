@@ -11,7 +11,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit
+from . import kit, tools
 
 
 class SignoffError(RuntimeError):
@@ -92,7 +92,7 @@ def drc_run(gds, top: str, run_dir) -> int:
     if not gds.is_file():
         raise SignoffError(f"no layout: {gds}")
     _clear(run_dir, ["*.lyrdb", "*.log", "drc_stdout.txt"])
-    proc = kit.run_tool(drc_command(gds, top, run_dir), cwd=run_dir,
+    proc = tools.run_tool(drc_command(gds, top, run_dir), cwd=run_dir,
                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (run_dir / "drc_stdout.txt").write_text(proc.stdout)
     return proc.returncode
@@ -239,7 +239,7 @@ def lvs(gds, cdl, top: str, run_dir) -> LvsResult:
     if top not in _subckt_names(cdl):
         raise SignoffError(f"{cdl} has no .SUBCKT {top} (it must equal the layout top cell)")
     _clear(run_dir, ["*.lvsdb", "*.log", "*_extracted.cir", "lvs_stdout.txt"])
-    proc = kit.run_tool(lvs_command(gds, cdl, top, run_dir), cwd=run_dir,
+    proc = tools.run_tool(lvs_command(gds, cdl, top, run_dir), cwd=run_dir,
                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (run_dir / "lvs_stdout.txt").write_text(proc.stdout)
     stem = gds.name.split(".")[0]   # as the kit's run_lvs.py names its outputs

@@ -35,7 +35,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import extract as ex
-from . import kit, spice
+from . import kit, spice, tools
 from .stimulus import Stimulus, load as load_stimulus
 
 CELL_PORTS = ("CLK", "D", "Q", "VDD", "VSS")
@@ -127,12 +127,12 @@ def verilog_expected(model: Path, cell: str, stim: Stimulus, run_dir: Path) -> s
     tb = run_dir / "tb.v"
     tb.write_text("\n".join(lines))
     sim = run_dir / "tb.vvp"
-    proc = kit.run_tool([kit.tool("iverilog"), "-o", str(sim), str(tb), str(model.resolve())],
+    proc = tools.run_tool([kit.tool("iverilog"), "-o", str(sim), str(tb), str(model.resolve())],
                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (run_dir / "iverilog.log").write_text(proc.stdout)
     if proc.returncode != 0:
         raise GateError(f"iverilog failed: {proc.stdout.strip()[:400]}")
-    proc = kit.run_tool([kit.tool("vvp"), "-n", str(sim)], cwd=run_dir,
+    proc = tools.run_tool([kit.tool("vvp"), "-n", str(sim)], cwd=run_dir,
                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (run_dir / "vvp.log").write_text(proc.stdout)
     if proc.returncode != 0:

@@ -11,25 +11,25 @@ run changes only the sources (`alter`). Every finished ngspice process adds
 its CPU time (user + system, from the operating system) to `cpu_seconds()`,
 which the characterisation benchmark reads (reports/ci_cost.md).
 
-Every ngspice process runs under the watchdog of kit.run_tool: a batch run
+Every ngspice process runs under the watchdog of tools.run_tool: a batch run
 that does not return, or a session command whose marker line does not come
-back, within kit.watchdog_seconds() kills ngspice's process group, counts its
-CPU all the same, and raises SpiceHang (a SpiceError and a kit.ToolHang)
+back, within tools.watchdog_seconds() kills ngspice's process group, counts its
+CPU all the same, and raises SpiceHang (a SpiceError and a tools.ToolHang)
 naming ngspice."""
 import re
 import subprocess
 import threading
 from pathlib import Path
 
-from . import kit
+from . import kit, tools
 
 
 class SpiceError(RuntimeError):
     """ngspice did not give a figure that can be trusted."""
 
 
-class SpiceHang(SpiceError, kit.ToolHang):
-    """ngspice did not return within its watchdog and was killed (kit.ToolHang)."""
+class SpiceHang(SpiceError, tools.ToolHang):
+    """ngspice did not return within its watchdog and was killed (tools.ToolHang)."""
 
 
 def header(corner: str, title: str = "yokededge bench") -> str:
@@ -90,10 +90,10 @@ def _count(usage) -> None:
         _CPU[0] += usage.ru_utime + usage.ru_stime
 
 
-def _reap(proc: subprocess.Popen, dog: kit.Watchdog | None = None) -> int:
-    """Wait for proc (kit.reap_tool: os.wait4), add its CPU time to
+def _reap(proc: subprocess.Popen, dog: tools.Watchdog | None = None) -> int:
+    """Wait for proc (tools.reap_tool: os.wait4), add its CPU time to
     cpu_seconds(), return its exit code."""
-    _count(kit.reap_tool(proc, dog))
+    _count(tools.reap_tool(proc, dog))
     return proc.returncode
 
 
@@ -112,7 +112,7 @@ def run(deck: str, run_dir: Path, name: str = "deck", max_lines: int | None = No
     path = run_dir / f"{name}.sp"
     path.write_text(deck)
     log = run_dir / f"{name}.log"
-    proc = kit.run_tool([kit.tool("ngspice"), "-b", path.name], cwd=run_dir,
+    proc = tools.run_tool([kit.tool("ngspice"), "-b", path.name], cwd=run_dir,
                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                         on_exit=_count, hang=SpiceHang)
     text, rc = proc.stdout, proc.returncode
@@ -132,7 +132,7 @@ class Session:
     exits, and on output it cannot place. The deck must set num_threads=1 and
     minbreak like every other deck. A session is used by one thread at a
     time. `close()` ends it and counts its CPU time. Each command, and the
-    close, runs under the watchdog (kit.Watchdog): no marker line within it
+    close, runs under the watchdog (tools.Watchdog): no marker line within it
     kills the session's process group and raises SpiceHang naming ngspice."""
 
     MARK = "@@yokededge-done@@"
@@ -145,11 +145,11 @@ class Session:
         self.log = self.dir / f"{name}.log"
         self._log = self.log.open("w")
         cmd = [kit.tool("ngspice"), "-p", f"{name}.sp"]
-        seconds = kit.watchdog_seconds()     # a bad YO_WATCHDOG_S fails before ngspice starts
-        self.proc = kit.start_tool(cmd, cwd=self.dir,
+        seconds = tools.watchdog_seconds()     # a bad YO_WATCHDOG_S fails before ngspice starts
+        self.proc = tools.start_tool(cmd, cwd=self.dir,
                                    stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self._dog = kit.Watchdog(self.proc, cmd, seconds, hang=SpiceHang)
+        self._dog = tools.Watchdog(self.proc, cmd, seconds, hang=SpiceHang)
         try:
             self.command([])          # the deck is read and parsed
         except SpiceError:
@@ -171,7 +171,7 @@ class Session:
         return err
 
     def command(self, lines: list[str]) -> str:
-        if kit.tool_ended(self.proc):
+        if tools.tool_ended(self.proc):
             _reap(self.proc, self._dog)
             raise SpiceError(f"ngspice session ended (exit {self.proc.returncode}); see {self.log}")
         out = []
@@ -222,7 +222,7 @@ class Session:
                 self.proc.stdout.close()
                 _reap(self.proc, self._dog)
             except BaseException:            # ^C or a failed read: ngspice goes too
-                _count(kit.stop_tool(self.proc, self._dog))
+                _count(tools.stop_tool(self.proc, self._dog))
                 self._log.close()
                 raise
             if self._dog.disarm():

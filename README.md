@@ -144,12 +144,12 @@ after the views. The flow's own make is called without those options.
 
 Every external program (the kit's run_drc.py and run_lvs.py, magic, ngspice,
 openroad, sta, yosys, iverilog, vvp, the flow's make, git) runs through
-`kit.run_tool`, or `kit.start_tool` with a `kit.Watchdog` (the ngspice runs
+`tools.run_tool`, or `tools.start_tool` with a `tools.Watchdog` (the ngspice runs
 and sessions, the CI cost recorder): in a process group of its own, under a
-watchdog of `kit.WATCHDOG_S` (one hour) per call, per command of an ngspice
+watchdog of `tools.WATCHDOG_S` (one hour) per call, per command of an ngspice
 session, and four times that per recorded make step. A program that has not
 returned by then is killed with its whole group and the run fails with an
-error naming it (`kit.ToolHang`; for ngspice `spice.SpiceHang`, a
+error naming it (`tools.ToolHang`; for ngspice `spice.SpiceHang`, a
 `SpiceError`); a hang is never a pass or a skip. The watchdog guards against
 a hang only; the work itself is limited by counts (steps, runs).
 `YO_WATCHDOG_S` can only lower it; it is there for `tests/test_watchdog.py`,
