@@ -115,3 +115,56 @@ def test_near_search_is_limited_by_count():
     assert len(runs) == 4          # the guess and three steps
     with pytest.raises(charlib.CharError, match="no bracket within"):
         charlib.near_search(probe_at(0.12)[0], -1.5, 2.0, 1.9)      # 56 steps of 32 ps away
+
+
+# ---------------------------------------------------------------- the driver of the setup/hold benches
+
+def test_driver_resistance_read_from_its_log():
+    """yokededge/driver.py: the fall (NMOS) and rise (PMOS) figures come from
+    their own currents, not swapped: 0.12 V / 100 uA = 1.2 kohm, 0.12 V / 50 uA."""
+    from yokededge import driver
+    log = "i(vpl) = 1.000000e-04\ni(vph) = -5.00000e-05\n"
+    r = driver.parse(log, 1.2)
+    assert r["fall"] == pytest.approx(1200.0) and r["rise"] == pytest.approx(2400.0)
+    r2 = driver.parse("i(vpl) = 5.0e-05\ni(vph) = -1.0e-04\n", 1.2)
+    assert r2["fall"] == pytest.approx(2400.0) and r2["rise"] == pytest.approx(1200.0)
+
+
+@pytest.mark.parametrize("log,match", [
+    ("i(vph) = -5.0e-05\n", r"no current i\(vpl\)"),                # a line missing
+    ("i(vpl) = 1.0e-04\n", r"no current i\(vph\)"),
+    ("i(vpl) = 0.000000e+00\ni(vph) = -5.0e-05\n", "no current"),   # no current: no resistance
+    ("i(vpl) = garbled\ni(vph) = -5.0e-05\n", r"no current i\(vpl\)"),
+    ("", r"no current i\(vpl\)"),
+])
+def test_driver_log_missing_or_garbled_is_an_error(log, match):
+    from yokededge import driver
+    with pytest.raises(driver.DriverError, match=match):
+        driver.parse(log, 1.2)
+
+
+def test_constraint_runs_take_the_resistance_of_the_move():
+    """A falling D move takes the NMOS figure, a rising one the PMOS figure;
+    CLK likewise by its capturing edge."""
+    from yokededge import driver
+    saved = dict(driver._CACHE)
+    try:
+        driver._CACHE["typ"] = {"fall": 1000.0, "rise": 2000.0}
+        assert charlib.driver_res("typ", True, False) == (1000.0, 2000.0)
+        assert charlib.driver_res("typ", False, True) == (2000.0, 1000.0)
+    finally:
+        driver._CACHE.clear()
+        driver._CACHE.update(saved)
+
+
+def test_cell_area_without_prboundary_names_the_layout(tmp_path, monkeypatch):
+    """A layout with no prBoundary layer is charlib's own error, naming the file."""
+    import klayout.db as db
+    ly = db.Layout()
+    top = ly.create_cell("nocell")
+    top.shapes(ly.layer(8, 0)).insert(db.Box(0, 0, 480, 7560))
+    gds = tmp_path / "nocell.gds"
+    ly.write(str(gds))
+    monkeypatch.setattr(charlib, "gds_path", lambda cell: gds)
+    with pytest.raises(charlib.CharError, match=r"nocell\.gds has no prBoundary layer 189/4"):
+        charlib.cell_area("nocell")

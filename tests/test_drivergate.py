@@ -3,11 +3,19 @@ yokededge/drivergate.py drives D and CLK of the extracted cell through the
 kit's sg13g2_buf_1 and compares setup and hold at the pins with the committed
 Liberty at the pin slews: no more than 5% or 5 ps above it.
 
-The Liberty does not meet this yet (UNMET.md, "setup and hold with the kit's
-sg13g2_buf_1 driving D and CLK"): the bench runs on every CI run, and the
-test that holds its verdict fails CI when the verdict and that row disagree
-(a figure over the limit without the row, or the row while every figure is
-within). The comparison itself has cases just past its limit on each side."""
+The Liberty does not meet this yet for every arc (UNMET.md, "setup and hold
+with the kit's sg13g2_buf_1 driving D and CLK"): the bench runs on every CI
+run, and the test that holds its verdict fails CI when the verdict and that
+row disagree, arc by arc: the row begins "arcs over the limit: " and names
+each arc over it as "<corner> <setup|hold> CLK <rise|fall> D <rise|fall>",
+separated by "; " (an arc over the limit that the row does not name, a named
+arc within it, or the row while every arc is within, each fails). The
+comparison itself has cases just past its limit on each side.
+
+This file names yo_detff_yu12_1, the only cell built; it does not yet take
+its cells from the cell folders (UNMET.md, "every gate on every built cell")."""
+import re
+
 import pytest
 
 from yokededge import charlib, drivergate, kit, layout
@@ -44,18 +52,70 @@ def test_every_arc_has_a_figure_at_pin_slews_inside_the_table(figures, corner):
         drivergate.liberty_value(lib, CELL, f)          # inside the table's range, or an error
 
 
-def test_verdict_agrees_with_the_list_of_what_is_unmet(figures):
-    bad = []
+def arc_name(corner: str, f: dict) -> str:
+    return (f"{corner} {f['kind']} CLK {'rise' if f['clk_rise'] else 'fall'} "
+            f"D {'rise' if f['d_rise'] else 'fall'}")
+
+
+def listed_arcs(row: list[str]) -> set[str]:
+    """The arcs the row names at its head ("arcs over the limit: a; b; c.")."""
+    m = re.match(r"arcs over the limit: ([^.]*)\.", row[3])
+    if not m:
+        raise AssertionError(f"the row does not begin 'arcs over the limit: ...': {row[3][:80]}")
+    names = [x.strip() for x in m.group(1).split(";")]
+    for n in names:
+        if not re.fullmatch(r"(typ|slow|fast|sf|fs|slowcold) (setup|hold) CLK (rise|fall) D (rise|fall)", n):
+            raise AssertionError(f"not an arc name: {n!r}")
+    return set(names)
+
+
+def over_the_limit(figures: dict, libs: dict) -> dict[str, str]:
+    """{arc name: the verdict's line} of every arc over the limit."""
+    out = {}
     for corner, figs in figures.items():
-        lib = kit.committed_text(f"cells/{CELL}/{CELL}_{corner}.lib")
-        bad += [f"{corner}: {b}" for b in drivergate.verdict(figs, lib, CELL)]
-    print("\n".join(bad) or "every figure within 5% or 5 ps of the Liberty")
-    row = unmet_row()
-    if bad:
-        assert row is not None and row[2] == "not met", \
-            "figures over the section 6.1 limit but no 'not met' row on UNMET.md:\n" + "\n".join(bad)
-    else:
-        assert row is None, "every figure is within the limit: remove the row from UNMET.md"
+        for f in figs:
+            bad = drivergate.verdict([f], libs[corner], CELL)
+            if bad:
+                out[arc_name(corner, f)] = bad[0]
+    return out
+
+
+def agree(over: dict, row: list[str] | None) -> list[str]:
+    """What disagrees between the arcs over the limit and the row ([] when they agree)."""
+    if not over:
+        return [] if row is None else ["every arc is within the limit: remove the row from UNMET.md"]
+    if row is None or row[2] != "not met":
+        return ["arcs over the section 6.1 limit but no 'not met' row on UNMET.md: " + ", ".join(over)]
+    named = listed_arcs(row)
+    return ([f"over the limit but not named on the row: {a} ({over[a]})" for a in sorted(set(over) - named)]
+            + [f"named on the row but within the limit: {a}" for a in sorted(named - set(over))])
+
+
+def test_verdict_agrees_with_the_list_of_what_is_unmet(figures):
+    libs = {c: kit.committed_text(f"cells/{CELL}/{CELL}_{c}.lib") for c in figures}
+    over = over_the_limit(figures, libs)
+    print("\n".join(f"{a}: {v}" for a, v in over.items()) or "every figure within 5% or 5 ps of the Liberty")
+    problems = agree(over, unmet_row())
+    assert problems == [], "\n".join(problems)
+
+
+def test_row_and_verdict_disagreeing_one_arc_at_a_time_fails():
+    """agree() on made-up verdicts: one arc over the limit missing from the row,
+    one named arc within it, no row, a row with nothing over: each is reported."""
+    row = ["x", "6.1", "not met", "arcs over the limit: typ hold CLK fall D rise; slow setup CLK rise D fall. rest"]
+    both = {"typ hold CLK fall D rise": "v", "slow setup CLK rise D fall": "v"}
+    assert agree(both, row) == []
+    assert agree({"typ hold CLK fall D rise": "v"}, row) == \
+        ["named on the row but within the limit: slow setup CLK rise D fall"]
+    extra = dict(both, **{"slow hold CLK rise D fall": "v"})
+    assert agree(extra, row) == ["over the limit but not named on the row: slow hold CLK rise D fall (v)"]
+    assert agree(both, None)[0].startswith("arcs over the section 6.1 limit")
+    assert agree({}, row)[0].startswith("every arc is within the limit")
+    assert agree({}, None) == []
+    with pytest.raises(AssertionError, match="does not begin"):
+        agree(both, ["x", "6.1", "not met", "setup is over the limit"])
+    with pytest.raises(AssertionError, match="not an arc name"):
+        agree(both, ["x", "6.1", "not met", "arcs over the limit: typ hold CLK down D rise."])
 
 
 @pytest.mark.parametrize("measured,table,ok", [
@@ -91,5 +151,5 @@ def test_slew_outside_the_table_is_an_error():
 
 def test_garbled_liberty_is_an_error():
     lib = kit.committed_text(f"cells/{CELL}/{CELL}_typ.lib")
-    with pytest.raises(Exception):
+    with pytest.raises(Exception, match="ends inside a group"):
         drivergate.liberty_value(lib[: len(lib) // 2], CELL, _fig("setup", True, True, 0.1))

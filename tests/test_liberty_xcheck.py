@@ -22,7 +22,9 @@ simulation figure, and is not compared here):
   D-to-CLK offset at which the CLK-Q delay grows 10% above its value at the
   longest offset of the sweep (setup 2.0 ns, hold 1.5 ns), or capture fails;
   the figure is the smallest grid offset from which every larger grid offset
-  passes, to 5 ps;
+  passes, to 5 ps, taken at the pins, each source driving its pin through the
+  output resistance of sg13g2_buf_1 (tests/cases/xcheck/driver.sp measures it
+  apart from yokededge/driver.py; test_driver_resistance compares the two);
 - min_pulse_width high (rise_constraint) and low (fall_constraint) at CLK slew
   0.02 ns: the larger over D=0 and D=1 of the narrowest passing pulse, to 5 ps;
 - rise_capacitance, fall_capacitance and capacitance of CLK and D: charge
@@ -580,3 +582,16 @@ def test_bench_without_netlist_fails():
     with pytest.raises(spice.SpiceError):
         xcheck.delay_bench("typ", ("* no netlist\n", ["VSS", "VDD", "D", "Q", "CLK"]))
 
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_driver_resistance(corner):
+    """The setup/hold benches' driver (yokededge/driver.py) against this file's
+    own measure of sg13g2_buf_1's output resistance (tests/cases/xcheck/driver.sp),
+    each direction within 1%: a swapped NMOS/PMOS figure is about 1.6 times off."""
+    from yokededge import driver
+    mine, other = driver.resistance(corner), xcheck.driver_res(corner)
+    print(corner, mine, other)
+    for key in ("fall", "rise"):
+        assert abs(mine[key] - other[key]) <= 0.01 * other[key], (key, mine, other)
+    assert other["rise"] > 1.3 * other["fall"]      # the swap would be caught

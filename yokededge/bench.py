@@ -152,15 +152,6 @@ def dut_text(netlist: Path, cell: str) -> tuple[str, list[str]]:
     return text, ports
 
 
-def kit_subckt(name: str) -> str:
-    """One subcircuit of the kit's cell netlist, read at run time."""
-    text = kit.kit_file(kit.STD_SPICE).read_text()
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b.*?$", text, re.I | re.M | re.S)
-    if not m:
-        raise BenchError(f"{name} not in the kit's netlist")
-    return m.group(0)
-
-
 # ---------------------------------------------------------------- deck
 
 def _ps(x: float) -> str:
@@ -210,7 +201,7 @@ def circuit(cell: str, corner: str, netlist: Path) -> str:
     mux = " + ".join(f"(abs(sel-{k})<0.5)*v(w{k})" for k in range(len(wv)))
     lines = [
         spice.header(corner, f"bench of section 5, {cell}"),
-        kit_subckt("sg13g2_buf_1"),
+        kit.kit_subckt("sg13g2_buf_1"),
         dut,
         f".param bit={_ps(BASE_BIT_PS)} edge={_ps(EDGE_PS)} lead={_ps(LEAD_PS)}",
         ".param cpol=0 sel=0 dqa=0 dqt=3n",

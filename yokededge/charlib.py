@@ -5,8 +5,11 @@ Each figure comes from ngspice runs of the cell's extracted netlist (the
 hand-written CDL only with `--netlist cdl`, for development) with CLK and D
 driven by ideal linear ramps whose 20-80% time is the table slew (the kit's
 Liberty files use 20/80% slew thresholds with slew_derate_from_library 1) and Q
-loaded by a capacitor. Delays run from the 50% point of CLK to the 50% point
-of Q; transitions are Q's 20-80% times. Times are in ns, capacitances in pF
+loaded by a capacitor. In the setup and hold benches each ramp drives its pin
+through the output resistance of the kit's sg13g2_buf_1 (yokededge/driver.py
+says why: D is a pass-device input), and the offsets are taken at the pins.
+Delays run from the 50% point of CLK to the 50% point of Q; transitions are
+Q's 20-80% times. Times are in ns, capacitances in pF
 and leakage in pW, as in the kit's Liberty files.
 
 Usage: python -m yokededge.charlib CELL [--corner C]... [--netlist extracted|cdl]
@@ -58,7 +61,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import kit, spice
+from . import driver, kit, spice
 
 # Table points: the sizes and indices of the specification, section 6.1.
 SLEWS = (0.02, 0.06, 0.15, 0.4, 1.0)   # CLK slew for delay tables, ns (20-80%)
@@ -176,7 +179,8 @@ def netlist(cell: str, source: str) -> tuple[str, list[str]]:
 def cell_area(cell: str) -> float:
     """Width of the cell's prBoundary (189/4) in the GDS x 7.56 um (section 2.1)."""
     from .layout import read_cell
-    ly, top = read_cell(gds_path(cell), cell, CharError)
+    gds = gds_path(cell)
+    ly, top = read_cell(gds, cell, CharError)
     li = ly.find_layer(189, 4)
     if li is None:
         raise CharError(f"{gds} has no prBoundary layer 189/4")
@@ -222,19 +226,25 @@ def pwl_text(pts) -> str:
 
 def deck(corner: str, net: str, ports: list[str], cell: str, clk: str, d: str,
          load: float, tstop: float | None, data: str, maxstep: str = MAXSTEP,
-         options: str = "") -> str:
+         options: str = "", res: tuple[float, float] | None = None) -> str:
     """One bench deck; with tstop None, a session deck (no analysis: the
-    session's runs set the sources and run the transients)."""
+    session's runs set the sources and run the transients). With `res`
+    (ohm of D's and CLK's driver, yokededge/driver.py) each source drives its
+    pin through that resistor (RD, RCLK); without, the pin itself."""
     bind = {"CLK": "clk", "D": "d", "Q": "q", "VDD": "vdd", "VSS": "0"}
     dut = "XDUT " + " ".join(bind[p.upper()] for p in ports) + f" {cell}"
+    if res is None:
+        sources = [f"VCLK clk 0 {clk}", f"VD d 0 {d}"]
+    else:
+        sources = [f"VCLK clks 0 {clk}", f"RCLK clks clk {res[1]:.6g}",
+                   f"VD ds 0 {d}", f"RD ds d {res[0]:.6g}"]
     lines = [
         spice.header(corner, f"charlib {cell}"),
         options,
         net,
         dut,
         "VDD vdd 0 {vdd}",
-        f"VCLK clk 0 {clk}",
-        f"VD d 0 {d}",
+        *sources,
         f"CLOAD q 0 {load:.6g}p",
     ]
     if tstop is None:
@@ -324,17 +334,18 @@ _SESSIONS_LOCK = threading.Lock()
 _SESSION_NO = itertools.count()   # each session its own folder
 
 
-def _session(corner: str, cell: str, net, method: Method) -> "spice.Session":
-    """This worker thread's session of the circuit `net` at `corner`."""
+def _session(corner: str, cell: str, net, method: Method, driven: bool = False) -> "spice.Session":
+    """This worker thread's session of the circuit `net` at `corner` (with
+    `driven`, the deck whose sources drive the pins through resistors)."""
     text, ports, root = net
-    key = (threading.get_ident(), corner, str(root), method.name)
+    key = (threading.get_ident(), corner, str(root), method.name, driven)
     with _SESSIONS_LOCK:
         sess = _SESSIONS.get(key)
         n = next(_SESSION_NO)
     if sess is None:
         flat = pwl_text([(0.0, 0.0), (1.0, 0.0)])
         sess = spice.Session(deck(corner, text, ports, cell, flat, flat, CON_LOAD, None, "",
-                                  options=method.options),
+                                  options=method.options, res=(1e3, 1e3) if driven else None),
                              Path(root) / f"session{n}")
         with _SESSIONS_LOCK:
             _SESSIONS[key] = sess
@@ -357,19 +368,23 @@ def pwl_vector(pts) -> str:
 
 
 def simulate(corner: str, cell: str, net, job: str, clk, d, load: float, tstop: float,
-             method: Method = FINE, maxstep: str | None = None, options: str = "") -> Wave:
+             method: Method = FINE, maxstep: str | None = None, options: str = "",
+             res: tuple[float, float] | None = None) -> Wave:
     """One transient of the bench: CLK and D the PWL corners `clk` and `d`
-    ((ns, V) lists), Q loaded by `load` pF, `tstop` ns. In a session (method.
-    session, and no deck options of the run's own) only the sources, the load
-    and the analysis change; otherwise a deck of its own in a fresh ngspice."""
+    ((ns, V) lists), Q loaded by `load` pF, `tstop` ns; with `res` (ohm) the
+    sources drive D and CLK through those resistors (deck). In a session (method.
+    session, and no deck options of the run's own) only the sources, the
+    resistors, the load and the analysis change; otherwise a deck of its own
+    in a fresh ngspice."""
     text, ports, root = net
     step = maxstep or method.maxstep
     if method.session and not options:
-        sess = _session(corner, cell, net, method)
+        sess = _session(corner, cell, net, method, res is not None)
         sess.command([
             f"* run {job}",
             f"alter @vclk[pwl] = {pwl_vector(clk)}",
             f"alter @vd[pwl] = {pwl_vector(d)}",
+            *([f"alter rd {res[0]:.6g}", f"alter rclk {res[1]:.6g}"] if res else []),
             f"alter cload {load:.6g}p",
             f"tran 1p {tstop:.6g}n 0 {step}",
             "wrdata wave.txt v(clk) v(d) v(q) i(vdd) i(vclk) i(vd)",
@@ -380,7 +395,8 @@ def simulate(corner: str, cell: str, net, job: str, clk, d, load: float, tstop: 
         run_dir = Path(root) / job
         run_dir.mkdir(parents=True, exist_ok=True)
         spice.run(deck(corner, text, ports, cell, pwl_text(clk), pwl_text(d), load, tstop,
-                       "wave.txt", step, "\n".join(x for x in (method.options, options) if x)),
+                       "wave.txt", step, "\n".join(x for x in (method.options, options) if x),
+                       res),
                   run_dir)
         path = run_dir / "wave.txt"
     with _RUNS_LOCK:
@@ -471,21 +487,48 @@ def constraint_stimulus(kind, clk_rise, d_rise, dslew, cslew, offset, vdd) -> Co
                               new, t_pre, t_cap, t_pre + 1.5, t_cap + HALF - 1.5)
 
 
+def driver_res(corner: str, clk_rise: bool, d_rise: bool) -> tuple[float, float]:
+    """(D's, CLK's) driver resistance (ohm) of a setup or hold run: sg13g2_buf_1's
+    output resistance for the direction of the constrained D move and of the
+    capturing CLK edge (yokededge/driver.py)."""
+    r = driver.resistance(corner)
+    return r["rise" if d_rise else "fall"], r["rise" if clk_rise else "fall"]
+
+
+def pin_cross(w: Wave, v, t0: float, t1: float, rising: bool, what: str) -> float:
+    """The first 50% crossing of a pin's wave in [t0, t1] (ns); none is an error."""
+    mid = w.crossings(v, 0.5 * w.vdd, t0, t1, rising)
+    if not mid:
+        raise CharError(f"{what}: no {'rising' if rising else 'falling'} 50% crossing in [{t0}, {t1}] ns")
+    return mid[0]
+
+
 def constraint_run(corner, cell, net, kind, clk_rise, d_rise, dslew, cslew, offset, method=FAST):
-    """CLK-Q delay (ns) for one D-to-CLK offset (constraint_stimulus), or None
-    if capture fails."""
+    """One setup or hold run with the sources `offset` ns apart
+    (constraint_stimulus), the pins driven through driver_res: (CLK-Q delay
+    from CLK's 50% point at the pin, or None if capture fails; the offset at
+    the pins, D's 50% point to CLK's, or None when D's move lies past the run)."""
     vdd = kit.CORNERS[corner]["vdd"]
     st = constraint_stimulus(kind, clk_rise, d_rise, dslew, cslew, offset, vdd)
     new, t_cap, t_chk, tstop = st.new, st.t_cap, st.t_chk, st.tstop
     job = f"{kind}_{'r' if clk_rise else 'f'}{'r' if d_rise else 'f'}_d{dslew}_c{cslew}"
-    w = simulate(corner, cell, net, job, st.clk, st.d, CON_LOAD, tstop, method)
+    w = simulate(corner, cell, net, job, st.clk, st.d, CON_LOAD, tstop, method,
+                 res=driver_res(corner, clk_rise, d_rise))
     # the pre-edge must have left Q at the old value
     if not settled(w, t_chk, new == 0):
         raise CharError(f"{job}: the pre-edge did not set Q")
+    t_clk = pin_cross(w, w.clk, t_cap - 1.0, t_cap + 1.0, clk_rise, f"{job} CLK")
     # Q must reach the new value and still hold it at the end (a hold
     # violation shows as Q turning back once D has left)
-    r = q_edge(w, t_cap, max(t_cap - 1.0, t_chk), tstop, new == 1)
-    return None if r is None else r[0]
+    r = q_edge(w, t_clk, max(t_cap - 1.0, t_chk), tstop, new == 1)
+    # the constrained D move at the pin: setup, D's move to the new value;
+    # hold, D leaving it (the direction of d_rise either way)
+    t_move = t_cap - offset if kind == "setup" else t_cap + offset
+    pin = None
+    if t_move + 0.5 < tstop:          # the long hold's D leaves after the run's end
+        t_d = pin_cross(w, w.d, t_move - 1.0, min(t_move + 1.5, tstop), d_rise, f"{job} D")
+        pin = t_clk - t_d if kind == "setup" else t_d - t_clk
+    return (None if r is None else r[0]), pin
 
 
 def bisect(passes, lo: float, hi: float, steps: int) -> float:
@@ -559,26 +602,33 @@ def bisect_bracket(passes, lo: float, hi: float, steps: int) -> float:
 
 def constraint(corner, cell, net, kind, clk_rise, d_rise, dslew, cslew, method=FAST,
                guess: float | None = None) -> float:
-    """Setup or hold time (ns): the offset at which CLK-Q grows 10% above its
-    long-offset value or capture fails (the specification, section 6.1),
-    searched between BISECT_LO (must fail) and BISECT_HI (must pass): by
-    method.bisect_steps bisection steps over that bracket ("bisect"), or
-    ("near") by near_search from `guess`, a neighbouring table point's figure,
-    and by COLD_STEPS steps over the whole bracket when there is none."""
+    """Setup or hold time (ns) at the pins: the offset at which CLK-Q grows 10%
+    above its long-offset value or capture fails (the specification, section
+    6.1). The search runs over the offset of the sources, between BISECT_LO
+    (must fail) and BISECT_HI (must pass): by method.bisect_steps bisection
+    steps over that bracket ("bisect"), or ("near") by near_search from
+    `guess`, a neighbouring table point's figure, and by COLD_STEPS steps over
+    the whole bracket when there is none. The figure is the pin offset of the
+    run at the passing end."""
     args = (corner, cell, net, kind, clk_rise, d_rise, dslew, cslew)
-    ref = constraint_run(*args, LONG_OFFSET, method)
+    ref, _ = constraint_run(*args, LONG_OFFSET, method)
     if ref is None:
         raise CharError(f"{kind} {args[4:]}: no capture at the long offset")
+    pins = {}
 
     def passes(offset):
-        dly = constraint_run(*args, offset, method)
+        dly, pins[offset] = constraint_run(*args, offset, method)
         return dly is not None and dly <= DELAY_GROWTH * ref
 
     if method.search == "bisect":
-        return bisect(passes, BISECT_LO, BISECT_HI, method.bisect_steps)
-    if guess is None:
-        return bisect(passes, BISECT_LO, BISECT_HI, COLD_STEPS)
-    return near_search(passes, BISECT_LO, BISECT_HI, guess)
+        x = bisect(passes, BISECT_LO, BISECT_HI, method.bisect_steps)
+    elif guess is None:
+        x = bisect(passes, BISECT_LO, BISECT_HI, COLD_STEPS)
+    else:
+        x = near_search(passes, BISECT_LO, BISECT_HI, guess)
+    if pins.get(x) is None:
+        raise CharError(f"{kind} {args[4:]}: D's move at the passing offset {x} ns is not in its run")
+    return pins[x]
 
 
 def constraint_table(corner, cell, net, kind, clk_rise, d_rise, method=FAST) -> dict:

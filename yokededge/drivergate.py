@@ -26,7 +26,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, charlib, kit, liberty, spice
+from . import charlib, kit, liberty, spice
 
 IN_SLEW = 0.1                     # ns, 20-80% of the ramps at the buffers' inputs
 # the bracket, its bisection steps and the long offset are charlib's (BISECT_LO,
@@ -47,7 +47,7 @@ def deck(corner: str, net_text: str, ports: list[str], cell: str) -> str:
     return "\n".join([
         spice.header(corner, f"drivergate {cell}"),
         ".option noopiter",
-        bench.kit_subckt("sg13g2_buf_1"),
+        kit.kit_subckt("sg13g2_buf_1"),
         net_text,
         dut,
         "VDD vdd 0 {vdd}",

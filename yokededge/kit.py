@@ -15,6 +15,7 @@ import contextlib
 import fcntl
 import hashlib
 import os
+import re
 import shutil
 import subprocess
 import threading
@@ -88,6 +89,15 @@ STD_VERILOG = "libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
 MOS_LIB = "libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI = "libs.tech/ngspice/osdi/psp103.osdi"
 MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
+
+
+def kit_subckt(name: str) -> str:
+    """One subcircuit of the kit's cell netlist (its SPICE view), read at run time."""
+    text = kit_file(STD_SPICE).read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b.*?$", text, re.I | re.M | re.S)
+    if not m:
+        raise KitError(f"{name} not in the kit's netlist {STD_SPICE}")
+    return m.group(0)
 
 
 def std_lib(liberty_name: str) -> Path:

@@ -12,7 +12,11 @@ every point as its own instance of the cell. Only the kit paths (spice.header), 
 extractor are shared with the rest of the project.
 
 Sweep figure: the smallest grid value from which every larger grid value
-passes (so a pass that is followed by a fail further up does not count)."""
+passes (so a pass that is followed by a fail further up does not count).
+Setup and hold are driven as the specification, section 6.1, asks of them:
+each source drives its pin through the output resistance of the kit's
+sg13g2_buf_1, measured by this module's own deck (driver.sp), and the figure
+is the offset at the pins of the point the sweep ends on."""
 import re
 from concurrent.futures import ThreadPoolExecutor
 
@@ -250,30 +254,56 @@ HOLD_GRID = grid(-1.5, 1.5, 0.5)        # D leaves this long after the capturing
 DIVISIONS = [5, 4, 5]                    # grid steps 500 ps, then 100, 25 and 5 ps
 
 
+_DRIVER: dict = {}
+
+
+def driver_res(corner) -> dict:
+    """{"fall": ohm, "rise": ohm}: sg13g2_buf_1's output resistance at `corner`
+    (tests/cases/xcheck/driver.sp), the driver of the setup/hold sweeps."""
+    if corner not in _DRIVER:
+        vdd = kit.CORNERS[corner]["vdd"]
+        probe = 0.1
+        m = run(fill((DECKS / "driver.sp").read_text(), corner, dict(
+            HEADER=spice.header(corner, "xcheck driver"), CELLS=spice.include_std_cells(),
+            PROBE=probe, VFL=f"{probe * vdd:g}", VFH=f"{(1 - probe) * vdd:g}")), f"driver_{corner}")
+        if not (abs(m["il"]) > 0 and abs(m["ih"]) > 0):
+            raise XcheckError(f"driver {corner}: no current {m}")
+        _DRIVER[corner] = {"fall": probe * vdd / abs(m["il"]), "rise": probe * vdd / abs(m["ih"])}
+    return _DRIVER[corner]
+
+
 def constraint_sweep(corner, net, kind, clk_rise, d_rise, dslew, cslew, offsets, tag,
                      ref_delay=None):
-    """(reference delay, [(CLK-Q delay ns, passed) per offset]). Without
-    ref_delay, the largest offset (the top of the coarse grid: setup 2.0 ns,
-    hold 1.5 ns) is the long-offset reference whose CLK-Q the 10% applies to."""
+    """(reference delay, [(CLK-Q delay ns, passed, pin offset ns) per offset]).
+    Offsets are those of the sources; each source drives its pin through the
+    driver resistance of its move (driver_res), and the pin offset is D's 50%
+    point to CLK's at the pins. Without ref_delay, the largest offset (the top
+    of the coarse grid: setup 2.0 ns, hold 1.5 ns) is the long-offset
+    reference whose CLK-Q the 10% applies to."""
     text, ports = net
     vdd = kit.CORNERS[corner]["vdd"]
+    res = driver_res(corner)
     cr, dr = cslew * RAMP, dslew * RAMP
     c_cap = vdd if clk_rise else 0.0
     clk = wave(c_cap, [(T_PRE, vdd - c_cap, cr), (T_CAP, c_cap, cr), (T_NEXT, vdd - c_cap, cr)])
     if kind == "setup":                  # D moves old -> new at T_CAP - offset and stays
         new = vdd if d_rise else 0.0
         dwave = lambda off: wave(vdd - new, [(T_CAP - off, new, dr)])
+        move = lambda off: T_CAP - off
     else:                                 # D = new from T_PRE + 0.8, leaves at T_CAP + offset,
         new = 0.0 if d_rise else vdd      # comes back at T_NEXT - 1.2
         dwave = lambda off: wave(vdd - new, [(T_PRE + 0.8, new, dr), (T_CAP + off, vdd - new, dr),
                                              (T_NEXT - 1.2, new, dr)])
+        move = lambda off: T_CAP + off
     point = (DECKS / "constraint_point.sp").read_text()
     pts = []
     for k, off in enumerate(offsets):
         pts.append(fill(point, corner, dict(
             k=k, OFFSET=f"{off:g}", DWAVE=dwave(off), LOAD=f"{LOAD:g}",
-            DUT=dut(str(k), dict(CLK="ck", D=f"d{k}", Q=f"q{k}", VDD="vdd"), ports),
+            RD=f"{res['rise' if d_rise else 'fall']:.6g}", RC=f"{res['rise' if clk_rise else 'fall']:.6g}",
+            DUT=dut(str(k), dict(CLK=f"ck{k}", D=f"d{k}", Q=f"q{k}", VDD="vdd"), ports),
             CDIR="rise" if clk_rise else "fall", QDIR="rise" if new else "fall",
+            DDIR="rise" if d_rise else "fall", TDMOVE=f"{move(off) - dr / 2 - 0.05:g}",
             TTRIG=f"{T_CAP - cr / 2 - 0.1:g}", TBEFORE=f"{T_CAP - cr / 2 - 0.05:g}",
             TAFTER=f"{T_NEXT - cr / 2 - 0.05:g}")))
     deck = fill((DECKS / "constraint.sp").read_text(), corner, dict(
@@ -285,30 +315,34 @@ def constraint_sweep(corner, net, kind, clk_rise, d_rise, dslew, cslew, offsets,
     for k in range(len(offsets)):
         if abs(m[f"qb{k}"] - (vdd - new)) > 0.1 * vdd:
             raise XcheckError(f"{tag} point {k}: Q was not at the old value before the edge")
-        out.append((m[f"dl{k}"] * 1e9, abs(m[f"qa{k}"] - new) <= 0.1 * vdd))
+        t_clk, t_d = m[f"tc{k}"] * 1e9, m[f"td{k}"] * 1e9
+        pin = t_clk - t_d if kind == "setup" else t_d - t_clk
+        out.append((m[f"dl{k}"] * 1e9, abs(m[f"qa{k}"] - new) <= 0.1 * vdd, pin))
     if ref_delay is None:
-        ref_delay, ref_ok = out[offsets.index(max(offsets))]
+        ref_delay, ref_ok, _ = out[offsets.index(max(offsets))]
         if not ref_ok:
             raise XcheckError(f"{tag}: no capture at the long offset {max(offsets)} ns")
-    return ref_delay, [(d, ok and d <= GROWTH * ref_delay) for d, ok in out]
+    return ref_delay, [(d, ok and d <= GROWTH * ref_delay, pin) for d, ok, pin in out]
 
 
 def constraint(corner, net, kind, clk_rise, d_rise, dslew, cslew) -> dict:
-    """Setup or hold (ns) by fixed-step sweeps in stages (SETUP_GRID or HOLD_GRID,
-    then DIVISIONS); also the reference delay and the coarse grid's verdicts."""
+    """Setup or hold (ns) at the pins by fixed-step sweeps of the sources'
+    offset in stages (SETUP_GRID or HOLD_GRID, then DIVISIONS): the pin offset
+    of the figure's point; also the reference delay and the coarse grid's verdicts."""
     stage = iter(range(100))
     name = f"{kind}_{'r' if clk_rise else 'f'}{'r' if d_rise else 'f'}_{corner}"
-    info = {}
+    info, pins = {}, {}
 
     def sweep(offsets):
         ref, res = constraint_sweep(corner, net, kind, clk_rise, d_rise, dslew, cslew,
                                     offsets, f"{name}_{next(stage)}", info.get("ref_delay"))
         info.setdefault("ref_delay", ref)
-        info.setdefault("coarse", list(zip(offsets, [ok for _, ok in res])))
-        return [ok for _, ok in res]
+        info.setdefault("coarse", list(zip(offsets, [ok for _, ok, _ in res])))
+        pins.update((off, pin) for off, (_, _, pin) in zip(offsets, res))
+        return [ok for _, ok, _ in res]
 
     value = stages(sweep, SETUP_GRID if kind == "setup" else HOLD_GRID, DIVISIONS)
-    return dict(info, value=value)
+    return dict(info, value=pins[value], source_offset=value)
 
 
 # minimum pulse width bench timing (ns)

@@ -28,10 +28,10 @@ module yo_detff_yu12_1 (Q, CLK, D);
 		specparam tCLKQ_rise_f = 0.3051;  // CLK rising edge to Q fall
 		specparam tCLKQ_fall_r = 0.2861;  // CLK falling edge to Q rise
 		specparam tCLKQ_fall_f = 0.3392;  // CLK falling edge to Q fall
-		specparam tSETUP_rise = 0.2437;  // D setup to CLK rising edge
-		specparam tSETUP_fall = 0.2994;  // D setup to CLK falling edge
-		specparam tHOLD_rise = 0.1456;  // D hold after CLK rising edge
-		specparam tHOLD_fall = -0.1879;  // D hold after CLK falling edge
+		specparam tSETUP_rise = 0.2421;  // D setup to CLK rising edge
+		specparam tSETUP_fall = 0.2965;  // D setup to CLK falling edge
+		specparam tHOLD_rise = 0.1376;  // D hold after CLK rising edge
+		specparam tHOLD_fall = -0.1871;  // D hold after CLK falling edge
 		(posedge CLK => (Q : D)) = (tCLKQ_rise_r, tCLKQ_rise_f);
 		(negedge CLK => (Q : D)) = (tCLKQ_fall_r, tCLKQ_fall_f);
 		$setuphold(posedge CLK, D, tSETUP_rise, tHOLD_rise);

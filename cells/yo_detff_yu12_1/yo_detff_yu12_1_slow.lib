@@ -151,18 +151,18 @@ library (yo_detff_yu12_1_slow) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.549713, 0.517713, 0.497213", \
-            "0.525713, 0.493713, 0.471463", \
-            "0.556213, 0.523463, 0.501213" \
+            "0.539074, 0.513849, 0.492305", \
+            "0.517968, 0.493045, 0.471212", \
+            "0.546274, 0.520719, 0.500576" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.119263, 0.0787627, 0.0490127", \
-            "0.192263, 0.147263, 0.104263", \
-            "0.466263, 0.416763, 0.364013" \
+            "0.207518, 0.158601, 0.128808", \
+            "0.277494, 0.228636, 0.185942", \
+            "0.56497, 0.513777, 0.461753" \
           );
         }
       }
@@ -173,18 +173,18 @@ library (yo_detff_yu12_1_slow) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.545868, 0.548368, 0.770118", \
-            "0.527118, 0.529368, 0.751118", \
-            "0.555618, 0.557868, 0.775368" \
+            "0.53242, 0.540698, 0.762656", \
+            "0.516148, 0.524606, 0.746502", \
+            "0.544802, 0.553427, 0.771753" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.0976868, 0.156687, 0.375687", \
-            "0.173687, 0.232687, 0.458687", \
-            "0.447187, 0.505437, 0.757187" \
+            "0.175025, 0.228198, 0.482929", \
+            "0.24586, 0.299063, 0.554287", \
+            "0.533849, 0.587459, 0.846357" \
           );
         }
       }
@@ -195,18 +195,18 @@ library (yo_detff_yu12_1_slow) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.0440674, 0.0958174, 0.165567", \
-            "0.120567, 0.165067, 0.210317", \
-            "0.390317, 0.438817, 0.392817" \
+            "0.0694947, 0.102414, 0.164924", \
+            "0.136914, 0.161771, 0.207092", \
+            "0.417251, 0.415163, 0.374045" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.000915527, 0.0179155, 0.0114155", \
-            "-0.0538345, -0.0440845, -0.0465845", \
-            "-0.203334, -0.238334, -0.281584" \
+            "-0.00279734, -0.0144449, -0.0414554", \
+            "-0.0630853, -0.0569493, -0.0852088", \
+            "-0.25807, -0.283973, -0.325833" \
           );
         }
       }
@@ -217,18 +217,18 @@ library (yo_detff_yu12_1_slow) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.124054, -0.242054, -0.590804", \
-            "-0.108054, -0.224804, -0.572804", \
-            "-0.080054, -0.205054, -0.560304" \
+            "-0.129286, -0.241245, -0.583333", \
+            "-0.116802, -0.227173, -0.56842", \
+            "-0.0974299, -0.215126, -0.560781" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.0680847, -0.148085, -0.373835", \
-            "-0.144335, -0.224335, -0.456835", \
-            "-0.403835, -0.494085, -0.756085" \
+            "-0.132516, -0.213598, -0.482128", \
+            "-0.203415, -0.284753, -0.553658", \
+            "-0.491905, -0.572882, -0.845756" \
           );
         }
       }

@@ -151,18 +151,18 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.27948, 0.25498, 0.26898", \
-            "0.26873, 0.24373, 0.26298", \
-            "0.28948, 0.26648, 0.29423" \
+            "0.275048, 0.252592, 0.258531", \
+            "0.264823, 0.242132, 0.25585", \
+            "0.284888, 0.264124, 0.285928" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.0769653, 0.0454653, 0.0282153", \
-            "0.150715, 0.114465, 0.0879653", \
-            "0.418465, 0.373965, 0.347965" \
+            "0.130433, 0.0935315, 0.0788284", \
+            "0.203647, 0.165189, 0.142346", \
+            "0.483798, 0.440823, 0.41861" \
           );
         }
       }
@@ -173,18 +173,18 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.280121, 0.310121, 0.587621", \
-            "0.269371, 0.299371, 0.576871", \
-            "0.281621, 0.307371, 0.579871" \
+            "0.273029, 0.305514, 0.582666", \
+            "0.264135, 0.29649, 0.574008", \
+            "0.277751, 0.306804, 0.579024" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.0650024, 0.125502, 0.312252", \
-            "0.140752, 0.201752, 0.399502", \
-            "0.388752, 0.452002, 0.716502" \
+            "0.107404, 0.164819, 0.410686", \
+            "0.181252, 0.238637, 0.48845", \
+            "0.462036, 0.518847, 0.792927" \
           );
         }
       }
@@ -195,18 +195,18 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "0.0365906, 0.0765906, 0.117841", \
-            "0.119341, 0.145591, 0.159341", \
-            "0.406091, 0.408091, 0.314341" \
+            "0.0520172, 0.0806174, 0.115885", \
+            "0.125952, 0.137602, 0.153867", \
+            "0.435877, 0.380651, 0.297603" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.00143433, 0.00531567, -0.00618433", \
-            "-0.0519343, -0.0559343, -0.0649343", \
-            "-0.189184, -0.244184, -0.292934" \
+            "-0.00588326, -0.0171852, -0.0374669", \
+            "-0.0657199, -0.0677461, -0.0927237", \
+            "-0.246914, -0.292153, -0.338449" \
           );
         }
       }
@@ -217,18 +217,18 @@ library (yo_detff_yu12_1_typ) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.0898743, -0.199124, -0.512124", \
-            "-0.0778743, -0.187874, -0.498624", \
-            "-0.0531243, -0.165624, -0.475624" \
+            "-0.0903872, -0.195007, -0.50674", \
+            "-0.0823798, -0.187115, -0.495837", \
+            "-0.0615008, -0.167707, -0.475995" \
           );
         }
         fall_constraint (yo_constraint_3x3) {
           index_1 ("0.02, 0.15, 0.6");
           index_2 ("0.02, 0.15, 0.6");
           values ( \
-            "-0.0494995, -0.122, -0.31175", \
-            "-0.12575, -0.1985, -0.399", \
-            "-0.359, -0.4475, -0.716" \
+            "-0.084934, -0.160279, -0.41088", \
+            "-0.158763, -0.234314, -0.488776", \
+            "-0.435045, -0.51424, -0.793442" \
           );
         }
       }

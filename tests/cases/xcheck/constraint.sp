@@ -1,7 +1,10 @@
 * Independent setup/hold sweep for the Liberty cross-check (the specification,
 * sections 6.1 and 7.5). Written apart from yokededge/charlib.py: every sweep
 * point is its own instance of the cell in ONE transient run, all sharing one
-* clock, each with its own D source; delays come from .meas statements.
+* clock source, each with its own D source; delays come from .meas statements.
+* Each source drives its instance's pin through a resistor, the driver
+* resistance of the move (sg13g2_buf_1's output resistance, from driver.sp),
+* and offsets and delays are taken at the pins.
 * Clock (filled in by yokededge/xcheck.py): an edge at {TPRE} ns sets Q to the
 * old value, the capturing edge at {TCAP} ns, the next edge at {TNEXT} ns.
 * D holds the captured value at {TNEXT} ns in every point, so that edge moves Q

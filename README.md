@@ -98,6 +98,14 @@ changes only the CLK and D sources and the load (`alter`) before its
 transient. The operating point skips ngspice's first Newton iteration
 (`.option noopiter`: the two latches settle by gmin stepping in about 160
 iterations instead of 2,600; the state is then set by each bench's pre-edges).
+In the setup and hold benches each ramp drives its pin through a resistor,
+the output resistance of the kit's sg13g2_buf_1 at the corner, measured at
+run time (`yokededge/driver.py`: the output of a buf_1 held at a rail, forced
+10% of VDD off it; the NMOS figure for a falling move, the PMOS figure for a
+rising one), and setup and hold are taken at the pins, D's 50% point to CLK's.
+D of a pass-device latch is more than a capacitance: with an ideal source on
+the pin, setup with D falling came out 50 to 85 ps shorter than with
+sg13g2_buf_1 driving it (the specification, section 6.1).
 Setup, hold and pulse width keep the definition of the specification, section
 6.1, and a fixed number of bisection steps: `near_search` walks from the
 neighbouring table point's figure in steps of 32 ps (down while the offset

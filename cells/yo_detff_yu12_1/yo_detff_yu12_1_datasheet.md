@@ -31,10 +31,10 @@ yo_detff_yu12_1 (3.37 um2 a device). yo_detff_yu12_1 takes 3.37 um2 a device,
 | CLK falling to Q fall (ps) | 339.2 | 555.7 |
 | Q rise transition after CLK rising (ps) | 167.4 | 264.4 |
 | Q fall transition after CLK rising (ps) | 186.2 | 366.8 |
-| setup to CLK rising (ps) | 243.7 | 493.7 |
-| setup to CLK falling (ps) | 299.4 | 529.4 |
-| hold after CLK rising (ps) | 145.6 | 165.1 |
-| hold after CLK falling (ps) | -187.9 | -224.3 |
+| setup to CLK rising (ps) | 242.1 | 493.0 |
+| setup to CLK falling (ps) | 296.5 | 524.6 |
+| hold after CLK rising (ps) | 137.6 | 161.8 |
+| hold after CLK falling (ps) | -187.1 | -227.2 |
 | CLK capacitance (fF) | 8.83 | 8.49 |
 | D capacitance (fF) | 15.63 | 14.64 |
 | leakage over input states, least / mean / most (nW) | 0.26 / 7.83 / 34.99 | 1.09 / 6.40 / 25.02 |
