@@ -4,7 +4,10 @@ maximum data rate on a planted cell whose latch cannot follow D (5.3), bench
 truth on the kit's sg13g2_dfrbpq_1 (5.6), the committed figures against the
 bench's run, and the reports built from them (10.1).
 
-The independent simulations that check each figure are in
+The bench runs, and its figures are compared, on every built cell
+(kit.cells()) and the kit's flip-flop; the gate's own cases (garbled logs,
+least and greatest in both orders, the planted cell) run on yo_detff_yu12_1
+(CELL). The independent simulations that check each figure are in
 tests/test_bench_xcheck.py."""
 import json
 import os
@@ -19,7 +22,7 @@ from yokededge import bench, benchreport, benchtruth, kit, liberty, spice, stimu
 
 CELL = "yo_detff_yu12_1"
 KIT_FF = bench.KIT_REFERENCE
-CELLS = [CELL, KIT_FF]
+CELLS = kit.cells() + [KIT_FF]
 CORNERS = list(kit.CI_CORNERS)
 UNMET = kit.ROOT / "UNMET.md"
 TRUTH_ROW = "bench truth on sg13g2_dfrbpq_1"

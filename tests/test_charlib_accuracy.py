@@ -15,7 +15,9 @@ of charlib.py) the hold with D falling at its slowest slew moves by about
 3 ps at typ, past 1%, and the test must fail.
 
 The points are the corners of each table, fixed here; none is drawn at
-random."""
+random. This is a check of the method, one of the gate's own cases: it runs
+once, on one DETFF, yo_detff_yu12_1 (the specification, section 7, opening
+paragraph)."""
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 

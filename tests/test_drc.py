@@ -1,9 +1,14 @@
 """DRC gate (the specification, sections 7.1 and 9): the kit's run_drc.py with
---no_density reports zero markers on the cell and on its abutment array; a
-damaged copy fails, and on each drawn layer a width, a spacing and an
-enclosure one grid step past its rule fail while the same at the rule pass;
-garbled or missing results never pass. Also holds the fault list reader and the patch helper
-that tests/test_lvs.py uses."""
+--no_density reports zero markers on every built cell (each cell folder
+cells/yo_*/, kit.cells()) and on its abutment array; a damaged copy fails,
+and on each drawn layer a width, a spacing and an enclosure one grid step
+past its rule fail while the same at the rule pass; garbled or missing
+results never pass. Also holds the fault list reader and the patch helper
+that tests/test_lvs.py uses.
+
+The gate's own cases (faults, just-past rules, garbled results) run once, on
+PLANT_CELL: the planted patches of tests/cases/faults/ are written for that
+cell's layout script (the specification, section 9.2, names it)."""
 import csv
 import shutil
 import subprocess
@@ -14,7 +19,9 @@ import pytest
 
 from yokededge import kit, signoff
 
-CELL = "yo_detff_yu12_1"
+PLANT_CELL = "yo_detff_yu12_1"   # the cell the fault patches are written for
+CELL = PLANT_CELL                  # the gate's own cases run on it
+CELLS = kit.cells()                # every built cell: the per-cell gate
 ROOT = kit.ROOT
 CASES = ROOT / "tests" / "cases"
 FAULTS = CASES / "faults"
@@ -93,10 +100,10 @@ def build_layout_fault(name: str, kind: str) -> Path:
     return Path(layout.build(CELL, cell_dir=cell_copy, out_dir=out))
 
 
-def build_clean(tag: str) -> Path:
+def build_clean(tag: str, cell: str = CELL) -> Path:
     """The cell drawn from source into a folder of this test file."""
     from yokededge import layout
-    gds = Path(layout.build(CELL, out_dir=kit.build_dir("signoff", tag, "gds")))
+    gds = Path(layout.build(cell, out_dir=kit.build_dir("signoff", tag, cell, "gds")))
     if not gds.is_file():
         raise AssertionError(f"layout.build returned {gds}, which does not exist")
     return gds
@@ -109,22 +116,34 @@ def clean_gds():
     return build_clean("test_drc")
 
 
+def test_there_are_cells():
+    assert CELLS, f"no cell folders cells/yo_*/ under {kit.CELLS}"
+    assert PLANT_CELL in CELLS, f"{PLANT_CELL}, which the fault patches are written for, is not built"
+
+
 @pytest.fixture(scope="module")
 def clean_run(clean_gds):
-    run = kit.build_dir("signoff", "test_drc", "cell")
+    run = kit.build_dir("signoff", "test_drc", CELL, "cell")
     return signoff.drc(clean_gds, CELL, run), run
 
 
-def test_cell_is_drc_clean(clean_run):
-    markers, run = clean_run
-    assert markers == [], f"DRC markers on {CELL}: {markers} (see {run})"
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_is_drc_clean(cell, request):
+    if cell == CELL:                    # its run also serves the gate's own cases
+        markers, run = request.getfixturevalue("clean_run")
+    else:
+        run = kit.build_dir("signoff", "test_drc", cell, "cell")
+        markers = signoff.drc(build_clean("test_drc", cell), cell, run)
+    assert markers == [], f"DRC markers on {cell}: {markers} (see {run})"
 
 
-def test_abutment_array_is_drc_clean(clean_gds):
-    out = kit.build_dir("signoff", "test_drc", "array")
-    top = signoff.abutment_array(clean_gds, CELL, out / "array.gds")
+@pytest.mark.parametrize("cell", CELLS)
+def test_abutment_array_is_drc_clean(cell, clean_gds):
+    gds = clean_gds if cell == CELL else build_clean("test_drc", cell)
+    out = kit.build_dir("signoff", "test_drc", cell, "array")
+    top = signoff.abutment_array(gds, cell, out / "array.gds")
     markers = signoff.drc(out / "array.gds", top, out / "drc")
-    assert markers == [], f"DRC markers on the abutment array: {markers} (see {out})"
+    assert markers == [], f"DRC markers on the abutment array of {cell}: {markers} (see {out})"
 
 
 def test_abutment_array_holds_every_neighbour(clean_gds):

@@ -7,13 +7,13 @@ The Liberty does not meet this yet for every arc (UNMET.md, "setup and hold
 with the kit's sg13g2_buf_1 driving D and CLK"): the bench runs on every CI
 run, and the test that holds its verdict fails CI when the verdict and that
 row disagree, arc by arc: the row begins "arcs over the limit: " and names
-each arc over it as "<corner> <setup|hold> CLK <rise|fall> D <rise|fall>",
+each arc over it as "<cell> <corner> <setup|hold> CLK <rise|fall> D <rise|fall>",
 separated by "; " (an arc over the limit that the row does not name, a named
 arc within it, or the row while every arc is within, each fails). The
 comparison itself has cases just past its limit on each side.
 
-This file names yo_detff_yu12_1, the only cell built; it does not yet take
-its cells from the cell folders (UNMET.md, "every gate on every built cell")."""
+The bench runs on every built DETFF (kit.cells("DETFF")); the gate's own
+cases (the limit, a garbled Liberty) run on yo_detff_yu12_1 (CELL)."""
 import re
 
 import pytest
@@ -21,6 +21,7 @@ import pytest
 from yokededge import charlib, drivergate, kit, layout
 
 CELL = "yo_detff_yu12_1"
+CELLS = kit.cells("DETFF")
 ROW = "setup and hold with the kit's sg13g2_buf_1 driving D and CLK"
 
 
@@ -34,26 +35,35 @@ def unmet_row() -> list[str] | None:
 
 @pytest.fixture(scope="module")
 def figures():
-    gds = charlib.gds_path(CELL)
-    if not gds.is_file() or kit.older_than_sources(gds):
-        print(f"layout {CELL}: wrote {layout.build(CELL)}")
-    net, ports = charlib.netlist(CELL, "extracted")
-    return {c: drivergate.run_cell(CELL, c, net, ports, kit.build_dir("test_drivergate", c))
-            for c in kit.CI_CORNERS}
+    """{cell: {corner: figures}} of every built DETFF."""
+    out = {}
+    for cell in CELLS:
+        gds = charlib.gds_path(cell)
+        if not gds.is_file() or kit.older_than_sources(gds):
+            print(f"layout {cell}: wrote {layout.build(cell)}")
+        net, ports = charlib.netlist(cell, "extracted")
+        out[cell] = {c: drivergate.run_cell(cell, c, net, ports, kit.build_dir("test_drivergate", cell, c))
+                     for c in kit.CI_CORNERS}
+    return out
 
 
+def test_there_are_detffs():
+    assert CELLS and CELL in CELLS, CELLS
+
+
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("corner", kit.CI_CORNERS)
-def test_every_arc_has_a_figure_at_pin_slews_inside_the_table(figures, corner):
-    figs = figures[corner]
+def test_every_arc_has_a_figure_at_pin_slews_inside_the_table(figures, cell, corner):
+    figs = figures[cell][corner]
     assert [(f["kind"], f["clk_rise"], f["d_rise"]) for f in figs] == drivergate.ARCS
-    lib = kit.committed_text(f"cells/{CELL}/{CELL}_{corner}.lib")
+    lib = kit.committed_text(f"cells/{cell}/{cell}_{corner}.lib")
     for f in figs:
         assert 0.02 <= f["d_slew"] <= 0.6 and 0.02 <= f["clk_slew"] <= 0.6, f
-        drivergate.liberty_value(lib, CELL, f)          # inside the table's range, or an error
+        drivergate.liberty_value(lib, cell, f)          # inside the table's range, or an error
 
 
-def arc_name(corner: str, f: dict) -> str:
-    return (f"{corner} {f['kind']} CLK {'rise' if f['clk_rise'] else 'fall'} "
+def arc_name(cell: str, corner: str, f: dict) -> str:
+    return (f"{cell} {corner} {f['kind']} CLK {'rise' if f['clk_rise'] else 'fall'} "
             f"D {'rise' if f['d_rise'] else 'fall'}")
 
 
@@ -64,19 +74,21 @@ def listed_arcs(row: list[str]) -> set[str]:
         raise AssertionError(f"the row does not begin 'arcs over the limit: ...': {row[3][:80]}")
     names = [x.strip() for x in m.group(1).split(";")]
     for n in names:
-        if not re.fullmatch(r"(typ|slow|fast|sf|fs|slowcold) (setup|hold) CLK (rise|fall) D (rise|fall)", n):
+        if not re.fullmatch(r"yo_\w+ (typ|slow|fast|sf|fs|slowcold) (setup|hold) CLK (rise|fall) D (rise|fall)", n):
             raise AssertionError(f"not an arc name: {n!r}")
     return set(names)
 
 
 def over_the_limit(figures: dict, libs: dict) -> dict[str, str]:
-    """{arc name: the verdict's line} of every arc over the limit."""
+    """{arc name: the verdict's line} of every arc over the limit; figures and
+    libs {cell: {corner: ...}}."""
     out = {}
-    for corner, figs in figures.items():
-        for f in figs:
-            bad = drivergate.verdict([f], libs[corner], CELL)
-            if bad:
-                out[arc_name(corner, f)] = bad[0]
+    for cell, by_corner in figures.items():
+        for corner, figs in by_corner.items():
+            for f in figs:
+                bad = drivergate.verdict([f], libs[cell][corner], cell)
+                if bad:
+                    out[arc_name(cell, corner, f)] = bad[0]
     return out
 
 
@@ -92,7 +104,8 @@ def agree(over: dict, row: list[str] | None) -> list[str]:
 
 
 def test_verdict_agrees_with_the_list_of_what_is_unmet(figures):
-    libs = {c: kit.committed_text(f"cells/{CELL}/{CELL}_{c}.lib") for c in figures}
+    libs = {cell: {c: kit.committed_text(f"cells/{cell}/{cell}_{c}.lib") for c in by_corner}
+            for cell, by_corner in figures.items()}
     over = over_the_limit(figures, libs)
     print("\n".join(f"{a}: {v}" for a, v in over.items()) or "every figure within 5% or 5 ps of the Liberty")
     problems = agree(over, unmet_row())
@@ -102,20 +115,21 @@ def test_verdict_agrees_with_the_list_of_what_is_unmet(figures):
 def test_row_and_verdict_disagreeing_one_arc_at_a_time_fails():
     """agree() on made-up verdicts: one arc over the limit missing from the row,
     one named arc within it, no row, a row with nothing over: each is reported."""
-    row = ["x", "6.1", "not met", "arcs over the limit: typ hold CLK fall D rise; slow setup CLK rise D fall. rest"]
-    both = {"typ hold CLK fall D rise": "v", "slow setup CLK rise D fall": "v"}
+    a, b, c = (f"{CELL} typ hold CLK fall D rise", f"{CELL} slow setup CLK rise D fall",
+               f"{CELL} slow hold CLK rise D fall")
+    row = ["x", "6.1", "not met", f"arcs over the limit: {a}; {b}. rest"]
+    both = {a: "v", b: "v"}
     assert agree(both, row) == []
-    assert agree({"typ hold CLK fall D rise": "v"}, row) == \
-        ["named on the row but within the limit: slow setup CLK rise D fall"]
-    extra = dict(both, **{"slow hold CLK rise D fall": "v"})
-    assert agree(extra, row) == ["over the limit but not named on the row: slow hold CLK rise D fall (v)"]
+    assert agree({a: "v"}, row) == [f"named on the row but within the limit: {b}"]
+    extra = dict(both, **{c: "v"})
+    assert agree(extra, row) == [f"over the limit but not named on the row: {c} (v)"]
     assert agree(both, None)[0].startswith("arcs over the section 6.1 limit")
     assert agree({}, row)[0].startswith("every arc is within the limit")
     assert agree({}, None) == []
     with pytest.raises(AssertionError, match="does not begin"):
         agree(both, ["x", "6.1", "not met", "setup is over the limit"])
     with pytest.raises(AssertionError, match="not an arc name"):
-        agree(both, ["x", "6.1", "not met", "arcs over the limit: typ hold CLK down D rise."])
+        agree(both, ["x", "6.1", "not met", f"arcs over the limit: {CELL} typ hold CLK down D rise."])
 
 
 @pytest.mark.parametrize("measured,table,ok", [

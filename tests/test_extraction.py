@@ -1,7 +1,8 @@
 """Extraction (the specification, section 7.3): Magic extracts a cell into a
 netlist of kit MOS subcircuit calls with parasitic capacitance, checked
-against the cell's schematic; garbled inputs and schematic differences just
-past each limit must fail."""
+against the cell's schematic, on every built cell (kit.cells()); garbled
+inputs and schematic differences just past each limit must fail (the gate's
+own cases, on the kit's inverter and flip-flop)."""
 import os
 from pathlib import Path
 
@@ -12,7 +13,7 @@ from yokededge import extract as ex
 from yokededge import kit, spice
 
 OUT = kit.BUILD / "test_extraction"
-CELL = "yo_detff_yu12_1"
+CELLS = kit.cells()
 
 
 def _fresh(name: str) -> Path:
@@ -42,14 +43,6 @@ def _kit_gds(cell: str, folder: Path, drop_label: str | None = None) -> Path:
 def inv_netlist():
     d = _fresh("inv")
     return ex.extract(_kit_gds("sg13g2_inv_1", d), "sg13g2_inv_1", d / "ext")
-
-
-@pytest.fixture(scope="module")
-def yu_netlist():
-    from yokededge import layout  # yokededge.layout; its absence fails this test
-    d = _fresh("yu")
-    gds = layout.build(CELL, out_dir=d / "gds")
-    return ex.extract(gds, CELL, d / "ext")
 
 
 # ------------------------------------------------------------ kit cells
@@ -89,14 +82,22 @@ def test_kit_flipflop_matches_kit_cdl():
     assert set(net.ports) == {"CLK", "D", "Q", "RESET_B", "VDD", "VSS"}
 
 
-# ------------------------------------------------------------ the Yu cell
+# ------------------------------------------------------------ every built cell
 
-def test_yu_cell_extraction_matches_cdl(yu_netlist):
-    net = ex.read_netlist(yu_netlist, CELL)
+def test_there_are_cells():
+    assert CELLS, f"no cell folders cells/yo_*/ under {kit.CELLS}"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_extraction_matches_cdl(cell):
+    from yokededge import layout  # yokededge.layout; its absence fails this test
+    d = _fresh(cell)
+    gds = layout.build(cell, out_dir=d / "gds")
+    net = ex.read_netlist(ex.extract(gds, cell, d / "ext"), cell)
     assert {"CLK", "D", "Q", "VDD", "VSS"} == set(net.ports)
-    assert len(ex.merged_devices(net.devices)) == 14
-    sch = ex.read_netlist(kit.CELLS / CELL / f"{CELL}.cdl", CELL)
-    assert len(sch.devices) == 14
+    sch = ex.read_netlist(kit.CELLS / cell / f"{cell}.cdl", cell)
+    assert sch.devices, f"{cell}: no devices in the schematic"
+    assert len(ex.merged_devices(net.devices)) == len(sch.devices)
     for model in ex.MOS_TYPES:
         assert round(sum(d.w for d in net.devices if d.model == model) * 1e9) == \
             round(sum(d.w for d in sch.devices if d.model == model) * 1e9)

@@ -1,7 +1,9 @@
 """LEF gate (the specification, sections 2.4, 7.4 and 9.1): the committed
 LEF equals the one regenerated from the layout; every LEF pin lies on a
 drawn Metal1 pin shape of its name; signal pins reach the Metal2 tracks;
-a moved pin, a truncated LEF and a missing file fail.
+a moved pin, a truncated LEF and a missing file fail. The committed LEF of
+every built cell (kit.cells()) equals its regenerated one; the gate's own
+cases run on the cell the fault scripts are written for (test_drc.CELL).
 
 The committed LEFs are read from git (the commit under test; `make` rewrites
 the work tree's copies). The regenerated ones are those `make` built
@@ -11,11 +13,12 @@ import re
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
 from yokededge import kit, lef, template
-from test_drc import CELL, build_clean, fault_file, run_edit_script
+from test_drc import CELL, CELLS, build_clean, fault_file, run_edit_script
 
 COMMITTED = f"cells/{CELL}/{CELL}.lef"
 COMMITTED_SITE = lef.SITE_LEF.relative_to(kit.ROOT).as_posix()
@@ -40,8 +43,19 @@ def committed():
     return kit.committed_file(COMMITTED)
 
 
-def test_committed_lef_equals_regenerated(regenerated):
-    diff = lef.compare_lef(committed(), regenerated)
+def regenerated_of(cell: str) -> Path:
+    """The cell's LEF as `make` built it from these sources, or written afresh."""
+    built = kit.read_built(lef.built_lef(cell))
+    if built is not None:
+        return built
+    out = kit.build_dir("signoff", "test_lef", cell, "lef")
+    return lef.write_lef(build_clean("test_lef", cell), cell, out / f"{cell}.lef")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_lef_equals_regenerated(cell, request):
+    fresh = request.getfixturevalue("regenerated") if cell == CELL else regenerated_of(cell)
+    diff = lef.compare_lef(kit.committed_file(f"cells/{cell}/{cell}.lef"), fresh)
     assert diff == [], "\n".join(diff[:40])
 
 

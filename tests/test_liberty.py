@@ -1,9 +1,12 @@
-"""Liberty gate (the specification, sections 6, 6.1, 6.2 and 7.5) for
-yo_detff_yu12_1: the committed Liberty files equal a fresh characterisation of
-the extracted netlist within 1% (or 0.5 ps), one arc re-simulated by an
-independent bench lies within 5% or 2 ps of its table entry, the Verilog
-specify values come from the Liberty, OpenSTA times both CLK edges, Yosys does
-not map a single-edge register onto the cell; and the planted faults fail.
+"""Liberty gate (the specification, sections 6, 6.1, 6.2 and 7.5): on every
+built cell (kit.cells()) the committed Liberty files equal a fresh
+characterisation of the extracted netlist within 1% (or 0.5 ps). On
+yo_detff_yu12_1 (CELL) one arc re-simulated by an independent bench lies
+within 5% or 2 ps of its table entry (the bench deck is written for that
+cell; the other cells' arcs are on UNMET.md, "every gate on every built
+cell"), the Verilog specify values come from the Liberty, OpenSTA times both
+CLK edges, Yosys does not map a single-edge register onto the cell; and the
+planted faults fail (the gate's own cases).
 
 The committed Liberty and Verilog are read from git (the commit under test,
 kit.committed_file), never from the work tree, which `make` rewrites. The
@@ -22,14 +25,15 @@ import pytest
 from yokededge import charlib, extract, kit, layout, liberty, spice
 
 CELL = "yo_detff_yu12_1"
+CELLS = kit.cells()
 CASES = Path(__file__).parent / "cases"
 FAULTS = CASES / "liberty_faults"
 BENCH = CASES / f"{CELL}_clkq_bench.sp"
 CORNERS = kit.CI_CORNERS          # typ and slow
 
 
-def rel(corner: str) -> str:
-    return f"cells/{CELL}/{CELL}_{corner}.lib"
+def rel(corner: str, cell: str = CELL) -> str:
+    return f"cells/{cell}/{cell}_{corner}.lib"
 
 
 def committed(corner: str) -> Path:
@@ -64,29 +68,40 @@ def plant(script: str, src: Path, name: str) -> Path:
     return dst
 
 
-@pytest.fixture(scope="session")
-def regenerated() -> dict:
-    """The fresh characterisation of both CI corners from the extracted netlist:
-    the one `make` built (build/charlib/) when it was made from the sources in
-    the work tree, else characterised here (layout built first) and written
-    there as the build would."""
-    paths = {c: kit.read_built(charlib.built_lib(CELL, c)) for c in CORNERS}
+_REGENERATED: dict = {}
+
+
+def regenerated_of(cell: str) -> dict:
+    """The fresh characterisation of both CI corners of `cell` from the
+    extracted netlist: the one `make` built (build/charlib/) when it was made
+    from the sources in the work tree, else characterised here (layout built
+    first) and written there as the build would."""
+    if cell in _REGENERATED:
+        return _REGENERATED[cell]
+    paths = {c: kit.read_built(charlib.built_lib(cell, c)) for c in CORNERS}
     if any(p is None for p in paths.values()):
         digest = kit.source_digest()
-        print(f"layout {CELL}: wrote {layout.build(CELL)}")
+        print(f"layout {cell}: wrote {layout.build(cell)}")
         for corner in CORNERS:
             if paths[corner] is not None:
                 continue
             t0 = time.time()
-            data = charlib.characterise(CELL, corner, "extracted")
-            paths[corner] = kit.write_built(charlib.built_lib(CELL, corner),
+            data = charlib.characterise(cell, corner, "extracted")
+            paths[corner] = kit.write_built(charlib.built_lib(cell, corner),
                                             liberty.write(data), digest)
-            print(f"characterised {corner} in {time.time() - t0:.0f} s with "
+            print(f"characterised {cell} {corner} in {time.time() - t0:.0f} s with "
                   f"{charlib.workers()} workers")
     for corner, path in paths.items():
         lib = liberty.parse(path.read_text())
         assert lib.attr("comment").endswith("characterised on the extracted netlist"), path
+    _REGENERATED[cell] = paths
     return paths
+
+
+@pytest.fixture(scope="session")
+def regenerated() -> dict:
+    """regenerated_of(CELL), for the gate's own cases."""
+    return regenerated_of(CELL)
 
 
 def gate(committed_text: str, regenerated_text: str) -> list[str]:
@@ -96,9 +111,10 @@ def gate(committed_text: str, regenerated_text: str) -> list[str]:
 
 # ---------------------------------------------------------------- 7.5: regeneration
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_committed_equals_regenerated(regenerated, corner):
-    errs = gate(kit.committed_text(rel(corner)), regenerated[corner].read_text())
+def test_committed_equals_regenerated(cell, corner):
+    errs = gate(kit.committed_text(rel(corner, cell)), regenerated_of(cell)[corner].read_text())
     assert errs == [], "\n".join(errs[:20])
 
 

@@ -2,14 +2,17 @@
 deep mode matches the cell's layout with its hand-written CDL, the cell bound
 by position under a labelled top; damaged layouts, a W or L just past the
 deck's tolerance and a port swap in the .SUBCKT line fail, a W or L just
-inside the tolerance passes; missing or garbled results never pass."""
+inside the tolerance passes; missing or garbled results never pass.
+
+The match itself runs on every built cell (kit.cells()); the gate's own
+cases run once, on the cell the fault patches are written for (test_drc.CELL)."""
 import shutil
 from pathlib import Path
 
 import pytest
 
 from yokededge import kit, signoff
-from test_drc import (CELL, build_clean, build_layout_fault, fault_file,
+from test_drc import (CELL, CELLS, build_clean, build_layout_fault, fault_file,
                       fault_rows, run_edit_script)
 
 # The cell's port order (the subcircuit line of its CDL, the same for every
@@ -17,8 +20,8 @@ from test_drc import (CELL, build_clean, build_layout_fault, fault_file,
 INTERFACE = ["Q", "CLK", "D", "VDD", "VSS"]
 
 
-def cdl() -> Path:
-    return kit.cell_dir(CELL) / f"{CELL}.cdl"
+def cdl(cell: str = CELL) -> Path:
+    return kit.cell_dir(cell) / f"{cell}.cdl"
 
 
 @pytest.fixture(scope="module")
@@ -26,31 +29,34 @@ def clean_gds():
     return build_clean("test_lvs")
 
 
-@pytest.fixture(scope="module")
-def plain_run(clean_gds):
-    run = kit.build_dir("signoff", "test_lvs", "plain")
-    return signoff.lvs(clean_gds, cdl(), CELL, run), run
+def _gds(cell: str, clean_gds) -> Path:
+    return clean_gds if cell == CELL else build_clean("test_lvs", cell)
 
 
-def test_committed_cdl_keeps_the_interface_order():
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_cdl_keeps_the_interface_order(cell):
     """The committed CDL's port order (the bound LVS's default) is the
     interface, and the Verilog model lists the same signal ports in order."""
     import re
-    assert signoff.subckt_ports(cdl(), CELL) == INTERFACE
-    assert signoff.interface_ports(CELL) == INTERFACE
-    v = (kit.cell_dir(CELL) / f"{CELL}.v").read_text()
-    m = re.search(rf"module\s+{CELL}\s*\(([^)]*)\)", v)
+    assert signoff.subckt_ports(cdl(cell), cell) == INTERFACE
+    assert signoff.interface_ports(cell) == INTERFACE
+    v = (kit.cell_dir(cell) / f"{cell}.v").read_text()
+    m = re.search(rf"module\s+{cell}\s*\(([^)]*)\)", v)
     assert m, "no module line in the Verilog model"
     assert [p.strip() for p in m.group(1).split(",")] + ["VDD", "VSS"] == INTERFACE
 
 
-def test_cell_lvs_passes(plain_run):
-    res, _ = plain_run
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_lvs_passes(cell, clean_gds):
+    res = signoff.lvs(_gds(cell, clean_gds), cdl(cell), cell,
+                      kit.build_dir("signoff", "test_lvs", cell, "plain"))
     assert res.passed, res.why()
 
 
-def test_bound_lvs_passes(clean_gds):
-    res = signoff.lvs_cell_bound(CELL, clean_gds, cdl(), kit.build_dir("signoff", "test_lvs", "bound"))
+@pytest.mark.parametrize("cell", CELLS)
+def test_bound_lvs_passes(cell, clean_gds):
+    res = signoff.lvs_cell_bound(cell, _gds(cell, clean_gds), cdl(cell),
+                                 kit.build_dir("signoff", "test_lvs", cell, "bound"))
     assert res.passed, res.why()
     assert any(c[0] == signoff.BOUND_TOP and c[2] == "Match" for c in res.circuits), res.circuits
 

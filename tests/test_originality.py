@@ -1,12 +1,13 @@
 """Originality gate (the specification, section 7.6): a KLayout XOR of
 Activ, GatPoly and Metal1 finds no project cell equal to any kit cell; the
 same check finds a kit cell equal to itself (as drawn, mirrored, or stacked
-into a double-height cell) and stops finding it once one shape moves."""
+into a double-height cell) and stops finding it once one shape moves. The
+comparison runs on every built cell (kit.cells())."""
 
 import pytest
 
 from yokededge import kit, originality
-from test_drc import CELL, build_clean
+from test_drc import CELL, CELLS, build_clean
 
 KIT_CELL = "sg13g2_inv_1"
 
@@ -34,8 +35,9 @@ def kit_cell_count():
     return len([c for c in ly.each_cell() if c.name.startswith("sg13g2_")])
 
 
-def test_cell_differs_from_every_kit_cell():
-    res = originality.find_equal(build_clean("test_originality"), CELL)
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_differs_from_every_kit_cell(cell):
+    res = originality.find_equal(build_clean("test_originality", cell), cell)
     assert res["compared"] == kit_cell_count() and res["compared"] > 50
     assert res["equal"] == [], res["equal"]
 

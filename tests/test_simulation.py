@@ -1,8 +1,12 @@
 """The simulation gate (the specification, section 7.3) and its stimulus
-(section 5.1): ngspice on the extracted netlist of yo_detff_yu12_1 at typ and
-slow gives the Verilog model's Q sequence on both clock edges; planted faults
-and garbled inputs must fail; the capture criterion of section 5.3 has cases
-just past its limit on each side."""
+(section 5.1): ngspice on the extracted netlist of every built cell
+(kit.cells()) at typ and slow gives the Verilog model's Q sequence on both
+clock edges; planted faults and garbled inputs must fail; the capture
+criterion of section 5.3 has cases just past its limit on each side.
+
+CELL, yo_detff_yu12_1, also holds the storage-node report of section 4.1,
+which the specification asks of Yu's cell, and the gate's own cases: the
+planted patches are written for its layout script and model."""
 import os
 import re
 import shutil
@@ -18,6 +22,7 @@ from yokededge import kit, simgate, stimulus
 
 OUT = kit.BUILD / "test_simulation"
 CELL = "yo_detff_yu12_1"
+CELLS = kit.cells()
 FAULTS = kit.ROOT / "tests" / "cases" / "faults"
 MODEL_FAULTS = kit.ROOT / "tests" / "cases" / "model_faults"
 
@@ -56,10 +61,23 @@ def clean_result(extracted):
     return res
 
 
-def test_clean_cell_passes_at_typ_and_slow(clean_result):
-    assert [c.corner for c in clean_result.corners] == ["typ", "slow"]
-    assert clean_result.passed, clean_result.report()
-    for c in clean_result.corners:
+def test_there_are_cells():
+    assert CELLS and CELL in CELLS, (CELLS, CELL)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_clean_cell_passes_at_typ_and_slow(cell, request):
+    if cell == CELL:                    # its run also holds the storage-node levels
+        res = request.getfixturevalue("clean_result")
+    else:
+        from yokededge import layout
+        d = _fresh(f"clean_{cell}")
+        netlist = ex.extract(layout.build(cell, out_dir=d / "gds"), cell, d / "ext")
+        res = simgate.gate(cell, netlist, d / "sim", storage_nodes=False)
+        print(res.report())
+    assert [c.corner for c in res.corners] == ["typ", "slow"]
+    assert res.passed, res.report()
+    for c in res.corners:
         assert c.verdict.compared["rise"] >= 20 and c.verdict.compared["fall"] >= 20
 
 

@@ -124,6 +124,27 @@ def cell_dir(cell: str) -> Path:
     return path
 
 
+# Kinds of cell (the specification, section 7: a gate's own cases run once on
+# one cell of each kind), by the prefix of the cell's name (section 4).
+KINDS = (("yo_detff_", "DETFF"), ("yo_setff_", "single-edge flip-flop"),
+         ("yo_celem_", "C-element"), ("yo_dand", "domino gate"), ("yo_dor", "domino gate"))
+
+
+def cells(kind: str | None = None) -> list[str]:
+    """The built cells: the cell folders cells/yo_*/ (the site LEF is a file,
+    not a cell), sorted; with `kind`, those of that kind only."""
+    out = sorted(p.name for p in CELLS.glob("yo_*") if p.is_dir())
+    return [c for c in out if kind is None or cell_kind(c) == kind]
+
+
+def cell_kind(cell: str) -> str:
+    """The kind of a cell by its name (KINDS); a name of no kind is an error."""
+    for prefix, kind in KINDS:
+        if cell.startswith(prefix):
+            return kind
+    raise KitError(f"{cell}: not a cell name of any kind of the specification, section 4")
+
+
 def build_dir(*parts: str) -> Path:
     path = BUILD.joinpath(*parts)
     path.mkdir(parents=True, exist_ok=True)

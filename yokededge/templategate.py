@@ -490,8 +490,8 @@ def check_lef(lef_path, cell: str, tech: TechLef | None = None) -> list[Violatio
 # ---------------------------------------------------------------- cells
 
 def cells() -> list[str]:
-    """The cell folders cells/yo_*/ (the site LEF is a file, not a cell)."""
-    return sorted(p.name for p in kit.CELLS.glob("yo_*") if p.is_dir())
+    """The cell folders cells/yo_*/ (kit.cells)."""
+    return kit.cells()
 
 
 def check_cell(cell: str, out_dir=None, cell_dir=None, lef_path=None) -> list[Violation]:

@@ -176,7 +176,15 @@ around the watchdog.
 | `UNMET.md` | every cell, corner, view, figure and fault of the specification not yet built or met |
 
 Adding a cell means writing `cells/<cell>/<cell>.cdl` and `cells/<cell>/layout.py`;
-the stages derive the rest.
+the stages derive the rest. The gates take their cells from the cell folders
+(`kit.cells()`, the kind of each from its name): DRC and the abutment array,
+LVS, extraction, the simulation gate, LEF, originality, the Liberty
+regeneration, the device counts and datasheet, the bench's figures, the
+template gate and the Verilog models run on every built cell, and their own
+cases (faults, limits, garbled inputs) once, on the cell their planted
+patches are written for. The independent arc, the entry-type cross-check
+and the block still name yo_detff_yu12_1
+(`UNMET.md`, "every gate on every built cell").
 
 ## The cell template (v2)
 
