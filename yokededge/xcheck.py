@@ -18,6 +18,7 @@ each source drives its pin through the output resistance of the kit's
 sg13g2_buf_1, measured by this module's own deck (driver.sp), and the figure
 is the offset at the pins of the point the sweep ends on."""
 import re
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 from . import extract, kit, layout, spice
@@ -255,11 +256,18 @@ DIVISIONS = [5, 4, 5]                    # grid steps 500 ps, then 100, 25 and 5
 
 
 _DRIVER: dict = {}
+_DRIVER_LOCK = threading.Lock()
 
 
 def driver_res(corner) -> dict:
     """{"fall": ohm, "rise": ohm}: sg13g2_buf_1's output resistance at `corner`
-    (tests/cases/xcheck/driver.sp), the driver of the setup/hold sweeps."""
+    (tests/cases/xcheck/driver.sp), the driver of the setup/hold sweeps; run
+    once a process (the sweeps run side by side in threads)."""
+    with _DRIVER_LOCK:
+        return _driver_res(corner)
+
+
+def _driver_res(corner) -> dict:
     if corner not in _DRIVER:
         vdd = kit.CORNERS[corner]["vdd"]
         probe = 0.1
