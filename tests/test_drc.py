@@ -10,6 +10,7 @@ The gate's own cases (faults, just-past rules, garbled results) run once, on
 PLANT_CELL: the planted patches of tests/cases/faults/ are written for that
 cell's layout script (the specification, section 9.2, names it)."""
 import csv
+import re
 import shutil
 import subprocess
 import sys
@@ -573,3 +574,47 @@ def test_tap_rule_one_tie_contact_passes_kit_deck(clean_gds):
     _template_plant("gds_edits.py").remove_tie_conts(gds, CELL, xs=[x for x in xs if x not in keep])
     assert _tie_contacts(gds) == keep
     assert signoff.drc(gds, CELL, out / "drc") == []
+
+
+# ---------------------------------------------------------------- a planted cell folder
+
+PLANTED = "yo_detff_plant_1"
+
+
+def test_planted_cell_fails_drc_for_its_fault():
+    """A cell folder added with one fault is checked without any test naming it
+    (the specification, section 7): a copy of the tree (yokededge/, tests/,
+    cells/; the route cache copied so that the wiring is not searched again)
+    gets cells/yo_detff_plant_1/, a copy of PLANT_CELL's folder under that name
+    with tests/cases/faults/spacing_cut.patch (a deliberate test bug: a Metal1
+    spacing 5 nm under M1.b) applied. The per-cell DRC test, run by pytest in
+    that copy, must fail on the new cell naming M1.b alone and pass on every
+    cell as built."""
+    root = kit.BUILD / "scratch" / "test_drc" / "planted_cell" / "tree"
+    if root.exists():
+        shutil.rmtree(root)
+    skip = shutil.ignore_patterns("__pycache__", "*.pyc")
+    for part in ("yokededge", "tests", "cells"):
+        shutil.copytree(ROOT / part, root / part, ignore=skip)
+    if (kit.BUILD / "route_cache").is_dir():
+        shutil.copytree(kit.BUILD / "route_cache", root / "build" / "route_cache")
+    new = root / "cells" / PLANTED
+    shutil.copytree(root / "cells" / PLANT_CELL, new)
+    for f in list(new.iterdir()):
+        f.rename(new / f.name.replace(PLANT_CELL, PLANTED))
+    for f in new.iterdir():
+        if f.suffix in (".cdl", ".v", ".lef", ".lib", ".md"):
+            f.write_text(f.read_text().replace(PLANT_CELL, PLANTED))
+    apply_patch(fault_file("spacing_cut.patch"), root, new)
+    proc = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-rA",
+                           "tests/test_drc.py", "-k", "test_cell_is_drc_clean"],
+                          cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    out = proc.stdout
+    assert proc.returncode == 1, f"pytest in the copy exited {proc.returncode}:\n{out[-3000:]}"
+    for cell in CELLS:
+        assert f"PASSED tests/test_drc.py::test_cell_is_drc_clean[{cell}]" in out, out[-3000:]
+    assert f"FAILED tests/test_drc.py::test_cell_is_drc_clean[{PLANTED}]" in out, out[-3000:]
+    m = re.search(rf"DRC markers on {PLANTED}: (\[.*?\]) \(see", out)
+    assert m, out[-3000:]
+    rules = set(re.findall(r"\('([^']+)'", m.group(1)))
+    assert rules == {"M1.b"}, m.group(1)

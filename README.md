@@ -182,8 +182,10 @@ LVS, extraction, the simulation gate, LEF, originality, the Liberty
 regeneration, the device counts and datasheet, the bench's figures, the
 template gate and the Verilog models run on every built cell, and their own
 cases (faults, limits, garbled inputs) once, on the cell their planted
-patches are written for. The independent arc, the entry-type cross-check
-and the block still name yo_detff_yu12_1
+patches are written for (`tests/test_drc.py` adds a cell folder with a
+Metal1 spacing under its rule to a copy of the tree and sees the per-cell DRC
+fail on it, for M1.b alone, while the cells as built pass). The independent
+arc, the entry-type cross-check and the block still name yo_detff_yu12_1
 (`UNMET.md`, "every gate on every built cell").
 
 ## The cell template (v2)
