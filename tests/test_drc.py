@@ -46,7 +46,7 @@ def fault_file(name: str) -> Path:
         raise AssertionError(f"patch missing: tests/cases/faults/{name} (the fault is "
                              f"listed in faults.csv but not written)")
     head = path.read_text().splitlines()[:3]
-    if not any("deliberate test" in ln.lower() for ln in head):
+    if not any("deliberate test bug" in ln.lower() for ln in head):
         raise AssertionError(f"{name}: its first lines do not say it is a deliberate test bug")
     return path
 

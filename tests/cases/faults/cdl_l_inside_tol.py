@@ -1,4 +1,4 @@
-# DELIBERATE TEST EDIT, not a design change: MN5's L raised by 0.8e-6 relative, just inside the LVS tolerance (a control).
+# A deliberate test bug kept inside the tolerance, a control that must pass: MN5's L raised by 0.8e-6 relative, just inside the LVS tolerance.
 # Run on a COPY of the cell's CDL: python cdl_l_inside_tol.py <copy.cdl>. The LVS of the
 # copy against the clean layout must pass (the specification, section 9.1).
 # The kit's LVS deck compares MOS W and L with a relative tolerance near

@@ -1,4 +1,4 @@
-# DELIBERATE TEST EDIT, not a design change: MN5's L raised by 1.2e-6 relative, just past the LVS tolerance.
+# A deliberate test bug, not a design change: MN5's L raised by 1.2e-6 relative, just past the LVS tolerance.
 # Run on a COPY of the cell's CDL: python cdl_l_past_tol.py <copy.cdl>. The LVS of the
 # copy against the clean layout must fail (the specification, section 9.1).
 # The kit's LVS deck compares MOS W and L with a relative tolerance near

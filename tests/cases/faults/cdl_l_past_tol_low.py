@@ -1,4 +1,4 @@
-# DELIBERATE TEST EDIT, not a design change: MN5's L lowered by 1.2e-6 relative, just past the LVS tolerance on the lower side.
+# A deliberate test bug, not a design change: MN5's L lowered by 1.2e-6 relative, just past the LVS tolerance on the lower side.
 # Run on a COPY of the cell's CDL: python cdl_l_past_tol_low.py <copy.cdl>. The LVS of the
 # copy against the clean layout must fail (the specification, section 9.1).
 # The lower-side twin of cdl_l_past_tol.py (which raises L by the same 1.2e-6); the
