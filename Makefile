@@ -49,10 +49,15 @@ TESTS := tests/test_block.py tests/test_liberty.py tests/test_liberty_xcheck.py 
          tests/test_originality.py tests/test_constraints.py \
          tests/test_datasheet.py tests/test_unmet.py tests/test_cicost.py tests/test_watchdog.py
 
-.PHONY: all venv cells views bench datasheets block reports test corners clean ci-cost
+.PHONY: all shared venv cells views bench datasheets block reports test corners clean ci-cost
 all: cells views bench datasheets block reports
 
-$(PY):
+# Every file the build and the gates read from ../shared (the specification,
+# the references), checked before anything else runs (yokededge/sharedcheck.py).
+shared:
+	@$(PYTHON_EXE) -m yokededge.sharedcheck
+
+$(PY): | shared
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
 	$(PY) -m pip install --quiet -r requirements.txt
 
@@ -60,7 +65,7 @@ venv: $(PY)
 
 # Each step prints the cell and the stage before it starts; charlib prints its
 # progress (cell, corner, stage, pieces done of the total, ngspice runs so far).
-cells: $(PY)
+cells: shared $(PY)
 	@test -n "$(CELLS)" || { echo "no cell folders cells/yo_*/"; exit 1; }
 	for c in $(CELLS); do echo "== $$c: layout"; $(COST) --stage layout --cell $$c -- $(PY) -m yokededge.layout $$c || exit 1; done
 
@@ -88,7 +93,7 @@ reports: cells
 	@echo "== yo_detff_yu12_1: storage-node report"
 	$(COST) --stage "simulation gate" --cell yo_detff_yu12_1 --once -- $(PY) -m yokededge.simgate yo_detff_yu12_1 --report reports/yo_detff_yu12_1_storage_nodes.md
 
-test: $(PY)
+test: shared $(PY)
 	$(PY) -m pytest -v -p no:cacheprovider -p yokededge.cicost_plugin \
 	  -n $(TEST_WORKERS) --dist loadfile --no-loadscope-reorder $(TESTS)
 

@@ -5,7 +5,10 @@ corners of section 1.3, the figures of section 5.3, the faults of section 9 and
 the reports of section 10), so that one that is neither built nor listed fails CI."""
 import csv
 import json
+import os
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -245,3 +248,47 @@ def test_a_skipped_test_fails(tmp_path):
     out = proc.stdout
     assert proc.returncode == 1 and "skipped" not in out.splitlines()[-1], out[-1500:]
     assert "1 passed" in out and out.count("no gate may be skipped") >= 3, out[-1500:]
+
+
+# ---------------------------------------------------------------- the files read from ../shared
+
+def test_every_shared_file_is_there():
+    from yokededge import sharedcheck
+    assert sharedcheck.problems() == []
+
+
+def test_a_missing_or_empty_shared_file_is_named(tmp_path):
+    """yokededge/sharedcheck.py, which make and make test run first, names each
+    file that is missing or empty, and an index that lists no file."""
+    from yokededge import sharedcheck
+    shared = tmp_path / "shared"
+    (shared / "references").mkdir(parents=True)
+    assert sharedcheck.problems(shared) == [f"missing: {shared / 'specification.md'}",
+                                            f"missing: {shared / 'references' / 'INDEX.md'}"]
+    (shared / "specification.md").write_text("")
+    (shared / "references" / "INDEX.md").write_text("| title | who | file |\n|---|---|---|\n")
+    assert sharedcheck.problems(shared) == [f"empty: {shared / 'specification.md'}",
+                                            f"{shared / 'references' / 'INDEX.md'} lists no reference file"]
+    (shared / "specification.md").write_text("# spec\n")
+    (shared / "references" / "INDEX.md").write_text("| t | a | `one.txt` |\n| u | b | `two.txt` |\n")
+    (shared / "references" / "one.txt").write_text("text\n")
+    assert sharedcheck.problems(shared) == [f"missing: {shared / 'references' / 'two.txt'}"]
+    (shared / "references" / "two.txt").write_text("text\n")
+    assert sharedcheck.problems(shared) == []
+
+
+def test_make_stops_at_once_without_shared(tmp_path):
+    """`make` (and `make test`) in a clone with no ../shared beside it stops at
+    its first step, naming the specification, before anything is built."""
+    root = tmp_path / "clone"
+    shutil.copytree(ROOT / "yokededge", root / "yokededge",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(ROOT / "Makefile", root / "Makefile")
+    (root / "cells" / "yo_detff_nokit_1").mkdir(parents=True)
+    for target in ("all", "test"):
+        proc = subprocess.run([kit.tool("make"), "-C", str(root), target, f"PYTHON_EXE={sys.executable}"],
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                              env={k: v for k, v in os.environ.items() if k != "MAKEFLAGS"})
+        assert proc.returncode != 0, proc.stdout
+        assert f"missing: {tmp_path / 'shared' / 'specification.md'}" in proc.stdout, proc.stdout
+        assert not (root / ".venv").exists() and not (root / "build").exists(), proc.stdout

@@ -13,6 +13,11 @@ The bench of the specification, section 5, alone (it is part of `make`):
 
     make bench    # = .venv/bin/python -m yokededge.bench: every cell and the kit's sg13g2_dfrbpq_1 at typ and slow
 
+Both first check that every file they read from `../shared` beside the
+clone (the specification, the references' index and each reference it
+lists) is there, and stop at once naming each one that is missing or empty
+(`python -m yokededge.sharedcheck`).
+
 `make` draws each cell of `cells/yo_*/` into `build/<cell>/<cell>.gds`, writes
 its LEF (and the site LEF), characterises it at typ and slow into Liberty and
 the Verilog specify block, runs the bench (below), writes its datasheet, runs the routed block
