@@ -467,3 +467,33 @@ def test_paper_missing_fails(monkeypatch):
         benchreport.reference_text("nokit paper")
     with pytest.raises(benchreport.ReportError):
         benchreport.paper_tables("no tables here")
+
+
+@pytest.mark.parametrize("tok", ["nan", "inf", "-inf", "NaN"])
+def test_a_figure_that_is_not_finite_is_an_error(tok):
+    with pytest.raises(bench.BenchError, match="not a finite number"):
+        bench._num(tok, "YO clkq")
+
+
+def test_a_missing_ranking_figure_is_an_error(tmp_path):
+    d = committed_reports(tmp_path)
+    res = benchreport.read_all(d / "bench")
+    res[(CELL, "typ")]["rate"]["gbps"] = None
+    with pytest.raises(benchreport.ReportError, match="missing"):
+        benchreport.ranking(res, d / "cells")
+
+
+def test_undecidable_bench_truth_is_an_error(tmp_path, monkeypatch):
+    """The kit flip-flop's report and the datasheets do not write "not
+    decided": a section 5.6 verdict that cannot be reached fails them."""
+    from yokededge import datasheet
+    d = committed_reports(tmp_path)
+    res = benchreport.read_all(d / "bench")
+
+    def no_liberty(corner):
+        raise benchtruth.TruthError(f"the kit's Liberty at {corner} is missing (made-up)")
+    monkeypatch.setattr(benchtruth, "kit_liberty_text", no_liberty)
+    with pytest.raises(benchreport.ReportError, match="cannot be decided"):
+        benchreport.cell_report(KIT_FF, res)
+    with pytest.raises(datasheet.DatasheetError, match="cannot be decided"):
+        datasheet.text(CELL, datasheet.committed_views(CELL))

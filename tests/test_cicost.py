@@ -561,3 +561,24 @@ def test_report_names_the_run_and_the_characterisation_figure(tmp_path):
     assert f"nproc {cicost.cores()}" in text
     assert "Projected wall time on 2 cores" in text and "Projected wall time on 8 cores" in text
     assert "`.venv/bin/python -m yokededge.charlib yo_a`" in text
+
+
+@pytest.mark.parametrize("missing", ["ci_times.txt", "ci_walls.txt"])
+def test_at_the_end_of_ci_a_missing_times_or_walls_file_fails(tmp_path, missing):
+    """project(ci=True), which .ci/run asks for, fails when .ci/run's own
+    record of its CPU or walls is missing: the check of the records against
+    bash's times cannot be skipped there."""
+    full_run(tmp_path)
+    (tmp_path / "ci_times.txt").write_text("0m0.010s 0m0.002s\n3m0.000s 0m40.000s\n")
+    (tmp_path / "ci_walls.txt").write_text("make 700\ntest 600\n")
+    lines = []
+    assert cicost.project(tmp_path, out=lines.append, n_library=N_LIB, cells_now=CELLS, ci=True) == 0
+    (tmp_path / missing).unlink()
+    lines = []
+    assert cicost.project(tmp_path, out=lines.append, n_library=N_LIB, cells_now=CELLS, ci=True) == 1
+    assert any(missing in ln for ln in lines), lines
+
+
+def test_ci_run_asks_for_the_projection_of_ci():
+    line = next(ln for ln in (ROOT / ".ci" / "run").read_text().splitlines() if "-m yokededge.cicost project" in ln)
+    assert "project --ci" in line

@@ -216,3 +216,18 @@ def test_least_and_most_leakage_not_swapped(order):
     assert n == 8
     got = datasheet._timing(new, CELL)
     assert (got["leak_min"], got["leak_mean"], got["leak_max"]) == (1.0, 4.5, 8.0)
+
+
+def test_datasheet_bench_figure_missing_fails(tmp_path):
+    """A bench figure that is null in the committed JSON is an error, never
+    written as a word in its place."""
+    import json
+    d = datasheet.committed_views(CELL)
+    copy = tmp_path / CELL
+    shutil.copytree(d, copy)
+    p = copy / "bench" / f"{CELL}_typ.json"
+    data = json.loads(p.read_text())
+    data["pdp_fj"] = None
+    p.write_text(json.dumps(data))
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.text(CELL, copy)

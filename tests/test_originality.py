@@ -108,3 +108,17 @@ def test_kit_without_cells_raises(scratch):
     ly.write(str(scratch / "empty_kit.gds"))
     with pytest.raises(originality.OriginalityError):
         originality.find_equal(kit_copy(scratch), KIT_CELL, kit_gds=scratch / "empty_kit.gds")
+
+
+def test_height_not_a_whole_number_of_rows_fails(scratch):
+    """A cell whose prBoundary is not a whole number of kit rows high cannot be
+    compared row by row: an error, never a comparison left out."""
+    import klayout.db as kdb
+
+    def taller(ly, c):
+        li = ly.layer(189, 4)
+        b = c.bbox_per_layer(li)
+        c.shapes(li).clear()
+        c.shapes(li).insert(kdb.Box(0, 0, b.width(), b.height() + 480))
+    with pytest.raises(originality.OriginalityError, match="not a whole number of kit rows"):
+        originality.find_equal(kit_copy(scratch, edit=taller), KIT_CELL)

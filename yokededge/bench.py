@@ -51,6 +51,7 @@ by side).
 """
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -479,10 +480,14 @@ _YO = re.compile(r"^YO (\S+)(.*)$", re.M)
 
 
 def _num(tok: str, what: str) -> float:
+    """A finite number; "nan", "inf" and anything else that is not one are errors."""
     try:
-        return float(tok)
+        v = float(tok)
     except ValueError:
         raise BenchError(f"{what}: {tok!r} is not a number") from None
+    if not math.isfinite(v):
+        raise BenchError(f"{what}: {tok!r} is not a finite number")
+    return v
 
 
 def parse(log: str, cell: str, corner: str) -> dict:

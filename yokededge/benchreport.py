@@ -176,7 +176,10 @@ def ranking_rows(results: dict, corner: str, cells_dir=None) -> list[dict]:
 
 
 def _f(x, fmt="{:.1f}"):
-    return "none" if x is None else fmt.format(x)
+    """A figure as text; a missing figure is an error, never a word in its place."""
+    if x is None:
+        raise ReportError("a figure of the ranking is missing")
+    return fmt.format(x)
 
 
 def ranking(results: dict, cells_dir=None, paper: dict | None = None) -> str:
@@ -217,7 +220,7 @@ def ranking(results: dict, cells_dir=None, paper: dict | None = None) -> str:
         failed = sorted((k[0], r["error"]) for k, r in results.items() if k[1] == corner and "error" in r)
         for i, c in enumerate(by_rate, 1):
             r = by[c]
-            lines.append(f"| {i} | {c} | {r['kind']} | {_f(r['gbps'], '{:.2f}')} | {r['set_by'] or 'none'} | "
+            lines.append(f"| {i} | {c} | {r['kind']} | {_f(r['gbps'], '{:.2f}')} | {_f(r['set_by'], '{}')} | "
                          f"{_f(r['f_clk_ghz'], '{:.2f}')} | {r['pdp_fj']:.2f} | {rank_pdp[c]} | {r['area_um2']:.2f} | "
                          f"{rank_area[c]} | {r['devices']} | {r['dq_ps']:.1f} | {r['e0'][0]:.2f} / {r['e0'][1]:.2f} | "
                          f"{r['e05']:.2f} | {r['e1']:.2f} | {'yes' if r['captured'] else 'no'} |")
@@ -307,9 +310,9 @@ def cell_report(cell: str, results: dict) -> str:
         try:
             rows = benchtruth.verdict({c: results[(cell, c)] for c in benchtruth.CORNERS if (cell, c) in results},
                                       {c: benchtruth.kit_liberty_text(c) for c in benchtruth.CORNERS})
-            lines += benchtruth.lines(rows)
         except benchtruth.TruthError as e:
-            lines.append(f"not decided: {e}")
+            raise ReportError(f"section 5.6 cannot be decided: {e}") from None
+        lines += benchtruth.lines(rows)
     return "\n".join(lines) + "\n"
 
 

@@ -618,9 +618,18 @@ def ci_walls(root: Path) -> dict:
 
 
 def project(root: Path | None = None, partial: bool = False, n_library: int | None = None,
-            cells_now: list[str] | None = None, out=print) -> int:
-    """Print the table and the projection; 1 on any missing or garbled record (reason printed)."""
+            cells_now: list[str] | None = None, out=print, ci: bool = False) -> int:
+    """Print the table and the projection; 1 on any missing or garbled record
+    (reason printed). With `ci` (the end of .ci/run), .ci/run's ci_times.txt
+    and ci_walls.txt must be there: the records are then checked against
+    bash's times, and a check that cannot run fails."""
     root = Path(root or cost_dir())
+    if ci:
+        missing = [n for n in ("ci_times.txt", "ci_walls.txt") if not (root / n).is_file()]
+        if missing:
+            out(f"CI cost: no projection: {', '.join(missing)} missing under {root} "
+                "(.ci/run writes them before it asks for the projection)")
+            return 1
     makes, tests, errors = load(root)
     if errors:
         out(f"CI cost: no projection; the records under {root} are not usable:")
@@ -762,6 +771,9 @@ def main(argv=None) -> int:
     p.add_argument("--partial", action="store_true",
                    help="leave out make steps without a record (a local partial build); printed as a lower bound")
     p.add_argument("--cells", type=int, help="project this number of cells instead of the specification's")
+    p.add_argument("--ci", action="store_true",
+                   help="the end of .ci/run: its ci_times.txt and ci_walls.txt must be there (else an error), "
+                        "so that the check of the records against bash's times always runs")
     q = sub.add_parser("report", help="write reports/ci_cost.md")
     q.add_argument("--char-cpu-json", type=Path, help="the characterisation benchmark's JSON (build/cost/charbench.json)")
     args = ap.parse_args(argv)
@@ -771,7 +783,7 @@ def main(argv=None) -> int:
         if args.what == "run":
             return run(args.stage, args.cell, command, once=args.once, shares=args.share)
         if args.what == "project":
-            return project(partial=args.partial, n_library=args.cells)
+            return project(partial=args.partial, n_library=args.cells, ci=args.ci)
         path = report(char_json=args.char_cpu_json)
         print(f"wrote {path}")
         return 0

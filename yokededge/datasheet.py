@@ -214,7 +214,10 @@ def bench_lines(cell: str, bench_dir: Path) -> list[str]:
             if (name, c) not in res or "error" in res[(name, c)]:
                 raise DatasheetError(f"no bench figures of {name} at {c} in {bench_dir}: run `python -m yokededge.bench`")
     mine = [res[(cell, c)] for c in kit.CI_CORNERS]
-    fmt = lambda x, f="{:.1f}": "none" if x is None else f.format(x)
+    def fmt(x, f="{:.1f}"):
+        if x is None:
+            raise DatasheetError(f"{cell}: a bench figure of the datasheet is missing")
+        return f.format(x)
     lines = ["Bench (the specification, section 5; `python -m yokededge.bench`, extracted netlist,",
              "sg13g2_buf_1 drivers, 11.5 fF): full figures in reports/" + cell + "_bench.md.", "",
              "| figure | " + " | ".join(kit.CI_CORNERS) + " |", "|---|" + "---|" * len(kit.CI_CORNERS)]
@@ -232,14 +235,14 @@ def bench_lines(cell: str, bench_dir: Path) -> list[str]:
     try:
         rows = benchtruth.verdict({c: res[(KIT_FF, c)] for c in benchtruth.CORNERS},
                                   {c: benchtruth.kit_liberty_text(c) for c in benchtruth.CORNERS})
-        met = all(r.ok for r in rows)
-        worst = max(rows, key=lambda r: (abs(r.ratio - 1), r.corner, r.qdir))
-        lines += ["", ("Section 5.6 (bench truth) is met" if met else "Section 5.6 (bench truth) is NOT met") +
-                  f": on the kit's {KIT_FF} the bench's CLK-Q is at most {abs(worst.ratio - 1) * 100:.1f}% from the",
-                  f"kit's Liberty ({worst.corner}, Q {worst.qdir}); the limit is 10%." +
-                  ("" if met else " Until it is met these figures are not read as results.")]
     except benchtruth.TruthError as e:
-        lines += ["", f"Section 5.6 (bench truth) not decided: {e}."]
+        raise DatasheetError(f"section 5.6 (bench truth) cannot be decided: {e}") from None
+    met = all(r.ok for r in rows)
+    worst = max(rows, key=lambda r: (abs(r.ratio - 1), r.corner, r.qdir))
+    lines += ["", ("Section 5.6 (bench truth) is met" if met else "Section 5.6 (bench truth) is NOT met") +
+              f": on the kit's {KIT_FF} the bench's CLK-Q is at most {abs(worst.ratio - 1) * 100:.1f}% from the",
+              f"kit's Liberty ({worst.corner}, Q {worst.qdir}); the limit is 10%." +
+              ("" if met else " Until it is met these figures are not read as results.")]
     return lines
 
 

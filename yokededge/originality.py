@@ -82,12 +82,14 @@ def find_equal(gds, cell: str, kit_gds=None) -> dict:
     whole = _layers(ly, c)
     row_h = _boundary(kit_ly, kit_cells[0]).height()
     rows = []
-    if b.height() % row_h == 0:
-        for k in range(b.height() // row_h):
-            y0 = k * row_h
-            # bring row k upright: odd rows are mirrored about their bottom edge
-            t = kdb.Trans(0, False, 0, -y0) if k % 2 == 0 else kdb.Trans(0, True, 0, y0 + row_h)
-            rows.append((f"row {k}", _layers(ly, c, t, kdb.Box(0, 0, b.width(), row_h))))
+    if b.height() % row_h != 0:
+        raise OriginalityError(f"{cell}: height {b.height()} is not a whole number of kit rows "
+                               f"({row_h}): its rows cannot be compared with the kit's cells")
+    for k in range(b.height() // row_h):
+        y0 = k * row_h
+        # bring row k upright: odd rows are mirrored about their bottom edge
+        t = kdb.Trans(0, False, 0, -y0) if k % 2 == 0 else kdb.Trans(0, True, 0, y0 + row_h)
+        rows.append((f"row {k}", _layers(ly, c, t, kdb.Box(0, 0, b.width(), row_h))))
     found = []
     for kc in kit_cells:
         kb = _boundary(kit_ly, kc)
