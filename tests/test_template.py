@@ -363,9 +363,9 @@ def test_lef_without_obs_gets_one(scratch, tech):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_lef_obs_metal2_fails_cell(cell, scratch, tech):
-    committed = kit.cell_dir(cell) / f"{cell}.lef"
+    committed = kit.committed_file(f"cells/{cell}/{cell}.lef")
     clean = tg.check_lef(committed, cell, tech)
-    lef = scratch / committed.name
+    lef = scratch / f"{cell}.lef"
     shutil.copy(committed, lef)
     plant("lef_obs_metal2.py").edit(lef, cell)
     added = new(tg.check_lef(lef, cell, tech), clean)
@@ -561,3 +561,23 @@ def test_cli_without_a_cell_is_an_error():
     proc = subprocess.run([sys.executable, "-m", "yokededge.templategate"], cwd=kit.ROOT,
                           capture_output=True, text=True)
     assert proc.returncode == 2
+
+
+def test_check_cell_reads_the_committed_lef_from_git(scratch, monkeypatch):
+    """check_cell takes the LEF of the commit under test (kit.committed_file),
+    not the work tree's copy that `make` rewrites: a committed LEF with an
+    obstruction on Metal2, handed in through kit.committed_file, is caught
+    while the work tree's copy is left as it is."""
+    cell = CELLS[0]
+    bad = scratch / f"{cell}.lef"
+    shutil.copy(kit.committed_file(f"cells/{cell}/{cell}.lef"), bad)
+    plant("lef_obs_metal2.py").edit(bad, cell)
+    asked = []
+
+    def committed(rel, rev="HEAD"):
+        asked.append(rel)
+        return bad
+    monkeypatch.setattr(kit, "committed_file", committed)
+    v = tg.check_cell(cell, out_dir=scratch / "gds")
+    assert asked == [f"cells/{cell}/{cell}.lef"], asked
+    assert "lef_obs_above_metal1" in {x.kind for x in v}, v

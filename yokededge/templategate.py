@@ -495,13 +495,18 @@ def cells() -> list[str]:
 
 
 def check_cell(cell: str, out_dir=None, cell_dir=None, lef_path=None) -> list[Violation]:
-    """Build the cell's GDS from its layout script and check it and its committed LEF."""
+    """Build the cell's GDS from its layout script and check it and its
+    committed LEF: the commit's own (read from git, kit.committed_file; the
+    work tree's copy is the one `make` rewrites), or `lef_path`, or with
+    `cell_dir` (a copy of the cell's folder) the LEF in that folder."""
     from . import layout
     cdir = Path(cell_dir) if cell_dir else kit.cell_dir(cell)
     out_dir = Path(out_dir) if out_dir else kit.build_dir("templategate", cell)
     gds = layout.build(cell, cell_dir=cdir, out_dir=out_dir)
     tech = tech_lef()
-    return check_gds(gds, cell, tech) + check_lef(lef_path or cdir / f"{cell}.lef", cell, tech)
+    if lef_path is None:
+        lef_path = cdir / f"{cell}.lef" if cell_dir else kit.committed_file(f"cells/{cell}/{cell}.lef")
+    return check_gds(gds, cell, tech) + check_lef(lef_path, cell, tech)
 
 
 def main(argv) -> int:
