@@ -168,3 +168,17 @@ def test_cell_area_without_prboundary_names_the_layout(tmp_path, monkeypatch):
     monkeypatch.setattr(charlib, "gds_path", lambda cell: gds)
     with pytest.raises(charlib.CharError, match=r"nocell\.gds has no prBoundary layer 189/4"):
         charlib.cell_area("nocell")
+
+
+@pytest.mark.parametrize("edges", [(0.30, 0.50), (0.50, 0.30)], ids=["d1-larger", "d0-larger"])
+@pytest.mark.parametrize("method", ["FAST", "FINE"])
+def test_pulse_width_takes_the_larger_of_d0_and_d1_in_both_orders(monkeypatch, edges, method):
+    """min_pulse on a made-up pulse rule (D=0 passes from edges[0] ns, D=1 from
+    edges[1]): the figure is the larger edge, whichever D value holds it, with
+    the search of either method; worst_of likewise."""
+    def fake(corner, cell, net, high, new, slew, width, m):
+        return width >= edges[new]
+    monkeypatch.setattr(charlib, "pulse_run", fake)
+    got = charlib.min_pulse("typ", "nocell", None, True, 0.02, getattr(charlib, method))
+    assert max(edges) <= got <= max(edges) + 0.001, got
+    assert charlib.worst_of(list(edges)) == max(edges) == charlib.worst_of(list(reversed(edges)))

@@ -231,3 +231,19 @@ def test_datasheet_bench_figure_missing_fails(tmp_path):
     p.write_text(json.dumps(data))
     with pytest.raises(datasheet.DatasheetError, match="missing"):
         datasheet.text(CELL, copy)
+
+
+@pytest.mark.parametrize("order", ["as_given", "reversed"])
+def test_worst_bench_truth_row_in_both_orders(order):
+    """The datasheet's section 5.6 line names the row farthest from the
+    Liberty either way: 0.85 (15% below) beats 1.12 (12% above) in both orders,
+    and 1.12 beats 0.95."""
+    from collections import namedtuple
+    Row = namedtuple("Row", "corner qdir ratio ok")
+    rows = [Row("typ", "rise", 1.12, False), Row("slow", "fall", 0.85, False), Row("typ", "fall", 0.95, True)]
+    if order == "reversed":
+        rows = rows[::-1]
+    assert datasheet.worst_truth(rows).ratio == 0.85
+    assert datasheet.worst_truth([r for r in rows if r.ratio != 0.85]).ratio == 1.12
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.worst_truth([])

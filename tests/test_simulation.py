@@ -397,3 +397,32 @@ def test_one_corner_failing_fails_the_gate(typ_ok, slow_ok):
     res = simgate.GateResult(CELL, [corner("typ", typ_ok), corner("slow", slow_ok)])
     assert res.passed == (typ_ok and slow_ok)
     assert not simgate.GateResult(CELL, []).passed
+
+
+# ------------------------------------------------------------ greatest and least on unequal inputs
+
+@pytest.mark.parametrize("order", ["first_high", "last_high"])
+def test_storage_levels_take_the_greatest_and_least_in_both_orders(order):
+    """holding_one_levels on a made-up wave of N1 (captured on rising edges):
+    two hold windows at unequal levels, and two pass windows at unequal levels,
+    in both orders: the hold maximum is the higher window's, the hold minimum
+    the lower window's, the pass maximum the higher pass window's."""
+    st = stimulus.load("gate_mix")
+    holds = [i for i in range(simgate.SKIP_BITS, len(st.bits))
+             if st.edge_kind(i) == "rise" and st.bits[i] == "1"]
+    passes = [i for i in holds if st.bits[i - 1] == "0"]
+    assert len(holds) >= 2 and len(passes) >= 2, (holds, passes)
+    t_ps = np.arange(0, st.edge_time(len(st.bits)) + 1000, 1.0)
+    v = np.full_like(t_ps, 0.3)
+    hi, lo = (1.15, 0.95) if order == "first_high" else (0.95, 1.15)
+    for k, i in enumerate(holds):
+        level = hi if k == 0 else lo if k == 1 else 1.05
+        v[(t_ps >= st.edge_time(i)) & (t_ps <= st.sample_time(i))] = level
+    p_hi, p_lo = (0.62, 0.55) if order == "first_high" else (0.55, 0.62)
+    for k, i in enumerate(passes):
+        a, b = st.edge_time(i) - st.bit_ps // 2, st.edge_time(i) - st.edge_ps // 2
+        v[(t_ps >= a) & (t_ps <= b)] = p_hi if k == 0 else p_lo if k == 1 else 0.58
+    got = simgate.holding_one_levels(t_ps * 1e-12, v, st, "N1")
+    assert got["hold_max_v"] == 1.15 and got["hold_min_v"] == 0.95, got
+    assert got["pass_max_v"] == 0.62, got
+    assert got["hold_windows"] == len(holds) and got["pass_windows"] == len(passes), got

@@ -238,12 +238,20 @@ def bench_lines(cell: str, bench_dir: Path) -> list[str]:
     except benchtruth.TruthError as e:
         raise DatasheetError(f"section 5.6 (bench truth) cannot be decided: {e}") from None
     met = all(r.ok for r in rows)
-    worst = max(rows, key=lambda r: (abs(r.ratio - 1), r.corner, r.qdir))
+    worst = worst_truth(rows)
     lines += ["", ("Section 5.6 (bench truth) is met" if met else "Section 5.6 (bench truth) is NOT met") +
               f": on the kit's {KIT_FF} the bench's CLK-Q is at most {abs(worst.ratio - 1) * 100:.1f}% from the",
               f"kit's Liberty ({worst.corner}, Q {worst.qdir}); the limit is 10%." +
               ("" if met else " Until it is met these figures are not read as results.")]
     return lines
+
+
+def worst_truth(rows):
+    """The bench-truth row (section 5.6) farthest from the kit's Liberty, either
+    way (the largest |ratio - 1|; ties by corner and Q direction)."""
+    if not rows:
+        raise DatasheetError("no bench-truth rows")
+    return max(rows, key=lambda r: (abs(r.ratio - 1), r.corner, r.qdir))
 
 
 def text(cell: str, cell_dir: Path | None = None) -> str:
