@@ -9,7 +9,7 @@ nor listed here.
 | item | section | status | reason |
 |---|---|---|---|
 | yo_setff_1 | 4 | not built | the spine of the library was built on yo_detff_yu12_1 first; this cell needs its schematic and layout script |
-| yo_detff_hossain16_1 | 4 | not built | as above |
+| yo_detff_hossain16_1 | 4 | not built | no cell folder yet (a folder is built and checked by every gate as soon as it exists). A reading was written and run while this row was written, not committed: per latch an NMOS pass device D to A (two fingers of 0.70 um), a forward inverter A to B (NMOS two fingers of 0.60 um, PMOS 0.22 to 0.30 um), a feedback inverter B to C (0.50/0.70 um), an NMOS loop switch C to A (0.50 um) on the other clock phase, and an NMOS multiplexer B to X (two fingers of 0.85 um) conducting while the latch holds; an output inverter X to Q (NMOS three fingers of 0.96 um, PMOS 0.80 to 0.92 um); 16 devices, 18 with the clock inverter. On that hand-written schematic with 2.5 fF on every inner node, the simulation gate's stimulus at 1 Gb/s passed at typ and, at slow, only with the PMOS of the forward inverters at 0.22 um and MP5 at 0.92 um; one size step back (0.30 um, or MP5 at 0.80 um) lost bit 23, captured on a falling edge: A is never restored above VDD minus an NMOS threshold (its loop switch is an NMOS device too), so the margin at slow is thin before any layout parasitics. A first placement at 14 sites (one NMOS chain per half, crossings CLKB, X, CLK and D) still had 51 pairs of nets meeting after 3 negotiated rounds of about 90 s each, and its run was ended there |
 | yo_detff_kuo14_1 | 4 | not built | as above |
 | yo_detff_pedram16_1 | 4 | not built | as above |
 | yo_celem_dyn_1 | 4 | not built | rival cell, after the central cells |
