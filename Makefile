@@ -31,23 +31,13 @@ PY := $(VENV)/bin/python
 COST := $(PY) -m yokededge.cicost run
 # Cell folders only (cells/yo_*/), never the site LEF cells/yo_dh_site.lef.
 CELLS := $(patsubst cells/%/,%,$(wildcard cells/yo_*/))
-# Test files, one gate of the specification, section 7, each. make test runs
-# them side by side (pytest-xdist): --dist loadfile hands each file whole to
-# one of TEST_WORKERS worker processes (default: the machine's cores, nproc;
-# set TEST_WORKERS in the environment to change it), in this order
-# (--no-loadscope-reorder: xdist would otherwise sort the files by their
-# number of tests). The long files come first, so that they start at once:
-# the routed block, the Liberty and bench gates and their cross-checks (the
-# flow and ngspice benches), then DRC, LVS and the simulation gate; then the
-# short ones in the order of section 7.
+# make test runs the gates in the stages of the specification, section 7
+# (yokededge/stages.py: the central cells, the routed block, sequential cells
+# with their Liberty arcs, the rest), each stage's test files side by side
+# (pytest-xdist, --dist loadfile: each file whole in one of TEST_WORKERS
+# worker processes, by default the machine's cores, nproc), and stops at the
+# first stage that fails, printing each later one as not run.
 TEST_WORKERS ?= $(shell nproc)
-TESTS := tests/test_block.py tests/test_liberty.py tests/test_liberty_xcheck.py tests/test_charlib_accuracy.py tests/test_drivergate.py \
-         tests/test_bench.py tests/test_bench_xcheck.py \
-         tests/test_drc.py tests/test_lvs.py tests/test_simulation.py \
-         tests/test_verilog.py tests/test_rule_table.py tests/test_template.py tests/test_extraction.py tests/test_lef.py \
-         tests/test_charlib_units.py \
-         tests/test_originality.py tests/test_constraints.py \
-         tests/test_datasheet.py tests/test_unmet.py tests/test_cicost.py tests/test_watchdog.py
 
 .PHONY: all shared venv cells views bench datasheets block reports test corners clean ci-cost
 all: cells views bench datasheets block reports
@@ -94,8 +84,7 @@ reports: cells
 	$(COST) --stage "simulation gate" --cell yo_detff_yu12_1 --once -- $(PY) -m yokededge.simgate yo_detff_yu12_1 --report reports/yo_detff_yu12_1_storage_nodes.md
 
 test: shared $(PY)
-	$(PY) -m pytest -v -p no:cacheprovider -p yokededge.cicost_plugin \
-	  -n $(TEST_WORKERS) --dist loadfile --no-loadscope-reorder $(TESTS)
+	$(PY) -m yokededge.stages --workers $(TEST_WORKERS)
 
 # The CI cost benchmark (the specification, section 7.8), after a CI run in
 # this tree (.ci/run, which writes the records of make and make test under

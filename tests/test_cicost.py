@@ -417,9 +417,11 @@ def test_makefile_bench_shares_and_plugin():
     text = (ROOT / "Makefile").read_text()
     (ln,) = [x for x in recipes(text, "bench") if "yokededge.bench" in x]
     assert f"--share {bench.KIT_REFERENCE}" in ln and "--cell all" in ln
-    (tl,) = [x for x in recipes(text, "test") if "pytest" in x]
-    assert "-p yokededge.cicost_plugin" in tl
-    assert "tests/test_cicost.py" in text
+    (tl,) = [x for x in recipes(text, "test") if "yokededge.stages" in x]
+    from yokededge import stages
+    cmd = stages.pytest_command(["test_cicost.py"], ROOT / "tests", 2)
+    assert cmd[cmd.index("-p", cmd.index("no:cacheprovider")) + 1] == "yokededge.cicost_plugin"
+    assert any("test_cicost.py" in files for _, files in stages.STAGES)
 
 
 # ---------------------------------------------------------------- the plugin's stages

@@ -55,6 +55,7 @@ FILE_STAGES = {
     "test_unmet.py": "other",
     "test_cicost.py": "other",
     "test_watchdog.py": "other",
+    "test_stages.py": "other",
 }
 # Files whose tests go to "other" on purpose: library bookkeeping, not a stage
 # of building or checking a cell.
@@ -62,6 +63,7 @@ OTHER_FILES = {
     "test_unmet.py": "the list of what is unmet against the specification's tables",
     "test_cicost.py": "the CI cost records and projection themselves",
     "test_watchdog.py": "the watchdog on external tool calls",
+    "test_stages.py": "the order of make test's stages",
 }
 BLOCK_FILES = ("test_block.py", "test_constraints.py")
 FAULT_WORDS = re.compile(r"fault|plant|patch|damage|swap|mutat|halved")

@@ -28,9 +28,16 @@ keeps a copy of each fresh LEF and Liberty under `build/lef/` and
 step prints the cell and the stage; the characterisation prints its progress
 (cell, corner, stage, pieces done of the total, ngspice runs so far).
 
-`make test` runs the gates, the test files side by side (pytest-xdist,
-`--dist loadfile`: each file whole in one worker process, `TEST_WORKERS` of
-them, by default the machine's cores). A build product that two gates may
+`make test` runs the gates in the stages of the specification, section 7
+(`python -m yokededge.stages`): the central cells (rule table, template, DRC,
+LVS, extraction, simulation gate, Verilog, LEF, originality), then the routed
+block, then the sequential cells with their Liberty arcs (Liberty and its
+cross-checks, characterisation, the driver bench, the bench, the datasheet),
+then the rest (the unmet list, CI cost, watchdog, stages). Each stage runs its
+test files side by side (pytest-xdist, `--dist loadfile`: each file whole in
+one worker process, `TEST_WORKERS` of them, by default the machine's cores);
+the first stage that fails stops the run, and each later stage is printed as
+not run, with the reason. Every test file belongs to exactly one stage. A build product that two gates may
 both make (the cell's GDS under `build/<cell>/`, the route cache, the views
 read from git under `build/committed/`, the built views with their digests)
 is written whole under a name of its own and then moved into place, and the
