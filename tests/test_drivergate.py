@@ -16,6 +16,8 @@ The bench runs on every built DETFF (kit.cells("DETFF")); the gate's own
 cases (the limit, a garbled Liberty) run on yo_detff_yu12_1 (CELL)."""
 import re
 
+import numpy as np
+
 import pytest
 
 from yokededge import charlib, drivergate, kit, layout
@@ -167,3 +169,31 @@ def test_garbled_liberty_is_an_error():
     lib = kit.committed_text(f"cells/{CELL}/{CELL}_typ.lib")
     with pytest.raises(Exception, match="ends inside a group"):
         drivergate.liberty_value(lib[: len(lib) // 2], CELL, _fig("setup", True, True, 0.1))
+
+
+def _run(t_ns, v):
+    r = drivergate.Run.__new__(drivergate.Run)
+    r.t = np.asarray(t_ns, dtype=float)
+    r.clk = r.d = r.q = np.asarray(v, dtype=float)
+    r.vdd = 1.2
+    return r
+
+
+@pytest.mark.parametrize("order", ["glitch_first", "glitch_last"])
+def test_edge_takes_the_first_or_the_last_move_as_asked(order):
+    """Run.edge on a made-up pin wave that crosses 50% rising twice (a move that
+    turns back, then the real one), in both orders of the two moves' slews:
+    last=False gives the first crossing, last=True the last one, each with
+    its own 20-80% time."""
+    t = np.arange(0.0, 3.0, 0.0005)
+    fast = np.interp(t, [0.95, 1.05, 1.3, 1.4], [0.0, 1.2, 1.2, 0.0])     # first move, 20-80%: 60 ps
+    slow = np.interp(t, [1.9, 2.1], [0.0, 1.2])                              # second move, 20-80%: 120 ps
+    if order == "glitch_last":
+        fast = np.interp(t, [0.9, 1.1, 1.3, 1.4], [0.0, 1.2, 1.2, 0.0])     # first move 120 ps
+        slow = np.interp(t, [1.95, 2.05], [0.0, 1.2])                        # second move 60 ps
+    r = _run(t, np.maximum(fast, slow))
+    t_first, s_first = r.edge(r.d, 0.5, 2.9, True)
+    t_last, s_last = r.edge(r.d, 0.5, 2.9, True, last=True)
+    assert t_first == pytest.approx(1.0, abs=0.002) and t_last == pytest.approx(2.0, abs=0.002)
+    want = (0.06, 0.12) if order == "glitch_first" else (0.12, 0.06)
+    assert s_first == pytest.approx(want[0], abs=0.002) and s_last == pytest.approx(want[1], abs=0.002)
