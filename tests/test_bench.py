@@ -497,3 +497,19 @@ def test_undecidable_bench_truth_is_an_error(tmp_path, monkeypatch):
         benchreport.cell_report(KIT_FF, res)
     with pytest.raises(datasheet.DatasheetError, match="cannot be decided"):
         datasheet.text(CELL, datasheet.committed_views(CELL))
+
+
+@pytest.mark.parametrize("factor,ok", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)],
+                         ids=["1pct-above-in", "1pct-above-past", "1pct-below-in", "1pct-below-past"])
+def test_committed_figure_just_past_one_percent_each_side(factor, ok):
+    """A committed figure just inside and just past 1% of the run, above and
+    below (a power figure, so that the 0.5 ps floor of times does not apply)."""
+    committed = json.loads(kit.committed_text(f"reports/bench/{CELL}_typ.json"))
+    run = committed["power"]["11001100"]["total_uw"]
+    assert close("total_uw", run * factor, run) == ok
+
+
+def test_missing_committed_bench_json_fails():
+    """A committed bench figure file that is not in the commit is an error."""
+    with pytest.raises(kit.KitError):
+        kit.committed_text(f"reports/bench/{CELL}_nokit.json")

@@ -78,15 +78,17 @@ def test_stacked_kit_cells_are_found(scratch):
     assert (KIT_CELL, "row 0", "R0") in res["equal"] and (KIT_CELL, "row 1", "R0") in res["equal"], res
 
 
+@pytest.mark.parametrize("dx,dy", [(5, 0), (-5, 0), (0, 5), (0, -5)], ids=["right", "left", "up", "down"])
 @pytest.mark.parametrize("layer", [(1, 0), (5, 0), (8, 0)], ids=["Activ", "GatPoly", "Metal1"])
-def test_one_shape_moved_differs(scratch, layer):
-    """One shape of one of the three layers moved by one grid step (5 nm)."""
+def test_one_shape_moved_differs(scratch, layer, dx, dy):
+    """One shape of one of the three layers moved by one grid step (5 nm), in
+    each direction."""
     import klayout.db as kdb
 
     def move(ly, c):
         shapes = c.shapes(ly.layer(*layer))
         s = next(iter(shapes.each()))
-        s.transform(kdb.Trans(5, 0))
+        s.transform(kdb.Trans(dx, dy))
     res = originality.find_equal(kit_copy(scratch, edit=move), KIT_CELL)
     assert res["equal"] == [], res
 
@@ -122,3 +124,12 @@ def test_height_not_a_whole_number_of_rows_fails(scratch):
         c.shapes(li).insert(kdb.Box(0, 0, b.width(), b.height() + 480))
     with pytest.raises(originality.OriginalityError, match="not a whole number of kit rows"):
         originality.find_equal(kit_copy(scratch, edit=taller), KIT_CELL)
+
+
+def test_garbled_layout_raises(scratch):
+    """A GDS file cut in half is an error, never a comparison."""
+    whole = kit_copy(scratch).read_bytes()
+    bad = scratch / "garbled.gds"
+    bad.write_bytes(whole[: len(whole) // 2])
+    with pytest.raises(originality.OriginalityError, match="not a readable layout"):
+        originality.find_equal(bad, KIT_CELL)

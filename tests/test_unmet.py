@@ -292,3 +292,31 @@ def test_make_stops_at_once_without_shared(tmp_path):
         assert proc.returncode != 0, proc.stdout
         assert f"missing: {tmp_path / 'shared' / 'specification.md'}" in proc.stdout, proc.stdout
         assert not (root / ".venv").exists() and not (root / "build").exists(), proc.stdout
+
+
+def test_a_missing_list_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "UNMET", tmp_path / "UNMET.md")
+    with pytest.raises(AssertionError, match="UNMET.md is missing"):
+        unmet_items()
+
+
+@pytest.mark.parametrize("row", ["| corner fast | 1.3 | not built | x | extra |",
+                                 "| corner fast | 1.3 | not built",
+                                 "|  | 1.3 | not built | x |"], ids=["five-cells", "cut-short", "no-item"])
+def test_a_garbled_row_fails(tmp_path, monkeypatch, row):
+    bad = tmp_path / "UNMET.md"
+    bad.write_text(f"| item | section | status | reason |\n|---|---|---|---|\n{row}\n")
+    monkeypatch.setattr(sys.modules[__name__], "UNMET", bad)
+    with pytest.raises(AssertionError, match="row without item, section, status and reason"):
+        unmet_items()
+
+
+def test_a_garbled_item_list_fails(tmp_path):
+    """tests/cases/spec_items.csv with a garbled row or header is an error."""
+    bad = tmp_path / "items.csv"
+    bad.write_text("section,item,built_by\n5.3,D-Q delay\n")
+    with pytest.raises(AssertionError, match="garbled row"):
+        item_map(bad)
+    bad.write_text("section,what,built_by\n5.3,D-Q delay,file:x\n")
+    with pytest.raises(AssertionError, match="header"):
+        item_map(bad)

@@ -21,7 +21,10 @@ def read_cell(gds, cell: str, error=kit.KitError):
     if not gds.is_file():
         raise error(f"no layout: {gds}")
     ly = db.Layout()
-    ly.read(str(gds))
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:          # KLayout's reader: a cut or garbled stream
+        raise error(f"{gds}: not a readable layout ({e})") from None
     c = ly.cell(cell)
     if c is None:
         raise error(f"{gds}: no cell {cell}")
