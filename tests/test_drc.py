@@ -618,3 +618,18 @@ def test_planted_cell_fails_drc_for_its_fault():
     assert m, out[-3000:]
     rules = set(re.findall(r"\('([^']+)'", m.group(1)))
     assert rules == {"M1.b"}, m.group(1)
+
+
+def test_drc_contact_one_step_larger_fails_cnt_a(clean_gds):
+    """Cnt.a is an exact size: a contact one grid step larger than it fails
+    (the upper side of the exact rule) for Cnt.a. The kit's deck also takes a
+    contact that is not of that size for a bar contact and reports its CntB
+    rules there (CntB.a and CntB.a1 on this run); no other rule may show (the
+    spacing and enclosure structures of the same set stand one step past
+    their minimums, on the passing side)."""
+    step = _rule_nm("grid")
+    out = kit.build_dir("signoff", "test_drc", "cont_larger")
+    _with_layer_structures(clean_gds, out / "cell.gds", "Cont", -step)
+    markers = dict(signoff.drc(out / "cell.gds", CELL, out / "drc"))
+    assert "Cnt.a" in markers, (markers, f"see {out}")
+    assert all(r == "Cnt.a" or r.startswith("CntB.") for r in markers), (markers, f"see {out}")
