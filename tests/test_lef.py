@@ -111,12 +111,16 @@ def test_moved_pin_fails(gds, scratch):
 
 
 @pytest.mark.parametrize("grow,ok", [(0, True), (5, False)])
-def test_pin_edge_limit(gds, scratch, grow, ok):
-    """A pin rectangle exactly on its shape passes; 5 nm (one grid step) past fails."""
+@pytest.mark.parametrize("edge", ["right", "left", "top", "bottom"])
+def test_pin_edge_limit(gds, scratch, grow, ok, edge):
+    """A pin rectangle exactly on its shape passes; one edge moved out by 5 nm
+    (one grid step) fails, on each of the four edges: the Metal1 rectangle of
+    pin Q that reaches furthest that way, whose edge there is an edge of the
+    drawn metal."""
     copy = scratch / f"{CELL}.lef"
     lines = committed().read_text().split("\n")
-    # the Metal1 rectangle of pin Q that reaches furthest right: its right edge
-    # is an edge of the drawn metal
+    # RECT x1 y1 x2 y2: the coordinate moved and its direction, by edge
+    k, sign = {"right": (3, 1), "left": (1, -1), "top": (4, 1), "bottom": (2, -1)}[edge]
     inside, layer, best = False, None, None
     for i, ln in enumerate(lines):
         f = ln.split()
@@ -127,11 +131,11 @@ def test_pin_edge_limit(gds, scratch, grow, ok):
         elif inside and f[:1] == ["LAYER"]:
             layer = f[1]
         elif inside and layer == "Metal1" and f[:1] == ["RECT"]:
-            if best is None or float(f[3]) > float(lines[best].split()[3]):
+            if best is None or sign * float(f[k]) > sign * float(lines[best].split()[k]):
                 best = i
     f = lines[best].split()
-    x2 = float(f[3]) + grow / 1000
-    lines[best] = f"        RECT {f[1]} {f[2]} {x2:.3f} {f[4]} ;"
+    f[k] = f"{float(f[k]) + sign * grow / 1000:.3f}"
+    lines[best] = f"        RECT {f[1]} {f[2]} {f[3]} {f[4]} ;"
     copy.write_text("\n".join(lines))
     assert (lef.pins_off_shapes(copy, gds, CELL) == []) == ok
 
