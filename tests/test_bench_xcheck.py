@@ -213,3 +213,31 @@ def test_garbled_missing_result_or_netlist_raises():
         benchx.check(dict(res, netlist=str(other)), tmp_path / "w")
     # nothing was simulated for any of these
     assert not (tmp_path / "w").exists()
+
+
+@pytest.mark.parametrize("tol", ["TOL_TIMING", "TOL_DQ"])
+@pytest.mark.parametrize("side", [1, -1], ids=["above", "below"])
+def test_tolerances_just_inside_and_just_past_each_side(tol, side):
+    """Each tolerance of the comparison (benchx._tol_row), above and below the
+    bench's figure, just inside and just past: the relative part at a figure
+    where it is the larger, the absolute part where it is."""
+    rel, absolute = getattr(benchx, tol)
+    big = 10 * absolute / rel                   # the relative part is the larger here
+    for b, t in ((big, rel * big), (absolute / rel / 10, absolute)):
+        assert benchx._tol_row("x", b, b + side * 0.999 * t, rel, absolute).ok
+        assert not benchx._tol_row("x", b, b + side * 1.001 * t, rel, absolute).ok
+
+
+@pytest.mark.parametrize("tol,absolute", [("TOL_POWER", 1e-3), ("TOL_PDP", 1e-6)])
+@pytest.mark.parametrize("side", [1, -1], ids=["above", "below"])
+def test_power_tolerances_just_inside_and_just_past_each_side(tol, absolute, side):
+    rel = getattr(benchx, tol)
+    b = 10.0
+    assert benchx._tol_row("x", b, b + side * 0.999 * rel * b, rel, absolute).ok
+    assert not benchx._tol_row("x", b, b + side * 1.001 * rel * b, rel, absolute).ok
+
+
+def test_a_missing_or_garbled_figure_is_no_pass():
+    assert not benchx._tol_row("x", "garbled", 1.0, 0.01, 1.0).ok
+    assert not benchx._tol_row("x", 1.0, None, 0.01, 1.0).ok
+    assert not benchx._tol_row("x", 1.0, float("nan"), 0.01, 1.0).ok
