@@ -390,6 +390,24 @@ def test_layout_fault_fails_drc(row):
     assert {rule for rule, _ in markers} == {row["reason"]}, (row["file"], markers)
 
 
+@pytest.mark.parametrize("row", fault_rows("drc-array"), ids=lambda r: r["file"])
+def test_fault_only_the_abutment_array_shows(row):
+    """A fault that the cell alone passes and its abutment array fails (the
+    specification, section 7.1: the cell beside itself and its mirror images),
+    for the rule the fault names and no other."""
+    assert row["expect"] == "fail"
+    gds = build_layout_fault(row["file"], row["kind"])
+    out = kit.build_dir("signoff", "faults", Path(row["file"]).stem)
+    assert signoff.drc(gds, CELL, out / "cell") == [], f"{row['file']}: the cell alone has markers"
+    top = signoff.abutment_array(gds, CELL, out / "array.gds")
+    markers = signoff.drc(out / "array.gds", top, out / "array")
+    assert {rule for rule, _ in markers} == {row["reason"]}, (row["file"], markers)
+
+
+def test_the_array_only_fault_is_listed():
+    assert [r["file"] for r in fault_rows("drc-array")] == ["edge_metal_spacing.patch"]
+
+
 # ---------------------------------------------------------------- garbled inputs
 
 def test_parse_counts_markers_per_rule():

@@ -127,7 +127,7 @@ def test_layout_fault_fails_lvs(row):
 
 
 def test_every_failing_fault_names_its_reason():
-    for gate in ("drc", "lvs"):
+    for gate in ("drc", "drc-array", "lvs"):
         for r in fault_rows(gate):
             assert (r["reason"] == "-") == (r["expect"] == "pass"), r
 
