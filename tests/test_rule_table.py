@@ -188,3 +188,15 @@ def test_grid_row_checked_on_both_sides(tmp_path, factor, fails):
     assert (bad != []) == fails, bad
     if fails:
         assert len(bad) == 1 and bad[0].startswith("grid (grid): "), bad
+
+
+@pytest.mark.parametrize("delta,fails", [(0.005, True), (0.0, False), (-0.005, False)],
+                         ids=["above-fails", "equal", "below-safe"])
+def test_threshold_row_checked_just_past(tmp_path, delta, fails):
+    """m1_wide_width (kind threshold, M1.e_w): one grid step above the kit's
+    width fails (fewer lines would be treated as wide); equal or one step
+    below passes (treating more lines as wide is safe)."""
+    bad = rules.check(_with_row(tmp_path, "m1_wide_width", rules.kit_value("M1.e_w") + delta))
+    assert (bad != []) == fails, bad
+    if fails:
+        assert len(bad) == 1 and bad[0].startswith("m1_wide_width (M1.e_w)"), bad
