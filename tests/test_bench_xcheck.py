@@ -241,3 +241,43 @@ def test_a_missing_or_garbled_figure_is_no_pass():
     assert not benchx._tol_row("x", "garbled", 1.0, 0.01, 1.0).ok
     assert not benchx._tol_row("x", 1.0, None, 0.01, 1.0).ok
     assert not benchx._tol_row("x", 1.0, float("nan"), 0.01, 1.0).ok
+
+
+@pytest.mark.parametrize("bad_at", [3, 9], ids=["early", "late"])
+def test_rate_pass_takes_the_worst_bit_in_both_orders(bad_at):
+    """benchx.rate_pass on a made-up Q: every bit right but two, one 0.05 V and
+    one 0.20 V outside the capture band, in both orders: the worst bit is the
+    one further out, and bits 0 and 1 are not judged."""
+    import numpy as np
+    vdd, period = 1.2, benchx.BIT
+    bits = "0101010101"
+    level = {i: int(b) * vdd for i, b in enumerate(bits)}
+    other = 6 if bad_at == 3 else 4
+    level[bad_at] = (vdd - benchx.CAPTURE * vdd - 0.20) if bits[bad_at] == "1" else (benchx.CAPTURE * vdd + 0.20)
+    level[other] = (vdd - benchx.CAPTURE * vdd - 0.05) if bits[other] == "1" else (benchx.CAPTURE * vdd + 0.05)
+    level[0] = 0.6                                  # far off, but bit 0 is not judged
+    samples = [(benchx.LEAD + (i + 1) * period - benchx.EDGE / 2) * 1e-12 for i in range(len(bits))]
+    t = np.array(sorted([0.0] + samples + [s + 1e-12 for s in samples] + [s - 1e-12 for s in samples]))
+    vq = np.array([level[min(range(len(bits)), key=lambda i: abs(samples[i] - x))] for x in t])
+    worst, excess = benchx.rate_pass((None, (t, (vq,))), (bits, period), vdd)
+    assert worst == bad_at and excess == pytest.approx(0.20, abs=1e-9), (worst, excess)
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_dq_minimum_is_the_least_in_both_orders(monkeypatch, side):
+    """benchx.timing on made-up D-Q figures (no ngspice): a V over the D
+    arrival whose lowest point lies left or right of the bench's own point;
+    the minimum and where it is come out the least, on the fine grid."""
+    lowest = -7.0 if side == "left" else 9.0
+
+    def fake_job(ctx, edge, qdir, s, name):
+        return ("job", name), dict(s=s, edge=edge, qdir=qdir)
+    monkeypatch.setattr(benchx, "timing_job", fake_job)
+    monkeypatch.setattr(benchx, "run_all", lambda jobs: list(jobs))
+    monkeypatch.setattr(benchx, "read_clkq", lambda o, i, vdd: {"clkq": 300.0, "slew": 40.0})
+    monkeypatch.setattr(benchx, "read_dq", lambda o, i, vdd: 400.0 + abs(i["s"] - lowest))
+    ctx = {"vdd": 1.2, "kind": "detff"}
+    res = {"dq_at_ps": {e: {"rise": 0.0, "fall": 0.0} for e in ("rise", "fall")}}
+    out = benchx.timing(ctx, res)
+    for c, d in out["dq"].items():
+        assert d["min"] == pytest.approx(400.0) and d["at"] == pytest.approx(lowest), (c, d)
