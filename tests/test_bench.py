@@ -321,13 +321,19 @@ def test_truth_uses_the_measured_slew():
 
 
 def test_truth_edges_not_swapped():
-    """Q rise is compared with cell_rise and Q fall with cell_fall."""
+    """Q rise is compared with cell_rise and Q fall with cell_fall, on the kit's
+    figures as they are (its rise and fall differ by a few percent): bench
+    figures equal to the Liberty's give a ratio of exactly 1, and the same
+    figures with rise and fall traded give the Liberty's own fall/rise ratio."""
     lib = lib_at("typ")
+    assert abs(lib["rise"] / lib["fall"] - 1) > 0.005, lib      # the trade can be seen
     res = {c: fake(c, *(lambda l: (l["rise"], l["fall"]))(lib_at(c))) for c in benchtruth.CORNERS}
-    assert all(r.ok for r in benchtruth.verdict(res, kit_libs()))
-    if abs(lib["rise"] / lib["fall"] - 1) > 0.1:
-        res["typ"] = fake("typ", lib["fall"], lib["rise"])
-        assert not all(r.ok for r in benchtruth.verdict(res, kit_libs()))
+    rows = benchtruth.verdict(res, kit_libs())
+    assert all(r.ok and abs(r.ratio - 1) < 1e-9 for r in rows), rows
+    res["typ"] = fake("typ", lib["fall"], lib["rise"])
+    typ = {r.qdir: r for r in benchtruth.verdict(res, kit_libs()) if r.corner == "typ"}
+    assert typ["rise"].ratio == pytest.approx(lib["fall"] / lib["rise"], rel=1e-9)
+    assert typ["fall"].ratio == pytest.approx(lib["rise"] / lib["fall"], rel=1e-9)
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "no_cell", "no_arc", "no_corner", "slew_out"])
