@@ -36,6 +36,7 @@ nor listed here.
 | yo_detff_yu12_1 at 10 sites and at most 2.6 um2 a device | 2.7 | not met | the cell is drawn at 13 sites (6.24 x 7.56 um, 47.17 um2, 3.37 um2 a device for 14 devices; the kit's sg13g2_dfrbpq_1 has 1.53). With every inner net on GatPoly and Metal1 only and D, X, CLK and CLKB crossing the middle rail in GatPoly (template v2), the project's router (yokededge/route.py) as it stands joined none of the placements tried at 10, 11 or 12 sites: each still had one to six pairs of nets meeting when stopped, after 20 to 80 negotiated rounds (an earlier version of the router joined one 11-site placement, but its wiring broke the width and spacing rules). The lower half carries four nets (CLK, CLKB, N3, N4) along most of its width. A denser placement (the latch inverters without their PMOS in line, the clock inverter in the other half) or a hand-drawn wiring of the lower half is the next step |
 | margin of yo_detff_yu12_1 at slow, 1 Gb/s | 5.3, 10.2 | thin | the bench of section 5.3 (make's run, reports/yo_detff_yu12_1_bench.md) gives a maximum data rate of 1.02 Gb/s at slow (bit period 978.9 ps, set by the 11001100 stream with its first bit on a falling edge; 10101010 passes down to 933 to 978 ps): 2% above the base rate. Its sizing runs showed MN7 at 2.40 um lost bits where 2.88 um holds, and MP3/MP4 hold between 0.50 and 0.65 um |
 | setup and hold with the kit's sg13g2_buf_1 driving D and CLK | 6.1 | not met | arcs over the limit: yo_detff_yu12_1 typ hold CLK fall D rise; yo_detff_yu12_1 slow hold CLK fall D rise; yo_detff_yu12_1 slow hold CLK rise D fall. The Liberty's setup and hold benches drive each pin through the output resistance of sg13g2_buf_1 at the corner (yokededge/driver.py: 1.11 kohm falling and 1.87 kohm rising at typ, 1.76 and 2.77 at slow), with the offsets taken at the pins; before, ideal sources on the pins left setup with D falling 50 to 85 ps short. The bench of section 6.1 (yokededge/drivergate.py: D and CLK each through sg13g2_buf_1 from 100 ps ramps, setup and hold at the pins by 12 bisection steps, against the Liberty at the pin slews, 27 to 68 ps), run with `python -m yokededge.drivergate yo_detff_yu12_1` on the Liberty of the commit that wrote this row: setup with D falling 129.4 and 118.7 ps at typ against the Liberty's 128.1 and 118.5, 209.2 and 201.2 ps at slow against 203.2 and 200.9 (within the limit); hold after a falling edge with D rising -81.3 ps at typ against -100.7 ps and -122.5 ps at slow against -154.3 ps; hold after a rising edge with D falling -11.3 ps at slow against -16.6 ps (0.3 ps past the 5 ps). Why hold after a falling edge with D rising stays over, from runs made while this was written (scratch benches, not in CI): the CLK pin's waveform from sg13g2_buf_1, replayed as an ideal source on the pin with D an ideal ramp, gives -79.3 ps at typ, and a driver made of sg13g2_buf_1's two output devices with their gate ramped gives -77 to -79 ps at 29 to 30 ps pin slews, while the same ramp through a fixed resistor gives -92 ps: a real driver is weakest midway through its own edge, when D's move couples into the CLK pin through the pass device's gate, and a resistor holds the pin too firmly. Over the CLK slew this hold also bends (-71 ps at 17 ps, -79 at 29, -89 at 38, -134 at 68, -183 at 108, output-stage driver at typ), so the table's straight line from 0.02 to 0.15 ns lies below it between its points. A second local clock inverter (CLK to CLKB to CLKI, with CLKI on the core's CLK input, so that the CLK pin drives one inverter's gates only) was tried on the hand-written schematic netlist (no parasitics) with this Liberty method, one run each: hold after a falling edge with D rising 77.1 ps with sg13g2_buf_1 against the table's 75.8 ps at the same slews at typ, 113.5 against 112.5 ps at slow, and hold after a rising edge with D falling -71.4 against -70.4 ps at slow, all within the limit, where the schematic without it gave -110.1 against -124.5 ps (typ) and -183.8 against -206.7 ps (slow). Its layout was not built: the project's router (yokededge/route.py) joined none of the nine placements tried at 13 to 15 sites (the inverter in the upper or the lower half, beside the other clock inverter or at the row's end): the two best ended the router's 80 negotiated rounds with one pair of nets still meeting (CLKI with N2, CLKI with CLKB), the others were ended earlier with 4 to 16 pairs still meeting after 24 to 71 rounds of about 10 s each. Next steps: that inverter with a placement the router joins, or a driver model with the output stage's own transition in the constraint benches; tests/test_drivergate.py runs the bench at typ and slow on every CI run and fails CI unless the arcs named at the head of this row are exactly those over the limit |
+| CLK internal power over 5 slews by 5 loads | 6.1 | not built | the Liberty's CLK rise_power and fall_power are tables over the CLK slew only (the energy of a CLK edge that leaves Q unchanged, taken at the smallest load; yokededge/liberty.py), as the kit's own Liberty writes the CLK pin of sg13g2_dfrbpq_1 (passive_POWER_7x1ds1): an edge that does not move Q drives no load, so a table over Q's load would repeat one row. The specification, section 6.1, names 5 slews by 5 loads for internal power; the Q pin's tables have that size, the CLK pin's do not |
 | D internal power over slew | 6 | not built | one value at a D slew of 0.06 ns |
 | max_capacitance on Q | 6 | not built | no limit written; loads above 0.08 pF are extrapolated by the tools |
 | Liberty at the corners outside CI | 1.3, 6 | not committed | `make corners` writes fast, sf and fs Liberty into build/charlib/ (run for fast when this list was written; sf and fs not yet run); none is committed or checked in CI; no slowcold Liberty (the cell fails there) |
