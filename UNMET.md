@@ -28,7 +28,7 @@ nor listed here.
 | every gate on every built cell | 7 | not built | these gates take their cells from the cell folders (kit.cells()) and run their per-cell check on every built cell, their own cases on one cell: DRC and the abutment array, LVS plain and bound, extraction against the schematic, the simulation gate, LEF, originality, the Liberty regeneration, the device counts and datasheet, the bench's figures, the template gate and the Verilog models. These still check one named cell, yo_detff_yu12_1, the only cell built: the independent arc of section 7.5 (tests/test_liberty.py, its deck tests/cases/yo_detff_yu12_1_clkq_bench.sp is written for that cell), the entry-type cross-check (yokededge/xcheck.py; section 7 asks it once per kind, but the cell is named rather than taken from the folders) and the block (yokededge/block.py instantiates that cell only, section 7.7 asks every row cell). |
 | CLK-Q with D settled at least 2 ns before the edge | 5.3 | not built | the specification, section 5.3, now asks for CLK-Q with D settled at least 2 ns before the edge; the bench (yokededge/bench.py) and its independent check (yokededge/benchx.py) still move D midway between edges, about 0.5 ns before the edge at 1 Gb/s, so at slow, where a DETFF's setup is about 0.5 ns, their CLK-Q with Q rising is a pushed-out delay (reports/bench/yo_detff_yu12_1_slow.json: 356.2 and 431.4 ps, the figures of the bench as it stands). The committed CLK-Q figures are those of the bench as it stands, not of this definition |
 | maximum data rate judged at the cell's CLK pin, one bit beyond the last judged | 5.3 | not built | the specification, section 5.3, now judges Q at the 50% crossing of each next capturing edge at the cell's CLK pin, with one bit beyond the last judged; the bench samples Q where the ideal source's next edge starts (about one sg13g2_buf_1 delay plus 50 ps before the edge reaches the pin) and its streams end on the last judged bit. The committed rates (reports/bench/) are those of the bench as it stands, not of this definition |
-| layout from one rule table | 3.1 | not met | 20 of the 45 rows of yokededge/rules.csv are read by no drawing code (counted by searching yokededge/ and the layout scripts for each row's name while this row was written): activ_width, m1_cont_enc, the four Via1 rows and the five Metal2 rows (no cell draws Via1 or Metal2, section 2.6), the four NWell rows and the five pSD rows; yokededge/template.py draws the wells, implants and tap strips from literals of its own (PSD_OVERHANG, NWELL_OVERHANG, PTAP_HALF, NTAP, ...) read off the kit's cells, and the layout scripts place rows from literals (N_EDGE, P_EDGE). The test of the rule table compares every row with the kit's decks, and the DRC test draws structures from the rows, but no test fails on a row that no drawing code reads |
+| layout from one rule table | 3.1 | not met | 20 of the 41 rows of yokededge/rules.csv are read by no drawing code (counted by searching yokededge/ and the layout scripts for each row's name while this row was written): activ_width, m1_cont_enc, the four Via1 rows and the five Metal2 rows (no cell draws Via1 or Metal2, section 2.6), the four NWell rows and the five pSD rows; yokededge/template.py draws the wells, implants and tap strips from literals of its own (PSD_OVERHANG, NWELL_OVERHANG, PTAP_HALF, NTAP, ...) read off the kit's cells, and the layout scripts place rows from literals (N_EDGE, P_EDGE). The test of the rule table compares every row with the kit's decks, and the DRC test draws structures from the rows, but no test fails on a row that no drawing code reads |
 | domino noise margin | 5.5 | not built | no domino cell yet |
 | fault: a domino keeper removed | 9.2 | not built | needs a domino cell and the noise-margin bench of section 5.5, neither built yet |
 | target: four of five central cells capture on both edges at slow, 1 Gb/s | 10.2 | not met | only one central cell is built |
