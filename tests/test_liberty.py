@@ -1,12 +1,11 @@
 """Liberty gate (the specification, sections 6, 6.1, 6.2 and 7.5): on every
 built cell (kit.cells()) the committed Liberty files equal a fresh
-characterisation of the extracted netlist within 1% (or 0.5 ps). On
-yo_detff_yu12_1 (CELL) one arc re-simulated by an independent bench lies
-within 5% or 2 ps of its table entry (the bench deck is written for that
-cell; the other cells' arcs are on UNMET.md, "every gate on every built
-cell"), the Verilog specify values come from the Liberty, OpenSTA times both
-CLK edges, Yosys does not map a single-edge register onto the cell; and the
-planted faults fail (the gate's own cases).
+characterisation of the extracted netlist within 1% (or 0.5 ps), and on
+every built DETFF one arc re-simulated by an independent bench lies within
+5% or 2 ps of its table entry. On yo_detff_yu12_1 (CELL): the Verilog
+specify values come from the Liberty, OpenSTA times both CLK edges, Yosys
+does not map a single-edge register onto the cell, and the planted faults
+fail (the gate's own cases).
 
 The committed Liberty and Verilog are read from git (the commit under test,
 kit.committed_file), never from the work tree, which `make` rewrites. The
@@ -28,7 +27,7 @@ CELL = "yo_detff_yu12_1"
 CELLS = kit.cells()
 CASES = Path(__file__).parent / "cases"
 FAULTS = CASES / "liberty_faults"
-BENCH = CASES / f"{CELL}_clkq_bench.sp"
+BENCH = CASES / "detff_clkq_bench.sp"     # one arc of a DETFF, bound to any by port name
 CORNERS = kit.CI_CORNERS          # typ and slow
 
 
@@ -381,10 +380,10 @@ def test_header_checked_against_the_kit():
 BENCH_ARC = ("falling_edge", "cell_rise", 0.15, 0.0115)
 
 
-def run_bench(corner: str, net_text: str, ports: list[str], run_dir: Path) -> float:
+def run_bench(corner: str, net_text: str, ports: list[str], run_dir: Path, cell: str = CELL) -> float:
     vdd = kit.CORNERS[corner]["vdd"]
     names = {"CLK": "clk", "D": "d", "Q": "q", "VDD": "vdd", "VSS": "0"}
-    dut = "XCELL " + " ".join(names[p.upper()] for p in ports) + f" {CELL}"
+    dut = "XCELL " + " ".join(names[p.upper()] for p in ports) + f" {cell}"
     deck = (BENCH.read_text().replace("{HEADER}", spice.header(corner, "independent bench"))
             .replace("{NETLIST}", net_text).replace("{DUT}", dut)
             .replace("{vdd/2}", f"{vdd / 2:g}").replace("{vdd}", f"{vdd:g}"))
@@ -395,23 +394,26 @@ def run_bench(corner: str, net_text: str, ports: list[str], run_dir: Path) -> fl
     return m["tclkq"] * 1e9
 
 
-def bench_netlist() -> tuple[str, list[str]]:
+def bench_netlist(cell: str = CELL) -> tuple[str, list[str]]:
     """The extracted netlist of the layout built from the sources in the work
     tree: built here (layout.build) when build/<cell>/<cell>.gds is missing or
     older than the sources, so that this gate never reads another gate's or an
     old layout."""
-    gds = charlib.gds_path(CELL)
+    gds = charlib.gds_path(cell)
     if not gds.is_file() or kit.older_than_sources(gds):
-        print(f"layout {CELL}: wrote {layout.build(CELL)}")
-    path = extract.extract(gds, CELL, kit.build_dir("test_liberty", "bench_extract"))
-    return path.read_text(), extract.port_order(path, CELL)
+        print(f"layout {cell}: wrote {layout.build(cell)}")
+    path = extract.extract(gds, cell, kit.build_dir("test_liberty", cell, "bench_extract"))
+    return path.read_text(), extract.port_order(path, cell)
 
 
-def test_independent_bench_matches_table():
+@pytest.mark.parametrize("cell", kit.cells("DETFF"))
+def test_independent_bench_matches_table(cell):
+    """Section 7.5: per cell one arc re-simulated by an independent bench, on
+    every built DETFF."""
     arc, table, slew, load = BENCH_ARC
-    text, ports = bench_netlist()
-    got = run_bench("typ", text, ports, work("bench"))
-    cg = liberty.cell_group(liberty.parse(committed("typ").read_text()), CELL)
+    text, ports = bench_netlist(cell)
+    got = run_bench("typ", text, ports, work(f"bench_{cell}"), cell)
+    cg = liberty.cell_group(liberty.parse(kit.committed_text(rel("typ", cell))), cell)
     want = liberty.table_value(liberty.timing(liberty.pin(cg, "Q"), arc), table, slew, load)
     print(f"independent bench {arc} {table} at {slew} ns, {load} pF: {got:.5f} ns, "
           f"table {want:.5f} ns ({100 * (got - want) / want:+.2f}%)")

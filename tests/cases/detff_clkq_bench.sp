@@ -1,4 +1,4 @@
-* Independent CLK-Q bench for yo_detff_yu12_1 (the specification, section 7.5).
+* Independent CLK-Q bench for a DETFF (the specification, section 7.5), run on every built DETFF.
 * Written apart from yokededge/charlib.py: PULSE clock, its own D source and
 * .meas statements, a 1 ps maximum step. One arc at one table point:
 * CLK falling edge -> Q rising, CLK slew 0.15 ns (20-80%), Q load 0.0115 pF.

@@ -25,7 +25,7 @@ nor listed here.
 | corner fs | 1.3 | partly built | as for fast (the bench from `make corners`, not run for this commit); reports/yo_detff_yu12_1_corners.md was made on the layout before template v2 and has not been run again |
 | corner slowcold | 1.3 | not met | the simulation gate fails: on the extracted netlist at mos_ss, 1.08 V, -40 C, 22 of 45 bits are wrong or undecided at 1 Gb/s (reports/yo_detff_yu12_1_corners.md, `make corners`); N1/N3 rise only to about 0.5 V through the NMOS pass devices. No Liberty; the bench from `make corners` not run for this commit; reports/yo_detff_yu12_1_corners.md was made on the layout before template v2 and has not been run again |
 | bench truth on sg13g2_dfrbpq_1 | 5.6 | not met | the specification, section 5.6, now holds two parts, neither built: (a) the bench on the kit's schematic netlist of sg13g2_dfrbpq_1 within 5% of its Liberty, (b) the extracted flop's ratio to the Liberty above the schematic's and at most 1.25, with the extractor named; the check below is the one built before that section was rewritten: on the kit's sg13g2_dfrbpq_1 extracted by the project's extractor (Magic, with its coupling capacitance between nets), the bench's CLK-Q lies 11 to 13% (Q rise) and 19 to 20% (Q fall) above the kit's typ and slow Liberty at the CLK slew measured at the pin and 11.5 fF (reports/ranking.md, make's run). The same CLK-Q runs on a copy of that netlist without the coupling capacitors (Magic's capacitance to the substrate kept) lie within 0.6% of the Liberty at both corners, and 2.6 to 3.1% below it at typ with no capacitor at all (one run of the same test before it kept the substrate capacitance) (tests/test_bench.py, test_bench_method_on_the_kit_netlist_without_coupling, checks the first within 2% on every CI run): the bench measures as the kit's characterisation did, and the kit's Liberty holds little or no coupling capacitance. klayout-pex (0.6.12, 2.5D, CC mode; one run while the bench was written, not part of CI) gave +8 to +9% (Q rise) and +12 to +13% (Q fall). Until this is met no DETFF figure of the bench is read as a result (section 5.6); the ranking and the datasheets say so. tests/test_bench.py fails CI if this row and the verdict disagree |
-| every gate on every built cell | 7 | not built | these gates take their cells from the cell folders (kit.cells()) and run their per-cell check on every built cell, their own cases on one cell: DRC and the abutment array, LVS plain and bound, extraction against the schematic, the simulation gate, LEF, originality, the Liberty regeneration, the device counts and datasheet, the bench's figures, the template gate and the Verilog models. These still check one named cell, yo_detff_yu12_1, the only cell built: the independent arc of section 7.5 (tests/test_liberty.py, its deck tests/cases/yo_detff_yu12_1_clkq_bench.sp is written for that cell), the entry-type cross-check (yokededge/xcheck.py; section 7 asks it once per kind, but the cell is named rather than taken from the folders) and the block (yokededge/block.py instantiates that cell only, section 7.7 asks every row cell). |
+| every gate on every built cell | 7 | not built | these gates take their cells from the cell folders (kit.cells()) and run their per-cell check on every built cell, their own cases on one cell: DRC and the abutment array, LVS plain and bound, extraction against the schematic, the simulation gate, LEF, originality, the Liberty regeneration and the independent arc of section 7.5 (on every DETFF), the device counts and datasheet, the bench's figures, the section 6.1 driver bench (on every DETFF), the template gate and the Verilog models; the entry-type cross-check (yokededge/xcheck.py) is one of the gate's own cases, run once on the DETFF its listed misses are written for (section 7, opening paragraph). Not built: the block (yokededge/block.py) instantiates yo_detff_yu12_1 only, where section 7.7 asks every row cell; and the independent arc, the simulation gate and the Liberty arcs have no bench for a single-edge flip-flop, a C-element or a domino gate yet (none is built) |
 | CLK-Q with D settled at least 2 ns before the edge | 5.3 | not built | the specification, section 5.3, now asks for CLK-Q with D settled at least 2 ns before the edge; the bench (yokededge/bench.py) and its independent check (yokededge/benchx.py) still move D midway between edges, about 0.5 ns before the edge at 1 Gb/s, so at slow, where a DETFF's setup is about 0.5 ns, their CLK-Q with Q rising is a pushed-out delay (reports/bench/yo_detff_yu12_1_slow.json: 356.2 and 431.4 ps, the figures of the bench as it stands). The committed CLK-Q figures are those of the bench as it stands, not of this definition |
 | maximum data rate judged at the cell's CLK pin, one bit beyond the last judged | 5.3 | not built | the specification, section 5.3, now judges Q at the 50% crossing of each next capturing edge at the cell's CLK pin, with one bit beyond the last judged; the bench samples Q where the ideal source's next edge starts (about one sg13g2_buf_1 delay plus 50 ps before the edge reaches the pin) and its streams end on the last judged bit. The committed rates (reports/bench/) are those of the bench as it stands, not of this definition |
 | layout from one rule table | 3.1 | not met | 20 of the 41 rows of yokededge/rules.csv are read by no drawing code (counted by searching yokededge/ and the layout scripts for each row's name while this row was written): activ_width, m1_cont_enc, the four Via1 rows and the five Metal2 rows (no cell draws Via1 or Metal2, section 2.6), the four NWell rows and the five pSD rows; yokededge/template.py draws the wells, implants and tap strips from literals of its own (PSD_OVERHANG, NWELL_OVERHANG, PTAP_HALF, NTAP, ...) read off the kit's cells, and the layout scripts place rows from literals (N_EDGE, P_EDGE). The test of the rule table compares every row with the kit's decks, and the DRC test draws structures from the rows, but no test fails on a row that no drawing code reads |
