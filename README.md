@@ -191,13 +191,14 @@ Adding a cell means writing `cells/<cell>/<cell>.cdl` and `cells/<cell>/layout.p
 the stages derive the rest. The gates take their cells from the cell folders
 (`kit.cells()`, the kind of each from its name): DRC and the abutment array,
 LVS, extraction, the simulation gate, LEF, originality, the Liberty
-regeneration and independent arc, the device counts and datasheet, the bench's figures, the
-template gate and the Verilog models run on every built cell, and their own
+regeneration and independent arc (every DETFF), the device counts and
+datasheet, the bench's figures, the driver bench of section 6.1 (every
+DETFF), the template gate and the Verilog models run on every built cell,
+and their own
 cases (faults, limits, garbled inputs) once, on the cell their planted
 patches are written for (`tests/test_drc.py` adds a cell folder with a
 Metal1 spacing under its rule to a copy of the tree and sees the per-cell DRC
-fail on it, for M1.b alone, while the cells as built pass). The independent
-arc of section 7.5 runs on every DETFF. The entry-type cross-check is one of
+fail on it, for M1.b alone, while the cells as built pass). The entry-type cross-check is one of
 those own cases, on yo_detff_yu12_1; the block still instantiates that cell
 alone (`UNMET.md`, "every gate on every built cell").
 
