@@ -12,7 +12,11 @@ patch applied (by `patch`) is imported as its own module and its
 parse(log_text, cell, corner) reads the saved session log
 build/bench/<cell>/<corner>/bench.log; its figures must fail the comparison,
 on a row of the figure the patch's `expect-fail:` header line names, while the
-unpatched parse on the same log passes."""
+unpatched parse on the same log passes.
+
+The comparison runs on every built cell (kit.cells()) and the kit's
+flip-flop; the planted faults, the gate's own cases, run once on
+yo_detff_yu12_1 and the kit's flip-flop."""
 import json
 import shutil
 import time
@@ -23,14 +27,16 @@ from conftest import patched_module
 
 from yokededge import bench, benchx, kit
 
-CASES = [(cell, corner) for cell in ("yo_detff_yu12_1", "sg13g2_dfrbpq_1") for corner in ("typ", "slow")]
+# Every built cell and the kit flip-flop (the bench runs on each); the planted
+# parser faults, the gate's own cases, run on yo_detff_yu12_1 and the kit flip-flop.
+CASES = [(cell, corner) for cell in kit.cells() + [bench.KIT_REFERENCE] for corner in kit.CI_CORNERS]
 FAULTS = kit.ROOT / "tests" / "cases" / "bench_faults"
 BENCH_PY = kit.ROOT / "yokededge" / "bench.py"
 # Planted faults run on every (cell, corner) pair; a patch that can have no
 # effect on a single-edge cell (the rise/fall edge swap: it has no falling
 # capturing edge; the shortest stream: it has one stream) says so with
 # `cells: detff`, and on such a cell the test checks that the parse is unchanged.
-PLANT_CASES = CASES
+PLANT_CASES = [(cell, corner) for cell in ("yo_detff_yu12_1", bench.KIT_REFERENCE) for corner in kit.CI_CORNERS]
 
 
 def bench_dir(cell, corner) -> Path:

@@ -3,7 +3,9 @@ specification, section 7.8; yokededge/cicost.py, yokededge/cicost_plugin.py):
 records missing, garbled or of two runs are errors, never zeros; the table and
 the projection of made-up records equal the figures worked by hand; the floor
 is the longest piece; every collected test lands in a named stage; the report
-is not written without the characterisation benchmark's result."""
+is not written without the characterisation benchmark's result. The cell
+names here are those of made-up records and of the specification's table,
+not a cell that this file checks."""
 import json
 import os
 import re

@@ -1,7 +1,11 @@
 """Independent cross-check of the committed Liberty of yo_detff_yu12_1 (the
 specification, sections 6, 6.1 and 7.5: each Liberty entry type is compared
 with an independent simulation tightly enough to catch a factor of 2, a
-swapped edge or sense, and min for max).
+swapped edge or sense, and min for max). It names yo_detff_yu12_1: the check of
+every entry type is one of the gate's own cases, run once on one cell of the
+DETFF kind (the specification, section 7, opening paragraph), the cell its
+listed misses are written for; tests/test_liberty.py re-simulates one arc of
+every built DETFF.
 
 The benches are the decks in tests/cases/xcheck/, run on the Magic-extracted
 netlist of the committed layout (built and extracted under build/xcheck/) by

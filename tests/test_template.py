@@ -104,7 +104,7 @@ def copy_gds(src: Path, scratch: Path) -> Path:
 
 # ---------------------------------------------------------------- every cell
 
-CELLS = tg.cells()
+CELLS = kit.cells()
 
 
 def test_there_are_cells():

@@ -2,7 +2,9 @@
 cell, corner and figure of the specification that is not yet built or met. This
 test reads the specification's own tables and lists (the cells of section 4, the
 corners of section 1.3, the figures of section 5.3, the faults of section 9 and
-the reports of section 10), so that one that is neither built nor listed fails CI."""
+the reports of section 10), so that one that is neither built nor listed fails CI.
+The one cell named here is in a made-up mapping of the committed bench figures
+(a figure missing from it must fail); nothing here checks one cell."""
 import csv
 import json
 import os

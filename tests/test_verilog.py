@@ -1,7 +1,8 @@
 """The Verilog models in chains and under lint (the specification, section 6:
 Verilog with `posedge`/`negedge` event controls; section 7.3 compares one cell
 alone with its extracted netlist, this file checks the model as a register in
-a netlist).
+a netlist). Every built cell is checked; the planted patches are written for
+yo_detff_yu12_1's model and run on it alone (PLANT_CELL).
 
 For every cell folder cells/yo_*/ (found at collection, so a new cell is
 covered):

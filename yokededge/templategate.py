@@ -489,11 +489,6 @@ def check_lef(lef_path, cell: str, tech: TechLef | None = None) -> list[Violatio
 
 # ---------------------------------------------------------------- cells
 
-def cells() -> list[str]:
-    """The cell folders cells/yo_*/ (kit.cells)."""
-    return kit.cells()
-
-
 def check_cell(cell: str, out_dir=None, cell_dir=None, lef_path=None) -> list[Violation]:
     """Build the cell's GDS from its layout script and check it and its
     committed LEF: the commit's own (read from git, kit.committed_file; the
